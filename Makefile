@@ -1,0 +1,58 @@
+# cupram: the build. Every generated file lands under build/; nothing here edits a source.
+#   make            netlists of every block, the synthesised sequencer
+#   make size       the bitcell's sizing flow (sizing/result.toml)
+#   make macro      the whole macro at typical (macro_function bench, tt corner)
+#   make test       pytest, then signoff on each configuration
+#   make sim BENCH=access CORNER=tt   one bench at one corner while designing
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+KIT      := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+STDLIB   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON   ?= python3
+BENCH    ?= macro_function
+CORNER   ?= tt
+
+LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists seq size macro sim test pytest signoff clean
+all: netlists seq
+
+netlists: $(NETLISTS)
+
+# xschem writes each leaf as a .subckt (top_is_subckt); the port order is the order of its pins in the file.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $${HOME:-/tmp}/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see $(@D)/$*.log)"; exit 1; }
+
+seq: build/seq.spice
+
+build/seq.spice: rtl/cupram_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl >build/seq_yosys.log 2>&1 || { tail -20 build/seq_yosys.log; exit 1; }
+	$(PYTHON) scripts/seq_spice.py build/seq_yosys.spice $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+size: netlists
+	$(PYTHON) -m sizing.size_bitcell
+
+macro: all
+	signoff sim signoff/cupram.toml macro_function --corner tt
+
+sim: all
+	signoff sim signoff/cupram.toml $(BENCH) --corner $(CORNER)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build
