@@ -1,0 +1,42 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {cupram power gate. HP main periphery header, HPT trickle header (wake ramp), HA array header, DR diode that holds VDDA at its retention point.
+SLEEP_P, SLEEP_T, SLEEP_A active high (1 = that header off). PMOS bulks at VDD (the headers' n-well).} -300 -420 0 0 0.3 0.3 {}
+C {iopin.sym} -280 -320 0 0 {name=p1 lab=VDD}
+C {ipin.sym} -280 -290 0 0 {name=p2 lab=SLEEP_P}
+C {ipin.sym} -280 -260 0 0 {name=p3 lab=SLEEP_T}
+C {ipin.sym} -280 -230 0 0 {name=p4 lab=SLEEP_A}
+C {iopin.sym} -280 -200 0 0 {name=p5 lab=VDDP}
+C {iopin.sym} -280 -170 0 0 {name=p6 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHP l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HP 160/0.13, 80 fingers of 2 um: at ss_cold, 1.08 V, 10 um gives 130 uA at 32.4 mV (3%) drop, 2.5 kohm um;
+160 um is 15.6 ohm, 31 mV at the periphery's 2 mA peak (architecture, section 3: about 20 ohm).} 60 -90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SLEEP_P}
+C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l4 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MHPT l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HPT 1.2/0.13: alone it ramps 1.25 pF of VDDP with a 63% time of about 5 ns at tt 1.2 V (1 um: 6.1 ns, 1.5 um: 4.5 ns);
+in-rush peak 0.37 mA at 1 um and 0.54 mA at 1.5 um at ff, -40 C, 1.32 V, so 1.2 um stays under 0.5 mA.} 60 110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=SLEEP_T}
+C {lab_pin.sym} 20 200 0 0 {name=l7 lab=VDD}
+C {lab_pin.sym} 20 230 0 0 {name=l8 lab=VDDP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MHA l=0.13u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HA 80/0.13, 40 fingers of 2 um: 31 ohm at ss_cold, 1.08 V; the array's peak (16 read currents plus a write, about 1 mA)
+drops 31 mV (under 3%). Off, its leakage also feeds VDDA in retention, beside DR.} 60 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 370 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} -20 400 0 0 {name=l10 lab=SLEEP_A}
+C {lab_pin.sym} 20 400 0 0 {name=l11 lab=VDD}
+C {lab_pin.sym} 20 430 0 0 {name=l12 lab=VDDA}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {DR 1/0.13, diode (gate and drain at VDDA): with HA off and 256 first-cut cells, the DC retention point is
+0.77 V at fs_hot and 0.82 V at ss_cold (1.08 V), 1.01 V at tt 1.2 V (0.15 um: 0.66, 0.74, 0.93 V); see the hold margin bench.} 60 510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 570 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} -20 600 0 0 {name=l14 lab=VDDA}
+C {lab_pin.sym} 20 600 0 0 {name=l15 lab=VDD}
+C {lab_pin.sym} 20 630 0 0 {name=l16 lab=VDDA}
