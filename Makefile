@@ -35,7 +35,7 @@ seq: build/seq.spice
 build/seq.spice: rtl/cupram_seq.sv scripts/synth_seq.tcl scripts/seq_spice.py
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -c scripts/synth_seq.tcl >build/seq_yosys.log 2>&1 || { tail -20 build/seq_yosys.log; exit 1; }
-	$(PYTHON) scripts/seq_spice.py build/seq_yosys.spice $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+	$(PYTHON) scripts/seq_spice.py build/seq_yosys.v $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
 
 size: netlists
 	$(PYTHON) -m sizing.size_bitcell
