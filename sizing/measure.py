@@ -5,8 +5,8 @@ curve A from forcing Q (QB answers), curve B from forcing QB (Q answers). In coo
 by 45 degrees, u = (Q - QB)/sqrt2 and v = (Q + QB)/sqrt2, a square with sides parallel to the axes
 that fits in a lobe has its diagonal along v; the largest one has side max|vA(u) - vB(u)|/sqrt2
 over that lobe. The upper-left lobe (Q low, QB high) has vA > vB, the lower-right vA < vB; the
-curves are interpolated by monotone cubics (PCHIP, so sweeps of 10 to
-20 mV steps lose under 1 mV); the lobes are split at the curves' crossing nearest u = 0 (the metastable point). A lobe that has
+voltages of each sweep are interpolated by monotone cubics (PCHIP) in the sweep's own
+variable before the turn, so sweeps of 10 to 20 mV steps lose under 1 mV; the lobes are split at the curves' crossing nearest u = 0 (the metastable point). A lobe that has
 closed gives a negative side (the curves' closest approach), so a cell that lost a state reads
 below zero, never as a small positive tail.
 
@@ -35,7 +35,16 @@ def _as_curve(x, y, name):
     return x, y
 
 
+def _dense(x, y, n=20):
+    """Monotone cubic (PCHIP) through both voltages against the sample index, n points a step:
+    the sweep's forced voltage is even in the index, so each voltage is a smooth function of it."""
+    i = np.arange(x.size, dtype=float)
+    f = np.linspace(0.0, x.size - 1.0, (x.size - 1) * n + 1)
+    return PchipInterpolator(i, x)(f), PchipInterpolator(i, y)(f)
+
+
 def _rotated(x, y, name):
+    x, y = _dense(x, y)
     u = (x - y) / math.sqrt(2.0)
     v = (x + y) / math.sqrt(2.0)
     order = np.argsort(u, kind="stable")
@@ -62,8 +71,7 @@ def lobes(qa, qba, qb_b_q, qb_b_qb):
     if not hi > lo:
         raise MeasureError("the two halves of the butterfly do not overlap")
     u = np.union1d(ua[(ua >= lo) & (ua <= hi)], ub[(ub >= lo) & (ub <= hi)])
-    u = np.union1d(u, np.linspace(lo, hi, 2001))
-    d = PchipInterpolator(ua, va)(u) - PchipInterpolator(ub, vb)(u)
+    d = np.interp(u, ua, va) - np.interp(u, ub, vb)
     s = np.sign(d)
     idx = np.nonzero(s[:-1] * s[1:] < 0)[0]
     cross = u[idx] - d[idx] * (u[idx + 1] - u[idx]) / (d[idx + 1] - d[idx])
