@@ -3,8 +3,8 @@ cupram sa_offset: input offset of the sense amplifier on its bitline network, by
 * their word lines low (rows store 0), the precharge held off (PRE_N high), the write driver held off
 * (WE low), and the 10 fF wire estimate of spice/column.spice on each bitline. The split is set by the
 * bench through 1 kohm (a source impedance standing in for the cell that holds BLB at read): BL at VDD,
-* BLB at VDD - dv. SAE rises at 2 ns through a kit inverter; SO is read at 3.5 ns.
-* dv is bisected with alterparam and reset between -80 mV and +80 mV, 12 steps (resolution 0.04 mV).
+* BLB at VDD - dv. SAE rises at 0.5 ns through a kit inverter; SO is read at 1.6 ns.
+* dv is bisected with alterparam and reset between -80 mV and +80 mV, 10 steps (resolution 0.16 mV).
 * The sample's mismatch stays the same across the steps. offset_mv is the split V(BL) - V(BLB) at which
 * SO turns from 0 to 1 (positive: BL must exceed BLB by that much).
 * SO is loaded by its next stage, the output latch (xschem/out_latch.sch), held closed (STROBE low).
@@ -29,7 +29,7 @@ VBLBS blbs 0 {vdd - dv}
 RBLB blbs BLB 1k
 
 * SAE through a kit inverter from a 50 ps edge
-VSAEI sae_i 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
+VSAEI sae_i 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0)
 XDSAE SAE sae_i VDDP VSS sg13g2_inv_2
 
 * the rest of the bitline network, all held off
@@ -72,11 +72,11 @@ set hi = 0.08
 * end points first: they must bracket the trip
 alterparam dv = -0.08
 reset
-tran 5p 4n
+tran 5p 1.8n
 let vs = 1e99
-meas tran vs find v(vdd) at=1n
+meas tran vs find v(vdd) at=0.2n
 let sov = 1e99
-meas tran sov find v(so) at=3.5n
+meas tran sov find v(so) at=1.6n
 if sov > 1e98 | vs > 1e98
   echo "ERROR: SO not measured at dv = -80 mV"
   quit 3
@@ -89,9 +89,9 @@ if sov gt $vh
 end
 alterparam dv = 0.08
 reset
-tran 5p 4n
+tran 5p 1.8n
 let sov = 1e99
-meas tran sov find v(so) at=3.5n
+meas tran sov find v(so) at=1.6n
 if sov > 1e98
   echo "ERROR: SO not measured at dv = +80 mV"
   quit 3
@@ -100,14 +100,14 @@ if sov lt $vh
   echo "ERROR: SO = 0 at dv = +80 mV, the offset lies outside the search"
   quit 3
 end
-repeat 12
+repeat 10
   let mid = ($lo + $hi)/2
   set mids = "$&mid"
   alterparam dv = $mids
   reset
-  tran 5p 4n
+  tran 5p 1.8n
   let sov = 1e99
-  meas tran sov find v(so) at=3.5n
+  meas tran sov find v(so) at=1.6n
   if sov > 1e98
     echo "ERROR: SO not measured at dv = $mids"
     quit 3

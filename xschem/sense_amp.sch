@@ -6,7 +6,7 @@ S {}
 E {}
 T {cupram sense amplifier, latch type with PMOS-isolated inputs. SAE low: MPIT and MPIB join the latch nodes ST and SB to BL and BLB
 and the tail is off. SAE high: the inputs are cut off and the tail fires the cross-coupled pair; SO = not SB = 1 when BL > BLB,
-held while SAE stays high. Logic on VDDP, n-wells at VDDP. SOD is a dummy load that matches SO's inverter on ST.} -300 -520 0 0 0.3 0.3 {}
+held while SAE stays high. Logic on VDDP, n-wells at VDDP. SOD is a dummy output that matches SO's inverter and load on ST.} -300 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -280 -420 0 0 {name=p1 lab=BL}
 C {iopin.sym} -280 -390 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -280 -360 0 0 {name=p3 lab=SAE}
@@ -79,3 +79,8 @@ C {lab_pin.sym} 1120 70 0 0 {name=l41 lab=SOD}
 C {lab_pin.sym} 1080 100 0 0 {name=l42 lab=ST}
 C {lab_pin.sym} 1120 130 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 1120 100 0 0 {name=l44 lab=VSS}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1500 0 0 0 {name=XDUM VDD=VDDP VSS=VSS prefix=sg13g2_ }
+T {XDUM nand2_1: dummy load on SOD, the same gate as the output latch's isolation NAND on SO, so that the Miller load on ST matches that on SB (without it the amplifier showed -5 mV of systematic offset)} 1440 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 -20 0 0 {name=l45 lab=SOD}
+C {lab_pin.sym} 1440 20 0 0 {name=l46 lab=VDDP}
+C {lab_pin.sym} 1560 0 0 0 {name=l47 lab=SODY}
