@@ -49,7 +49,41 @@ def write_sweep(folder, vdd, trip_bl, trip_blb, step_t=0.001, flips=True):
             fh.write(" " + "  ".join(f"{v:.8e}" for v in row) + " \n")
 
 
+def posy_cases():
+    """Samples of a known posynomial (template terms, scale 1) and of a signomial, x in [1, 3]^3.
+    Known: y = 1.5 + 0.5 x3 + 2 x1^0.5 x2^-0.5 + 0.25 x2^-1.
+    Signomial: y = 3 + x1 - 0.9 x2 (a negative term no posynomial can follow)."""
+    rng = np.random.default_rng(7)
+    for name, n in (("fit", 60), ("verify", 20)):
+        x = np.exp(rng.uniform(0.0, np.log(3.0), size=(n, 3)))
+        known = 1.5 + 0.5 * x[:, 2] + 2.0 * x[:, 0] ** 0.5 * x[:, 1] ** -0.5 + 0.25 / x[:, 1]
+        sig = 3.0 + x[:, 0] - 0.9 * x[:, 1]
+        for tag, y in (("known", known), ("signomial", sig)):
+            with open(os.path.join(HERE, f"posy_{tag}_{name}.csv"), "w") as fh:
+                fh.write("x1,x2,x3,y\n")
+                for r, v in zip(x, y):
+                    fh.write(",".join(f"{a:.12g}" for a in r) + f",{v:.12g}\n")
+
+
+def sample_files():
+    """Sample CSVs for the reader: one good, one empty, one garbled, one with a wrong header."""
+    head = "set,index,wpu,lpu,wpd,lpd,wpg,lpg,corner,rnm_mv,wm_mv,hnm_mv,vret_mv,iread_ua\n"
+    with open(os.path.join(HERE, "samples_good.csv"), "w") as fh:
+        fh.write(head)
+        fh.write("fit,0,0.15,0.13,0.4,0.13,0.26,0.13,fs_hot,168.15,413.88,295.13,781.12,48.81\n")
+        fh.write("verify,0,0.2,0.15,0.3,0.15,0.2,0.15,fs_hot,150.0,400.0,290.0,780.0,40.0\n")
+        fh.write("fit,0,0.15,0.13,0.4,0.13,0.26,0.13,ss_hot,,,,,30.5\n")
+    open(os.path.join(HERE, "samples_empty.csv"), "w").close()
+    with open(os.path.join(HERE, "samples_garbled.csv"), "w") as fh:
+        fh.write(head)
+        fh.write("fit,0,0.15,0.13,0.4,0.13,0.26,0.13,fs_hot,168.15,4l3.88,295.13,781.12,48.81\n")
+    with open(os.path.join(HERE, "samples_header.csv"), "w") as fh:
+        fh.write("a,b,c\n1,2,3\n")
+
+
 def main():
+    posy_cases()
+    sample_files()
     butterfly("butterfly_ul_small", 1.0, 0.4, 0.5)   # lobes 0.4 (upper-left), 0.5
     butterfly("butterfly_lr_small", 1.0, 0.6, 0.5)   # lobes 0.5, 0.4 (lower-right)
     butterfly("butterfly_1v2", 1.2, 0.5, 0.8)        # lobes min(0.5, 0.4) = 0.4, min(0.7, 0.8) = 0.7
