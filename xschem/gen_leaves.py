@@ -112,9 +112,10 @@ def sae_delay():
     for kind, net in (("ipin", "IN"), ("opin", "OUT"), ("iopin", "VDDP"), ("iopin", "VSS")):
         s.port(kind, net)
     nets = ["IN", "n1", "n2", "n3", "n4", "n5", "OUT"]
-    long_why_n = "long channel: about 0.2 ns a stage into the next stage's gate"
+    long_why_n = ("long channel: about 0.25 ns a stage into the next stage's gate at tt (L = 1.0 um "
+                  "gave 0.46 ns a stage, SAE 2.1 ns after CLK; the delay goes as L squared)")
     long_why_p = "twice the NMOS width for equal rise and fall"
-    sizes = [(0.5, 1.0, 1.0, 1.0, long_why_n, long_why_p)] * 4 + [
+    sizes = [(0.5, 0.7, 1.0, 0.7, long_why_n, long_why_p)] * 4 + [
         (0.5, 0.13, 1.0, 0.13, "short channel: sharpens the slow edge of the long stages",
          "twice the NMOS width"),
         (1.0, 0.13, 2.0, 0.13, "drives the control block's SAE and STROBE gates", "twice the NMOS width")]
@@ -179,7 +180,7 @@ def control():
               "by the live ACT (that would cut the access admitted at the entry edge and admit one at "
               "the wake edge). RST_N enters through ACT, which the sequencer clears at once. "
               "PRE_N = EN and (CLK or CLKW); WLEN = EN and CLK and CLKW; WE = WLEN and WR_R; "
-              "SAE = EN and not WR_R and DLY and CLKD; STROBE = EN and not WR_R and DLY2 and CLK. " + GEN)
+              "SAE = EN and not WR_R and DLY and CLKD; STROBE = EN and not WR_R and DLY2 and CLK (STROBE closes before SAE falls; CLKD is CLK 0.18 ns later). " + GEN)
     for kind, net in (("ipin", "CLK"), ("ipin", "CE_R"), ("ipin", "WR_R"), ("ipin", "ACT"),
                       ("opin", "PRE_N"), ("opin", "WLEN"), ("opin", "WE"), ("opin", "SAE"),
                       ("opin", "STROBE"), ("iopin", "VDDP"), ("iopin", "VSS")):
@@ -189,12 +190,12 @@ def control():
     s.cell("inv_2", "xc0", 0, 0, {"A": "CLK", "Y": "CLKB"}, P, G, "input buffer of CLK (one load on the pin)")
     s.cell("inv_4", "xc1", 200, 0, {"A": "CLKB", "Y": "CLKI"}, P, G,
            "internal clock: the register, delay cells and five gates")
-    s.cell("dlygate4sd3_1", "xc2", 400, 0, {"A": "CLKI", "X": "CLKW"}, P, G,
-           "about 0.36 ns at tt: WLEN rises after the address registers and predecoders settle")
-    s.cell("inv_1", "xc3", 600, 0, {"A": "CLKI", "Y": "CLKD1"}, P, G, "CLKD: SAE falls after STROBE")
-    s.cell("inv_1", "xc4", 800, 0, {"A": "CLKD1", "Y": "CLKD2"}, P, G, "as xc3")
-    s.cell("inv_1", "xc5", 1000, 0, {"A": "CLKD2", "Y": "CLKD3"}, P, G, "as xc3")
-    s.cell("inv_1", "xc6", 1200, 0, {"A": "CLKD3", "Y": "CLKD"}, P, G, "as xc3")
+    s.cell("dlygate4sd2_1", "xc2", 400, 0, {"A": "CLKI", "X": "CLKW"}, P, G,
+           "about 0.18 ns at tt: WLEN rises after the address registers (clock-to-Q 0.19 ns) "
+           "and the predecoders settle")
+    s.cell("dlygate4sd2_1", "xc3", 600, 0, {"A": "CLKI", "X": "CLKD"}, P, G,
+           "about 0.18 ns: SAE falls after STROBE has closed the output latches (the sense "
+           "amplifier's SO returns to 0 once SAE falls)")
     # admission
     s.cell("dfrbp_1", "xr0", 0, 300, {"CLK": "CLKI", "D": "ACT", "RESET_B": P, "Q": "ACT_R", "Q_N": "ACT_RN"},
            P, G, "ACT registered at the launching edge; reset tied off")

@@ -1,0 +1,148 @@
+"""Pieces shared by the writers of the whole-macro decks (benches/gen_*.py): the pins' stimulus
+through kit buffers, the macro instance with its loads, and the carrying of the simulated
+storage state into a second transient that starts from the DC retention point.
+The decks they write are generated files; this module is not used when a deck runs."""
+import os
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+INPUTS = ["CEN", "WEN"] + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(16)]
+PINS = INPUTS + ["CLK", "RST_N", "PD"]
+EDGE = 0.1  # ns: ideal source edge into the kit buffer that drives each pin
+PERIOD = 20.0
+HIGH = 10.0
+
+
+def seq_flops():
+    """Instance names of the sequencer's kit flops, from build/seq.spice."""
+    path = os.path.join(ROOT, "build", "seq.spice")
+    names = []
+    with open(path) as f:
+        for line in f:
+            tok = line.split()
+            if tok and tok[0].upper().startswith("X") and tok[-1] == "sg13g2_dfrbpq_1":
+                names.append(tok[0].lower())
+    if not names:
+        raise SystemExit("no sg13g2_dfrbpq_1 in build/seq.spice (run make seq)")
+    return names
+
+
+def storage_nodes():
+    """Node pairs that hold state across retention (VDDA cells, VDD flops and latches)."""
+    nodes = []
+    for c in range(16):
+        for r in range(16):
+            nodes.append((f"xdut.xarr.xcol{c}.q{r}", f"xdut.xarr.xcol{c}.qb{r}"))
+    for x in seq_flops():  # slave (net5 / net2) and master (net6 / net4) of each flop
+        nodes.append((f"xdut.xseq.{x}.net5", f"xdut.xseq.{x}.net2"))
+        nodes.append((f"xdut.xseq.{x}.net6", f"xdut.xseq.{x}.net4"))
+    for i in range(16):
+        nodes.append((f"xdut.xol{i}.xlat.qint", f"xdut.xol{i}.xlat.qint_b"))
+    return nodes
+
+
+def pin_events(ops, first_edge, n_edges, rst, pd, clk_edges=None):
+    """Pin -> [(t ns, 0/1)]. ops: edge index -> ('w', a, d) | ('r', a) | ('n',) (CEN = 1).
+    Inputs for edge k change 1 ns after CLK falls before it; A and D hold when idle.
+    clk_edges: the edge indices at which CLK pulses (default all 0 .. n_edges - 1)."""
+    edge = lambda k: first_edge + PERIOD * k  # noqa: E731
+    ev = {p: [] for p in PINS}
+    ev["RST_N"], ev["PD"] = list(rst), list(pd)
+    ev["CLK"] = [(0, 0)]
+    for k in (range(n_edges) if clk_edges is None else clk_edges):
+        ev["CLK"] += [(edge(k), 1), (edge(k) + HIGH, 0)]
+    state = {p: (1 if p in ("CEN", "WEN") else 0) for p in INPUTS}
+    for k in range(n_edges):
+        op = ops.get(k, ("n",))
+        if op[0] in "wr":
+            state["CEN"] = 0
+            state["WEN"] = 0 if op[0] == "w" else 1
+            for i in range(4):
+                state[f"A{i}"] = (op[1] >> i) & 1
+            if op[0] == "w":
+                for i in range(16):
+                    state[f"D{i}"] = (op[2] >> i) & 1
+        else:
+            state["CEN"] = 1
+        t = 0 if k == 0 else edge(k) - PERIOD + HIGH + 1.0
+        for p in INPUTS:
+            ev[p].append((t, state[p]))
+    return ev
+
+
+def pwl(ev, scale):
+    pts, last = [], None
+    for t, v in sorted(ev, key=lambda e: e[0]):
+        if last is None:
+            pts.append(f"0 {{{v}*{scale}}}")
+        elif v != last:
+            pts.append(f"{t:g}n {{{last}*{scale}}}")
+            pts.append(f"{t + EDGE:g}n {{{v}*{scale}}}")
+        last = v
+    return " ".join(pts)
+
+
+def header(title, lines):
+    return [f"* cupram {title}"] + [f"* {x}" for x in lines] + [
+        "* Pins are driven by kit buffers (sg13g2_buf_1, CLK sg13g2_buf_4) on their own supply",
+        "* VDRV from ideal PWL sources with 0.1 ns edges; each Q is loaded with 10 fF; the macro's",
+        "* VDD comes from VVDD alone.",
+        "* Stand-alone models (signoff replaces these lines with its corner's):",
+        ".lib cornerMOSlv.lib mos_tt",
+        ".lib cornerCAP.lib cap_typ",
+        ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        ".param vdd=1.2",
+        ".temp 27",
+        ".include ../spice/cupram.spice",
+        ".option klu",
+        "VVDD vdd 0 {vdd}",
+        "VDRV vdrv 0 {vdd}",
+    ]
+
+
+def sources(phases):
+    """phases: list of pin-event dicts; phase i is scaled by .param ph<i+1> (1 when active)."""
+    L = [".param " + " ".join(f"ph{i + 1}={1 if i == 0 else 0}" for i in range(len(phases)))]
+    for p in PINS:
+        n = p.lower()
+        prev = "0"
+        for i, ev in enumerate(phases):
+            node = f"{n}_s" if i == len(phases) - 1 else f"{n}_{i + 1}"
+            L.append(f"V{p}{i + 1} {node} {prev} PWL({pwl(ev[p], f'ph{i + 1}*vdd')})")
+            prev = node
+        buf = "sg13g2_buf_4" if p == "CLK" else "sg13g2_buf_1"
+        L.append(f"XDRV{p} {n} {n}_s vdrv 0 {buf}")
+    for i in range(16):
+        L.append(f"CQ{i} q{i} 0 10f")
+    L.append("XDUT clk rst_n cen wen a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(16)) + " pd "
+             + " ".join(f"q{i}" for i in range(16)) + " ready vdd 0 cupram")
+    return L
+
+
+def nodesets(nodes):
+    L = ["* storage nodes: the first transient starts from Q = 0 in every pair; the second from",
+         "* the first one's last point (alterparam in the control section)"]
+    for i, (a, b) in enumerate(nodes):
+        L.append(f".param sa{i}=0 sb{i}={{vdd}}")
+        L.append(f".nodeset v({a})={{sa{i}}} v({b})={{sb{i}}}")
+    return L
+
+
+def carry(nodes, n_phases_after=2):
+    """Control lines: read the last point of every storage node into the nodeset params,
+    switch the stimulus to the next phase and reset (re-parse with the new values)."""
+    L = ["set pcarry = $curplot", "let nl = length(time) - 1"]
+    for i, (a, b) in enumerate(nodes):
+        L += [f"let x = v({a})[nl]", f"alterparam sa{i} = $&x",
+              f"let x = v({b})[nl]", f"alterparam sb{i} = $&x"]
+    L += ["alterparam ph1 = 0", f"alterparam ph{n_phases_after} = 1", "reset"]
+    return L
+
+
+def carry_check(nodes):
+    """Control lines (run in the second transient's plot): each pair kept its side."""
+    L = ["let ce = 0"]
+    for a, b in nodes:
+        L.append(f"let ce = ce + (({{$pcarry}}.v({a})[{{$pcarry}}.nl] gt {{$pcarry}}.v({b})[{{$pcarry}}.nl])"
+                 f" ne (v({a})[0] gt v({b})[0]))")
+    L.append('echo "carry_errors = $&ce"')
+    return L
