@@ -15,6 +15,7 @@ STDLIB   := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON   ?= python3
 BENCH    ?= macro_function
 CORNER   ?= tt
+JOBS     ?= $(shell nproc)
 
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -50,7 +51,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$c || exit 1; done
 
 test: pytest signoff
 

@@ -69,19 +69,27 @@ def pin_events(ops, first_edge, n_edges, rst, pd, clk_edges=None):
     return ev
 
 
+def ns(t):
+    """A time in ns as PWL text, exact to 1 ps at any length of run ('%g' keeps 6 digits)."""
+    return f"{t:.3f}".rstrip("0").rstrip(".") + "n"
+
+
 def pwl(ev, scale):
     pts, last = [], None
     for t, v in sorted(ev, key=lambda e: e[0]):
         if last is None:
             pts.append(f"0 {{{v}*{scale}}}")
         elif v != last:
-            pts.append(f"{t:g}n {{{last}*{scale}}}")
-            pts.append(f"{t + EDGE:g}n {{{v}*{scale}}}")
+            pts.append(f"{ns(t)} {{{last}*{scale}}}")
+            pts.append(f"{ns(t + EDGE)} {{{v}*{scale}}}")
         last = v
     return " ".join(pts)
 
 
-def header(title, lines):
+def header(title, lines, klu=True):
+    """Title, comment lines, stand-alone models and the macro. klu: the deck asks for the KLU
+    solver (about three times faster than Sparse on the whole macro); a deck whose operating
+    point KLU can't hold passes klu=False and runs on Sparse."""
     return [f"* cupram {title}"] + [f"* {x}" for x in lines] + [
         "* Pins are driven by kit buffers (sg13g2_buf_1, CLK sg13g2_buf_4) on their own supply",
         "* VDRV from ideal PWL sources with 0.1 ns edges; each Q is loaded with 10 fF; the macro's",
@@ -93,7 +101,7 @@ def header(title, lines):
         ".param vdd=1.2",
         ".temp 27",
         ".include ../spice/cupram.spice",
-        ".option klu",
+        ".option klu" if klu else "* solver: Sparse (no .option klu; see the writer)",
         "VVDD vdd 0 {vdd}",
         "VDRV vdrv 0 {vdd}",
     ]
@@ -118,31 +126,38 @@ def sources(phases):
     return L
 
 
-def nodesets(nodes):
-    L = ["* storage nodes: the first transient starts from Q = 0 in every pair; the second from",
-         "* the first one's last point (alterparam in the control section)"]
+def ics(nodes):
+    """.ic on every storage pair through params (sa<i>, sb<i>) that the control section sets.
+    .ic holds the pair only during a transient's operating point and releases it at the first
+    time point. Not .nodeset: the whole macro's operating point needs ngspice's gmin stepping,
+    which drops nodesets and leaves the cells at their metastable point (Q = QB)."""
+    L = ["* storage nodes held during each transient's operating point only (.ic): the first",
+         "* transient starts from Q = 0 in every pair; the later ones from the last point of the",
+         "* one before (alterparam in the control section)"]
     for i, (a, b) in enumerate(nodes):
         L.append(f".param sa{i}=0 sb{i}={{vdd}}")
-        L.append(f".nodeset v({a})={{sa{i}}} v({b})={{sb{i}}}")
+        L.append(f".ic v({a})={{sa{i}}} v({b})={{sb{i}}}")
     return L
 
 
-def carry(nodes, n_phases_after=2):
-    """Control lines: read the last point of every storage node into the nodeset params,
+def carry(nodes, n_phases_after=2, n_phase_before=1):
+    """Control lines: read the last point of every storage node into the .ic params,
     switch the stimulus to the next phase and reset (re-parse with the new values)."""
     L = ["set pcarry = $curplot", "let nl = length(time) - 1"]
     for i, (a, b) in enumerate(nodes):
         L += [f"let x = v({a})[nl]", f"alterparam sa{i} = $&x",
               f"let x = v({b})[nl]", f"alterparam sb{i} = $&x"]
-    L += ["alterparam ph1 = 0", f"alterparam ph{n_phases_after} = 1", "reset"]
+    L += [f"alterparam ph{n_phase_before} = 0", f"alterparam ph{n_phases_after} = 1", "reset"]
     return L
 
 
-def carry_check(nodes):
-    """Control lines (run in the second transient's plot): each pair kept its side."""
-    L = ["let ce = 0"]
+def carry_check(nodes, at_end=False):
+    """Control lines (run in a later transient's plot): each pair kept the side it had at the
+    end of the transient before ({$pcarry}); at its first point, or with at_end at its last."""
+    L = ["let ce = 0", "let nc = length(time) - 1"]
+    k = "nc" if at_end else "0"
     for a, b in nodes:
         L.append(f"let ce = ce + (({{$pcarry}}.v({a})[{{$pcarry}}.nl] gt {{$pcarry}}.v({b})[{{$pcarry}}.nl])"
-                 f" ne (v({a})[0] gt v({b})[0]))")
+                 f" ne (v({a})[{k}] gt v({b})[{k}]))")
     L.append('echo "carry_errors = $&ce"')
     return L

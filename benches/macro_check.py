@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
 """Measurement of the whole-macro function bench (benches/macro_function.sp).
 
-Reads the two transients that the deck wrote (p1.txt, p2.txt: ngspice wrdata with one time
-column and a header of vector names) from $SIGNOFF_DIR, or from the folder given as the first
-argument, and prints:
+Reads the transient that the deck wrote (mf.txt: ngspice wrdata with one time column and a
+header of vector names; phase 2 starts at benches/macro_sched.py's P2_T0) from $SIGNOFF_DIR, or
+from the folder given as the first argument, and prints:
   correct_bits    bits read back equal to what was written, over the two full reads
                   (the checkerboard in phase 1, its inverse after wake-up): 512 when all right.
                   A read counts only if READY was high before its edge; a Q sample that is
                   not a clean logic level (between 30% and 70% of VDD) counts as wrong.
   t_wake_ns       PD falling (50%) to READY rising (50%), phase 2.
+  vret_mv         VDDA at P2_T0 (the DC retention point at the start of the 200 ns), and
+  vddp_ret_mv     VDDP there (the collapsed periphery rail the wake-up starts from).
   wl_wake_max_mv  the highest word-line voltage from PD falling to just before the first read
                   edge after wake-up (design review DR-4).
+  i_wake_peak_ma  the peak supply current drawn from VDD (VVDD's branch current, negative while
+                  it supplies) from PD falling to READY rising: the wake in-rush (DR-3).
 VDD is taken as the high level of CLK (its largest value in the file).
 Any missing file, vector or crossing is an error (exit status 1), never a figure.
 """
@@ -99,32 +103,41 @@ def count_bits(d, reads, vdd, path="data"):
 
 
 def measure(folder):
-    p1 = os.path.join(folder, "p1.txt")
-    p2 = os.path.join(folder, "p2.txt")
-    d1, d2 = read_wrdata(p1), read_wrdata(p2)
-    vdd = float(max(vec(d1, "clk", p1).max(), vec(d2, "clk", p2).max()))
+    path = os.path.join(folder, "mf.txt")
+    d = read_wrdata(path)
+    t = vec(d, "time", path)
+    vdd = float(vec(d, "clk", path).max())
     if not 0.5 < vdd < 2.0:
         raise MeasureError(f"CLK high level {vdd:g} V is not a supply voltage")
+    t0 = S.P2_T0
+    if t[-1] < (t0 + S.P2_STOP - 1.0) * 1e-9:
+        raise MeasureError(f"{path}: the run ends at {t[-1]:g} s, before phase 2 does")
     r1 = [(e, s, w, x) for ph, e, s, w, x in S.reads() if ph == 1]
-    r2 = [(e, s, w, x) for ph, e, s, w, x in S.reads() if ph == 2]
-    c1 = count_bits(d1, r1, vdd, p1)
-    c2 = count_bits(d2, r2, vdd, p2)
-    t2 = vec(d2, "time", p2)
-    t_pd = crossing(t2, vec(d2, "pd", p2), vdd / 2, rising=False)
-    t_ready = crossing(t2, vec(d2, "ready", p2), vdd / 2, rising=True, after=t_pd)
-    t_end = (S.p2_edge(S.P2_READ0) - 0.1) * 1e-9
+    r2 = [(t0 + e, t0 + s, w, x) for ph, e, s, w, x in S.reads() if ph == 2]
+    c1 = count_bits(d, r1, vdd, path)
+    c2 = count_bits(d, r2, vdd, path)
+    t_pd = crossing(t, vec(d, "pd", path), vdd / 2, rising=False, after=t0 * 1e-9)
+    t_ready = crossing(t, vec(d, "ready", path), vdd / 2, rising=True, after=t_pd)
+    t_end = (t0 + S.p2_edge(S.P2_READ0) - 0.1) * 1e-9
     if t_end <= t_pd:
         raise MeasureError("the first read edge is before PD falls")
-    win = (t2 >= t_pd) & (t2 <= t_end)
+    win = (t >= t_pd) & (t <= t_end)
     if not np.any(win):
         raise MeasureError("no point between PD falling and the first read")
-    wl_max = max(float(vec(d2, f"xdut.wl{r}", p2)[win].max()) for r in range(16))
+    wl_max = max(float(vec(d, f"xdut.wl{r}", path)[win].max()) for r in range(16))
+    wake = (t >= t_pd) & (t <= t_ready)
+    if not np.any(wake):
+        raise MeasureError("no point between PD falling and READY rising")
+    i_peak = float(-vec(d, "vvdd#branch", path)[wake].min())
     return {
         "correct_bits": c1 + c2,
         "correct_bits_read1": c1,
         "correct_bits_read2": c2,
         "t_wake_ns": (t_ready - t_pd) * 1e9,
         "wl_wake_max_mv": wl_max * 1e3,
+        "i_wake_peak_ma": i_peak * 1e3,
+        "vret_mv": sample(t, vec(d, "xdut.vdda", path), t0 * 1e-9) * 1e3,
+        "vddp_ret_mv": sample(t, vec(d, "xdut.vddp", path), t0 * 1e-9) * 1e3,
     }
 
 

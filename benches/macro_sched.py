@@ -1,11 +1,15 @@
 """Schedule of the whole-macro function bench (benches/macro_function.sp), shared by the
 deck's writer (benches/gen_macro_function.py) and its measurement (benches/macro_check.py).
 
-Phase 1 (first transient): reset, write a checkerboard to all 16 words, read it back, write
-its inverse, raise PD, run CLK 5 more cycles, hold it low.
-Phase 2 (second transient, from the DC retention point with the written state carried over):
-retention for 200 ns with CLK low, PD falls, CLK runs; until READY the inputs would write
-(CEN = WEN = 0, A = 5, D = 0x5A5A); from the first edge after READY, read all 16 words.
+One transient in three parts:
+Phase 1: reset, write a checkerboard to all 16 words, read it back, write its inverse, raise
+PD, run CLK 5 more cycles, hold it low.
+Settling (SETTLE ns, from P1_STOP): retention with CLK low and the wake-up's inputs static;
+VDDA falls onto its DC retention point and VDDP, the bitlines and the periphery's registers
+float down to theirs.
+Phase 2 (from P2_T0 = P1_STOP + SETTLE; its times below are counted from P2_T0): retention
+held 200 ns more, PD falls, CLK runs; until READY the inputs would write (CEN = WEN = 0,
+A = 5, D = 0x5A5A); from the first edge after READY, read all 16 words.
 Times in ns. CLK period 20 ns (50 MHz), high 10 ns; inputs change 1 ns after CLK falls.
 """
 
@@ -26,7 +30,8 @@ P1_CLK_AFTER_PD = 5           # CLK cycles after PD rises, then CLK held low
 P1_LAST_EDGE = P1_PD_EDGE + P1_CLK_AFTER_PD
 P1_STOP = P1_FIRST_EDGE + PERIOD * P1_LAST_EDGE + 30.0
 
-# ---- phase 2
+# ---- settling, then phase 2
+SETTLE = 500000.0             # 500 us in retention before the 200 ns that the row holds
 P2_PD_FALL = 200.0            # retention held 200 ns from the DC retention point
 P2_FIRST_EDGE = 205.0         # CLK runs from here: CLK rises at 205 + 20 j
 P2_WAKE_WORD = 5              # inputs during wake: a write of P2_WAKE_DATA to word 5
@@ -35,6 +40,8 @@ P2_READY_EDGE = 2             # expected: READY rises at the third edge after PD
 P2_READ0 = P2_READY_EDGE + 1  # first read: the first edge after READY
 P2_LAST_EDGE = P2_READ0 + WORDS
 P2_STOP = P2_FIRST_EDGE + PERIOD * P2_LAST_EDGE + 5.0
+P2_T0 = P1_STOP + SETTLE      # phase 2's time origin in the transient
+STOP = P2_T0 + P2_STOP
 
 
 def p1_edge(k):
@@ -74,7 +81,8 @@ def p2_ops():
 
 
 def reads():
-    """[(phase, edge time, sample time, word, expected data)] over the two full reads.
+    """[(phase, edge time, sample time, word, expected data)] over the two full reads
+    (phase 2's times counted from P2_T0).
     Q of a read at edge t is sampled 0.5 ns before the next edge (it holds until then)."""
     out = []
     for w in range(WORDS):

@@ -18,6 +18,11 @@ def test_good_case_known_answers():
     assert f["correct_bits"] == 512
     assert f["t_wake_ns"] == pytest.approx(45.0, abs=1e-6)  # PD 50% at 202.5, READY at 247.5
     assert f["wl_wake_max_mv"] == pytest.approx(100.0, abs=1e-6)  # not WL7's 900 mV after wake
+    # drawn from VDD in the wake window: 0.3 mA, not the reads' 2 mA nor the 1 mA of opposite sign
+    assert f["i_wake_peak_ma"] == pytest.approx(0.3, abs=1e-9)
+    # read at phase 2's origin, not in phase 1 (1.2 V both) nor after wake
+    assert f["vret_mv"] == pytest.approx(800.0, abs=1e-6)
+    assert f["vddp_ret_mv"] == pytest.approx(300.0, abs=1e-6)
 
 
 def test_wrong_and_unclean_bits_are_not_counted():
@@ -48,6 +53,8 @@ def test_garbled_and_missing_fail():
         M.measure(os.path.join(CASES, "garbled"))
     with pytest.raises(M.MeasureError):
         M.measure(os.path.join(CASES, "missing"))
+    with pytest.raises(M.MeasureError, match="before phase 2"):
+        M.measure(os.path.join(CASES, "short"))
     r = subprocess.run([sys.executable, os.path.join(HERE, "..", "benches", "macro_check.py"),
                         os.path.join(CASES, "missing")], capture_output=True, text=True)
     assert r.returncode != 0 and "correct_bits" not in r.stdout
