@@ -28,3 +28,32 @@ def solve(objective, constraints, lo, hi, x0=None, tol=1e-10):
         raise GPError(f"GP not solved: {res.message}; worst constraint {worst:.6f}")
     return x, {"objective": float(objective(x)), "iterations": int(res.nit),
                "active": [n for n, g in constraints if g(x) > 1 - 1e-4]}
+
+
+def closest(constraints, lo, hi, x0=None, tol=1e-10):
+    """When no point meets every constraint: the sizes that minimise the worst one,
+    min over x of max_j g_j(x) (a GP itself: min t subject to g_j / t <= 1). Returns
+    (x, worst g)."""
+    lo = np.asarray(lo, float)
+    hi = np.asarray(hi, float)
+    ylo, yhi = np.log(lo), np.log(hi)
+    y0 = (ylo + yhi) / 2 if x0 is None else np.log(np.asarray(x0, float))
+    t0 = max(float(np.log(g(np.exp(y0)))) for _, g in constraints) + 1e-3
+    cons = [{"type": "ineq", "fun": (lambda z, g=g: z[-1] - np.log(g(np.exp(z[:-1]))))}
+            for _, g in constraints]
+    res = minimize(lambda z: z[-1], np.append(y0, t0), method="SLSQP",
+                   bounds=list(zip(ylo, yhi)) + [(None, None)], constraints=cons,
+                   options={"ftol": tol, "maxiter": 500})
+    x = np.exp(res.x[:-1])
+    return x, max(g(x) for _, g in constraints)
+
+
+def best_alone(g, lo, hi, tol=1e-10):
+    """The smallest value of one constraint g over the box, alone (log-convex: global)."""
+    lo = np.asarray(lo, float)
+    hi = np.asarray(hi, float)
+    ylo, yhi = np.log(lo), np.log(hi)
+    res = minimize(lambda y: np.log(g(np.exp(y))), (ylo + yhi) / 2, method="L-BFGS-B",
+                   bounds=list(zip(ylo, yhi)), options={"ftol": tol, "maxiter": 500})
+    x = np.exp(res.x)
+    return x, float(g(x))

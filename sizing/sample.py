@@ -1,19 +1,23 @@
 """ngspice samples of the bitcell's margins for many sizes at once.
 
-Each deck holds one instance per design (or per mismatch sample), all swept by shared sources,
-so one DC sweep gives every design's curve. Decks carry their own header: the kit's
+The read and hold decks hold one instance per design (or per mismatch sample), all swept by
+shared sources, so one DC sweep gives every design's curve (their forced curves have no jump).
+The write trip and the retention point run one design a deck: a cell that flips, or one design's
+convergence trouble, re-solves the whole matrix and moved other designs' states when batched
+(docs/failures.md). A mismatch sample of those decks draws with its own seed (seed + offset +
+sample). Decks carry their own header: the kit's
 cornerMOSlv.lib section (mos_ss, or mos_ss_mismatch with a fixed .option seed), temperature and
-{vdd}; the OSDI lines come from the kit's .spiceinit, copied beside the deck. At most two
-ngspice processes run at once.
+{vdd}; the OSDI lines come from the kit's .spiceinit, copied beside the deck. At most MAX_JOBS
+ngspice processes run at once (environment SIZING_JOBS, default 3), each on one thread.
 
 Figures per design (mV, uA), the same definitions as the margin benches:
   rnm   read butterfly (WL on, bitlines at VDD), largest square in the smaller lobe
   wm    bitline trip voltage (WL on, one bitline swept down)
   hnm   hold butterfly (WL off) at the corner's DC retention VDDA
-  vret  that VDDA: the power gate in retention (xschem/power_gate.sch) feeding 256 cells of the
-        design. For the sampled sizes the 256 cells are one cell whose six kit devices carry
-        m=256 (at nominal the same currents as 256 cells holding any pattern; under mismatch
-        the kit's sigma/sqrt(m) is the average over the cells).
+  vret  that VDDA: the power gate in retention (xschem/power_gate.sch) feeding the hold bench's
+        array as its equivalent (array_equivalent: the 16 checkerboard columns as one column of
+        m=16 kit devices, two cells of m=128), the same circuit at nominal, reached as the
+        hold bench reaches it (written states forced, released, then the array header off).
   iread read current (WL on, BL and BLB at VDD), the cell holding Q = 1: current into BLB.
 At nominal the cell is symmetric, so one half of each butterfly and one side of the write are
 swept and mirrored; with mismatch both halves and both sides are swept, and wm is the worse side.
@@ -44,7 +48,8 @@ CORNERS = {
 }
 SAMPLED = ("ss_cold", "sf_cold", "ff_hot", "fs_hot")
 IREAD_HOT = {"ss_hot": ("ss", 125), "sf_hot": ("sf", 125)}
-MAX_JOBS = 2
+MAX_JOBS = int(os.environ.get("SIZING_JOBS", "3"))
+VRET_CHUNK = 1
 
 
 class SampleError(RuntimeError):
@@ -81,19 +86,96 @@ def sized_cell():
     body = "\n".join(out)
     if body.count("{wpu}") != 2 or body.count("{wpd}") != 2 or body.count("{wpg}") != 2:
         raise SampleError("bitcell.spice: expected two each of MPU, MPD, MPG devices")
-    # the array of 256 cells as one cell of m=256 kit devices, holding Q = 1
-    arr = []
-    for line in out:
-        if line.lower().startswith(".subckt bitcell_s "):
-            arr.append(".subckt leak256 VDDA VSS wpu=0.15u lpu=0.13u wpd=0.4u lpd=0.13u wpg=0.26u lpg=0.13u")
-        elif re.match(r"^XMP", line, re.I):
-            line = re.sub(r"\bm=\S+", "m=256", line)
-            arr.append(line.replace(" WL ", " VSS "))
-        elif line.startswith("*"):
+    return body + "\n" + array_equivalent(out) + "\n"
+
+
+STDCELL = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def _subckts(path):
+    """{name: (ports, body lines)} of the .subckt definitions in a netlist file."""
+    try:
+        text = open(path).read()
+    except OSError:
+        raise SampleError(f"{path} missing: run make netlists") from None
+    out, cur = {}, None
+    for line in text.splitlines():
+        w = line.split()
+        if not w or line.startswith("*"):
             continue
+        if w[0].lower() == ".subckt":
+            cur = (w[1].lower(), [p.upper() for p in w[2:]], [])
+        elif w[0].lower() == ".ends" and cur:
+            out[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur:
+            cur[2].append(line)
+    return out
+
+
+def _flat(defs, name, nets, prefix, m):
+    """The devices of subcircuit name, flattened, with kit MOS devices carrying m = m.
+
+    nets: {port: net}; internal nets become prefix + net. A subcircuit instance in the body is
+    flattened from defs (the project's leaves and the kit's standard cells)."""
+    if name not in defs:
+        raise SampleError(f"array equivalent: no subcircuit {name}")
+    ports, body = defs[name]
+    lines = []
+    for line in body:
+        w = line.split()
+        inst = w[0]
+        if not inst.upper().startswith("X"):
+            raise SampleError(f"array equivalent: {name}: unexpected line {line[:40]}")
+        names = [t for t in w[1:] if "=" not in t]
+        params = [t for t in w[1:] if "=" in t]
+        model, conns = names[-1], names[:-1]
+        mapped = [nets.get(c.upper(), prefix + c.upper()) for c in conns]
+        if model.lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            params = [t for t in params if not t.lower().startswith("m=")] + [f"m={m}"]
+            lines.append(" ".join([f"X{prefix}{inst[1:]}"] + mapped + [model] + params))
         else:
-            arr.append(line)
-    return body + "\n" + "\n".join(arr) + "\n"
+            sub_ports = defs.get(model.lower(), (None,))[0]
+            if sub_ports is None or len(sub_ports) != len(mapped):
+                raise SampleError(f"array equivalent: {name}: cannot flatten {inst} ({model})")
+            lines += _flat(defs, model.lower(), dict(zip(sub_ports, mapped)), f"{prefix}{inst[1:]}_", m)
+    return lines
+
+
+def array_equivalent(cell_lines):
+    """.subckt arr_eq VDD VDDP VDDA VSS: the array of the hold bench in retention, 16 columns as one.
+
+    The hold bench's array (spice/array.spice) holds a checkerboard with every word line low,
+    PRE_N at VDDP, DIN, WE and SAE low and WLOFF at VDD. Each of its 16 columns has, on BL, 8 cells
+    holding Q = 1 and 8 holding Q = 0, and the same precharge, write driver and sense amplifier:
+    at nominal the 16 columns are the same circuit. Here one column stands for them: one cell
+    holding Q = 1 and one holding Q = 0 whose kit devices carry m = 128, and the column's
+    periphery (xschem precharge, write_driver, sense_amp, the kit's NAND2 inside) flattened with
+    m = 16 on each kit device. Under mismatch the kit's sigma / sqrt(m) is the average over those
+    devices. The power gate is instanced beside it, as in the bench."""
+    defs = {}
+    defs.update(_subckts(STDCELL))
+    for leaf in ("precharge", "write_driver", "sense_amp"):
+        defs.update(_subckts(os.path.join(ROOT, "build", "xschem", leaf + ".spice")))
+    arr = [".subckt arr_eq VDD VDDP VDDA VSS wpu=0.15u lpu=0.13u wpd=0.4u lpd=0.13u wpg=0.26u lpg=0.13u"]
+    for tag in ("A", "C"):     # A holds Q = 1, C holds Q = 0 (nodesets in deck_vret)
+        for line in cell_lines:
+            if re.match(r"^XMP", line, re.I):
+                w = line.split()
+                nodes = {"BL": "BL", "BLB": "BLB", "WL": "VSS", "VDDA": "VDDA", "VSS": "VSS",
+                         "Q": "Q" + tag, "QB": "QB" + tag}
+                conn = [nodes[t.upper()] for t in w[1:5]]
+                rest = [t for t in w[5:] if not t.lower().startswith("m=")] + ["m=128"]
+                arr.append(" ".join([w[0] + tag] + conn + rest))
+    nets = {"BL": "BL", "BLB": "BLB", "PRE_N": "VDDP", "VDDP": "VDDP", "VSS": "VSS",
+            "DIN": "VSS", "WE": "VSS", "WLOFF": "VDD", "SAE": "VSS"}
+    arr += _flat(defs, "precharge", nets, "PRE_", 16)
+    arr += _flat(defs, "write_driver", nets, "WD_", 16)
+    arr += _flat(defs, "sense_amp", nets, "SA_", 16)
+    arr.append(".ends arr_eq")
+    if sum(1 for l in arr if " m=128" in l) != 12:
+        raise SampleError("array equivalent: expected 12 cell devices")
+    return "\n".join(arr)
 
 
 def _params(x):
@@ -110,7 +192,8 @@ def _run(folder, name, deck):
         rc = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
                             stderr=subprocess.STDOUT, env=env).returncode
     text = open(os.path.join(folder, name + ".log")).read()
-    bad = [l for l in text.splitlines() if re.search(r"\berror\b|singular|aborted|too small", l, re.I)]
+    bad = [l for l in text.splitlines()
+           if re.search(r"\berror\b|singular|aborted|too small", l, re.I)]
     if rc != 0 or bad:
         raise SampleError(f"{folder}/{name}: ngspice failed ({rc}): {bad[:3]}")
 
@@ -143,22 +226,21 @@ def deck_read(xs, hdr, both):
     return "\n".join(lines + ctl) + "\n"
 
 
-def deck_write(xs, hdr, both):
-    n = len(xs)
+def deck_write(x, hdr, both):
+    """One design alone: the trip is where the cell flips, a jump that the DC sweep's Newton
+    meets with gmin stepping, which with many instances in one matrix re-solves every cell and
+    flips cells that had not reached their own trip (seen: fs_hot 647 mV for five designs whose
+    own trips are 338 to 582 mV)."""
     top = 3 if both else 1
-    lines = ["* write trip and read current, one instance a design", hdr, sized_cell(),
+    lines = ["* write trip and read current of one design", hdr, sized_cell(),
              "VDDG VDDG 0 {vdd}", "VT T 0 0",
              "BBL BL 0 V = pwl(v(T), 0, {vdd}, 1, 0, 2, {vdd}, 3, {vdd})",
-             "BBLB BLB 0 V = pwl(v(T), 0, {vdd}, 2, {vdd}, 3, 0)"]
-    for k, x in enumerate(xs):
-        lines.append(f"X{k} BL BLB{k} VDDG VDDG 0 Q{k} QB{k} bitcell_s {_params(x)}")
-        lines.append(f"VIB{k} BLB BLB{k} 0")
-        lines.append(f".nodeset v(q{k})={{vdd}} v(qb{k})=0")
-    vec = " ".join(f"v(q{k}) v(qb{k})" for k in range(n))
-    cur = " ".join(f"i(vib{k})" for k in range(n))
-    ctl = [".control", "set num_threads=1", "op", f"wrdata iread.txt {cur}",
-           f"save v(bl) v(blb) {vec}", f"dc VT 0 {top} 0.002", "wrdata trip_bl.txt v(bl) v(blb)",
-           f"wrdata trip.txt {vec}", ".endc", ".end"]
+             "BBLB BLB 0 V = pwl(v(T), 0, {vdd}, 2, {vdd}, 3, 0)",
+             f"X0 BL BLB0 VDDG VDDG 0 Q0 QB0 bitcell_s {_params(x)}",
+             "VIB0 BLB BLB0 0", ".nodeset v(q0)={vdd} v(qb0)=0"]
+    ctl = [".control", "set num_threads=1", "op", "wrdata iread.txt i(vib0)",
+           "save v(bl) v(blb) v(q0) v(qb0)", f"dc VT 0 {top} 0.001",
+           "wrdata trip.txt v(bl) v(blb) v(q0) v(qb0)", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
 
@@ -174,15 +256,44 @@ def deck_iread(xs, hdr):
 
 
 def deck_vret(xs, hdr):
-    lines = ["* DC retention point: power gate in retention and 256 cells, one system a design",
-             hdr, sized_cell(), f".include {ROOT}/build/xschem/power_gate.spice", "VVDD VDD 0 {vdd}"]
+    """The DC retention point by continuation, as the hold bench reaches it: one DC sweep of TS,
+    each point starting from the last. TS from -1 to 0: header on (VDDA at VDD), each storage
+    node pulled to its written value by a conductance falling from 10 mS to 0 (the nodesets
+    alone were lost at ss_cold, where the first operating point needs gmin stepping and ends
+    with the cells at their metastable point); TS from 0 to 1 takes the array header's gate to
+    VDD (clamped for the last points). VDDA at the last point is the retention point."""
+    lines = ["* DC retention point: power gate in retention and the array's equivalent, one system a design",
+             hdr, sized_cell(), f".include {ROOT}/build/xschem/power_gate.spice", "VVDD VDD 0 {vdd}",
+             "VTS TS 0 0", "BSA SA 0 V = min(max(v(ts), 0), 1) * v(vdd)"]
     for k, x in enumerate(xs):
-        lines.append(f"XPG{k} VDD VDD VDD VDD VDDP{k} VDDA{k} power_gate")
-        lines.append(f"XA{k} VDDA{k} 0 leak256 {_params(x)}")
-        lines.append(f".nodeset v(xa{k}.q)={{vdd}} v(xa{k}.qb)=0")
+        lines.append(f"XPG{k} VDD VDD VDD SA VDDP{k} VDDA{k} power_gate")
+        lines.append(f"XA{k} VDD VDDP{k} VDDA{k} 0 arr_eq {_params(x)}")
+        lines.append(f".nodeset v(xa{k}.qa)={{vdd}} v(xa{k}.qba)=0 v(xa{k}.qc)=0 v(xa{k}.qbc)={{vdd}}")
+        # the written states, forced for TS < 0 (10 mS at TS = -1, falling to 0 at TS = 0)
+        for node, one in (("qa", True), ("qba", False), ("qc", False), ("qbc", True)):
+            to = f"v(xa{k}.{node}) - v(vdda{k})" if one else f"v(xa{k}.{node})"
+            lines.append(f"BF{node}{k} xa{k}.{node} 0 I = max(0, -v(ts)) * 1e-2 * ({to})")
     vec = " ".join(f"v(vdda{k})" for k in range(len(xs)))
-    ctl = [".control", "set num_threads=1", "op", f"wrdata vret.txt {vec}", ".endc", ".end"]
+    held = " ".join(f"v(xa{k}.qa) v(xa{k}.qba) v(xa{k}.qc) v(xa{k}.qbc)" for k in range(len(xs)))
+    ctl = [".control", "set num_threads=1", f"save {vec} {held}", "dc VTS -1 1.04 0.02",
+           f"wrdata vret.txt {vec}", f"wrdata vret_held.txt {held}", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
+
+
+def _vret(folder, n):
+    """VDDA (V) at the sweep's last point for each design; nan where a cell of the equivalent
+    holds no state (|Q - QB| under half of VDDA at some point), as the hold bench refuses."""
+    v = _table(os.path.join(folder, "vret.txt"), n)
+    h = _table(os.path.join(folder, "vret_held.txt"), 4 * n)
+    out = v[-1].copy()
+    for k in range(n):
+        qa, qba, qc, qbc = (h[:, 4 * k + j] for j in range(4))
+        # a state, either one, as the hold bench checks: at nominal a cell leaks the same in
+        # both, and the operating point at the start may not take the nodeset's
+        ok = np.all(np.abs(qa - qba) > 0.5 * v[:, k]) and np.all(np.abs(qbc - qc) > 0.5 * v[:, k])
+        if not ok:
+            out[k] = np.nan
+    return out
 
 
 def deck_hold(xs, vret, hdr, both):
@@ -224,23 +335,20 @@ def _butterflies(folder, stem, n, both, limit=None):
     return out
 
 
-def _trips(folder, n, both):
-    bl = np.loadtxt(os.path.join(folder, "trip_bl.txt"), ndmin=2)
-    t, vbl, vblb = bl[:, 0], bl[:, 1], bl[:, 3]
-    v = _table(os.path.join(folder, "trip.txt"), 2 * n)
-    out = np.full(n, np.nan)
+def _trip(folder, both):
+    """Write margin (mV) of the one design in folder/trip.txt; nan when the cell does not write."""
+    a = _table(os.path.join(folder, "trip.txt"), 4)
+    bl, blb, q, qb = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
+    t = np.loadtxt(os.path.join(folder, "trip.txt"), ndmin=2)[:, 0]
     p1 = t <= 1.0 + 1e-9
     p3 = t >= 2.0 - 1e-9
-    for k in range(n):
-        q, qb = v[:, 2 * k], v[:, 2 * k + 1]
-        try:
-            w = trip_voltage(vbl[p1], q[p1], qb[p1])
-            if both:
-                w = min(w, trip_voltage(vblb[p3], qb[p3], q[p3]))
-            out[k] = 1000.0 * w
-        except MeasureError:
-            out[k] = np.nan
-    return out
+    try:
+        w = trip_voltage(bl[p1], q[p1], qb[p1])
+        if both:
+            w = min(w, trip_voltage(blb[p3], qb[p3], q[p3]))
+    except MeasureError:
+        return np.nan
+    return 1000.0 * w
 
 
 def _iread(folder, n):
@@ -257,13 +365,29 @@ def corner_jobs(xs, corner, work, seed=None):
     n = len(xs)
     _run(folder, "read", deck_read(xs, hdr, both))
     rnm = _butterflies(folder, "read", n, both)
-    _run(folder, "write", deck_write(xs, hdr, both))
-    wm = _trips(folder, n, both)
-    iread = _iread(folder, n)
-    _run(folder, "vret", deck_vret(xs, header(process, temp, None if seed is None else seed + 7)))
-    vret = _table(os.path.join(folder, "vret.txt"), n)[0]
-    _run(folder, "hold", deck_hold(xs, vret, hdr, both))
-    hnm = _butterflies(folder, "hold", n, both, limit=vret)
+    wm, iread = np.full(n, np.nan), np.full(n, np.nan)
+    for k, x in enumerate(xs):
+        # a mismatch sample k draws with seed + k: one instance a run, each its own draw
+        sub = os.path.join(folder, "write", str(k))
+        _run(sub, "write", deck_write(x, header(process, temp, None if seed is None else seed + 100 + k), both))
+        wm[k] = _trip(sub, both)
+        iread[k] = _iread(sub, 1)[0]
+    # the retention point one design (one sample) a run: all designs in one deck (about 12000
+    # devices) ran for minutes without an end, and at ss_cold even 12 designs in one deck fail
+    # gmin and source stepping (one design's trouble re-solves them all); one takes under 1 s
+    vret = np.full(n, np.nan)
+    for i in range(0, n, VRET_CHUNK):
+        sub = os.path.join(folder, "vret", str(i // VRET_CHUNK))
+        part = xs[i:i + VRET_CHUNK]
+        _run(sub, "vret", deck_vret(part, header(process, temp, None if seed is None else seed + 7 + i)))
+        vret[i:i + len(part)] = _vret(sub, len(part))
+    # a design whose equivalent holds no state has no hold margin: nan (dropped from a fit, a
+    # failed sample in a mismatch check); its butterfly is swept at VDD only to keep the deck
+    lost = ~np.isfinite(vret)
+    vsweep = np.where(lost, VDD, vret)
+    _run(folder, "hold", deck_hold(xs, vsweep, hdr, both))
+    hnm = _butterflies(folder, "hold", n, both, limit=vsweep)
+    hnm[lost] = np.nan
     return {"rnm": rnm, "wm": wm, "hnm": hnm, "vret": 1000.0 * vret, "iread": iread}
 
 
@@ -275,7 +399,7 @@ def iread_job(xs, cond, work):
 
 
 def sample_all(xs, work, corners=SAMPLED, hot=tuple(IREAD_HOT), seed=None):
-    """Runs every corner (two ngspice at once); returns {corner: {figure: array}}."""
+    """Runs every corner (MAX_JOBS ngspice at once); returns {corner: {figure: array}}."""
     res = {}
     with cf.ThreadPoolExecutor(max_workers=MAX_JOBS) as pool:
         futs = {pool.submit(corner_jobs, xs, c, work, seed): c for c in corners}

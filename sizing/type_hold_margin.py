@@ -11,49 +11,93 @@ HEAD = """\
 *    the array (spice/array.spice: 256 cells, precharge, write drivers and sense amplifiers) with
 *    every word line low, WLOFF high from VDD, PRE_N at VDDP (precharge off), WE, SAE and data
 *    low. The cells hold a checkerboard (nodesets below: row r, column c holds Q = 1 when r + c is
-*    even). An operating point gives VDDA, the DC retention point, printed as vret_mv.
-* 2. The cell under test XDUT (WL off, bitlines at its supply) is supplied at that VDDA by VCA,
-*    set with alter after step 1, and its hold butterfly is swept from the one instance: sweep 1
-*    forces Q through RFQ, sweep 2 opens RFQ and forces QB through RFQB. The post step
-*    (sizing.butterfly) prints hnm_mv. A run is one mismatch sample: array, power gate and cell
-*    under test each carry their own draw.
+*    even). VDDA's DC retention point is reached by continuation, one DC sweep of TS, each point
+*    starting from the last: for TS from -1 to 0 the header is on (VDDA at VDD) and each storage
+*    node is pulled to its written value through a conductance falling from 10 mS to 0 (BF
+*    sources below; nodesets alone are lost where the first operating point needs gmin
+*    stepping, as at ss_cold, and leave cells at their metastable point, which pulls VDDA down
+*    by hundreds of mV); for TS from 0 to 1 the array header's gate SLEEP_A goes to VDD (clamped
+*    there from TS = 1). VDDA at TS = 1.04 is the DC retention point, printed as vret_mv. Every
+*    cell of the array must hold a state over the sweep (|Q - QB| above half of VDDA);
+*    otherwise no butterfly is written and the post step fails.
+* 2. The cell under test XDUT (WL off, bitlines at its supply) is supplied by EVCA, a copy of
+*    VDDA that draws nothing from it, and its hold butterfly is swept from the one instance in
+*    the same DC sweep, so no point starts from scratch (a second sweep's first operating point
+*    of the whole array stalled in gmin stepping for over ten minutes on some samples): Q is held
+*    at 0 through 1 ohm (BFQ) until TS = 1.1, then forced from 0 to VCA over TS 1.1 to 2.1
+*    (curve A, 51 points); over TS 2.1 to 2.2 the force moves from Q to QB (held at 0, the state
+*    the cell holds there); QB is forced from 0 to VCA over TS 2.2 to 3.2 (curve B). Steps are
+*    VCA / 50 (about 19 mV; the post step's monotone cubics lose under 1 mV at 20 mV). The post
+*    step (sizing.butterfly) prints hnm_mv. A run is one mismatch sample: array, power gate and
+*    cell under test each carry their own draw.
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/power_gate.spice
 .include ../spice/array.spice
 
 VVDD VDD 0 {vdd}
-XPG VDD VDD VDD VDD VDDP VDDA power_gate
+XPG VDD VDD VDD SA VDDP VDDA power_gate
+VTS TS 0 -1
+BSA SA 0 V = min(max(v(ts), 0), 1) * v(vdd)
 XARR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 VDDA VDDP 0 array
 """
 
-TAIL = """
+MID = """
 XDUT VCA VCA 0 VCA 0 Q QB bitcell
-VCA VCA 0 {vdd}
-VFQ FQ 0 0
-VFQB FQB 0 0
-RFQ FQ Q 1
-RFQB FQB QB 1e12
+EVCA VCA 0 VDDA 0 1
+BFQ Q 0 I = max(0, min(1, (2.2 - v(ts)) / 0.1)) * (v(q) - min(max(v(ts) - 1.1, 0), 1) * v(vca))
+BFQB QB 0 I = max(0, min(1, (v(ts) - 2.1) / 0.1)) * (v(qb) - min(max(v(ts) - 2.2, 0), 1) * v(vca))
 
 .control
 set num_threads=1
-op
-let vret = v(vdda)
+"""
+
+# points: TS = -1 + 0.02 i; i = 102 is TS = 1.04, curve A is i = 105 to 155, curve B 160 to 210
+# (each written with its own slice as the scale: wrdata runs to the plot scale's length)
+TAIL = """\
+save v(q) v(qb)
+dc VTS -1 3.2 0.02
+if length(v(vdda)) ne 211
+  echo hold_margin: the sweep did not reach its end
+  quit 1
+end
+let vret = v(vdda)[102]
 let vret_mv = 1000 * vret
 print vret_mv
-set vretv = "$&vret"
-alter VCA $vretv
-save v(q) v(qb)
-dc VFQ 0 $vretv 0.02
-wrdata butterfly_a.txt v(q) v(qb)
-alter RFQ 1e12
-alter RFQB 1
-dc VFQB 0 $vretv 0.02
-wrdata butterfly_b.txt v(q) v(qb)
+let held = 1
+"""
+
+BUTTERFLY = """\
+if held = 1
+  let qa = v(q)[105,155]
+  let qba = v(qb)[105,155]
+  setscale qa
+  wrdata butterfly_a.txt qa qba
+  let qb2 = v(q)[160,210]
+  let qbb = v(qb)[160,210]
+  setscale qb2
+  wrdata butterfly_b.txt qb2 qbb
+else
+  echo hold_margin: a cell of the array lost its state at the retention point
+end
 .endc
 .end
 """
+
+
+def cells():
+    return [(f"xarr.xcol{c}.q{r}", f"xarr.xcol{c}.qb{r}") for c in range(16) for r in range(16)]
+
+
+def saves():
+    nodes = ["v(vdda)"] + [f"v({q}) v({qb})" for q, qb in cells()]
+    return "".join("save " + " ".join(nodes[i:i + 16]) + "\n" for i in range(0, len(nodes), 16))
+
+
+def checks():
+    return "".join(f"let held = held * (vecmin(abs(v({q}) - v({qb}))) gt 0.5 * vret)\n"
+                   for q, qb in cells())
 
 
 def nodesets():
@@ -69,10 +113,23 @@ def nodesets():
     return "\n".join(lines) + "\n"
 
 
+def forces():
+    """The written states forced for TS < 0: I = g (V - V_written), g = 10 mS at TS = -1, 0 from TS = 0."""
+    lines = []
+    for c in range(16):
+        for r in range(16):
+            one = (r + c) % 2 == 0
+            for node, high in ((f"q{r}", one), (f"qb{r}", not one)):
+                n = f"xarr.xcol{c}.{node}"
+                to = f"v({n}) - v(vdda)" if high else f"v({n})"
+                lines.append(f"BF{c}_{node} {n} 0 I = max(0, -v(ts)) * 1e-2 * ({to})")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     with open(os.path.join(root, "benches", "hold_margin.sp"), "w") as fh:
-        fh.write(HEAD + nodesets() + TAIL)
+        fh.write(HEAD + nodesets() + forces() + MID + saves() + TAIL + checks() + BUTTERFLY)
 
 
 if __name__ == "__main__":
