@@ -1,0 +1,63 @@
+"""Tests of the generated whole-macro decks (benches/gen_power.py, benches/gen_dr.py): the
+committed decks are the generators' output, the storage pairs are held by .ic (a nodeset is
+lost in gmin stepping), and the windows and edges are where the bench says."""
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCHES = os.path.join(HERE, "..", "benches")
+sys.path.insert(0, BENCHES)
+import deckgen as G  # noqa: E402
+import gen_power  # noqa: E402
+
+
+def deck(name):
+    with open(os.path.join(BENCHES, f"{name}.sp")) as f:
+        return f.read()
+
+
+def test_power_deck_is_the_generators_output():
+    assert gen_power.deck() == deck("power")
+
+
+def test_power_windows():
+    text = deck("power")
+    # 16 whole cycles of 20 ns, from 0.5 ns before the first access edge (edge 5 at 110 ns);
+    # one transient to 560 ns + 500 us, retention averaged over its last 50 us
+    assert "meas tran iact avg vvdd#branch from=109.5n to=429.5n" in text
+    assert re.search(r"^tran 1n 500560n 0 5u$", text, re.M)
+    assert "meas tran iret avg vvdd#branch from=450560n to=500560n" in text
+    assert "meas tran va find v(xdut.vdda) at=450560n" in text
+
+
+def test_storage_held_by_ic_not_nodeset():
+    pairs = G.storage_nodes()
+    for name in ("power", "entry_edge", "reset_write", "reset_admit"):
+        text = deck(name)
+        assert ".nodeset" not in text, name
+        for a, b in pairs:
+            assert re.search(rf"^\.ic v\({re.escape(a)}\)=\S+ v\({re.escape(b)}\)=", text, re.M), (name, a)
+
+
+def pwl_breaks(text, source):
+    line = next(x for x in text.splitlines() if x.startswith(source + " "))
+    return [float(t) for t in re.findall(r"\s([0-9.]+)n\s", line)]
+
+
+def test_reset_admit_inputs_clear_with_rst_n():
+    text = deck("reset_admit")
+    # RST_N falls 5 ns before the edge at 150 ns, and CEN and D (0xFFFF before) fall at that
+    # instant; WEN and A are 0 from the write of word 0 before
+    assert 145.0 in pwl_breaks(text, "VRST_N1")
+    for src in ["VCEN1"] + [f"VD{i}1" for i in range(16)]:
+        assert 145.0 in pwl_breaks(text, src), src
+    for src in ("VWEN1", "VA01"):
+        assert 145.0 not in pwl_breaks(text, src), src
+    assert "* expect: 230 249.5 0 65535" in text
+
+
+def test_reset_write_cuts_a_write_edge():
+    text = deck("reset_write")
+    assert 130.5 in pwl_breaks(text, "VRST_N1")   # 0.5 ns after the write edge at 130 ns
+    assert len(re.findall(r"^\* expect:", text, re.M)) == 16
