@@ -8,7 +8,8 @@ Reads, in FOLDER:
 - sigma_offset_mv.txt, one number: the sense amplifier's offset sigma, typed into the deck.
 
 The schedule (READS) is the one of benches/access.sp: CLK rises at 130 ns for the read of word 0
-(Q15 goes to 1) and at 150 ns for the read of word 15 (Q15 goes to 0).
+(Q15 goes to 1, right after a write of 0) and at 170 ns for the read of word 15 (Q15 goes to 0,
+right after a write of 1).
 Any missing file, short or garbled table, or a crossing that is not there raises MeasureError;
 the script then prints the reason and exits 1.
 """
@@ -20,8 +21,8 @@ import numpy as np
 VECTORS = ["vdd", "clk", "ready", "vddp", "sae", "bl", "blb"] + [f"q{i}" for i in range(16)]
 FAR_BIT = 15
 # (name, CLK edge search start, end of the cycle's window, value read on every bit)
-READS = [("1", 129e-9, 139.5e-9, 1), ("0", 149e-9, 159.5e-9, 0)]
-DROOP_WINDOW = (90e-9, 170e-9)  # the four accesses
+READS = [("1", 129e-9, 139.5e-9, 1), ("0", 169e-9, 179.5e-9, 0)]
+DROOP_WINDOW = (90e-9, 190e-9)  # the five accesses
 READY_AT = 89e-9                 # READY must be 1 before the first access edge
 
 

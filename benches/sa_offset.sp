@@ -4,7 +4,7 @@ cupram sa_offset: input offset of the sense amplifier on its bitline network, by
 * (WE low), and the 10 fF wire estimate of spice/column.spice on each bitline. The split is set by the
 * bench through 1 kohm (a source impedance standing in for the cell that holds BLB at read): BL at VDD,
 * BLB at VDD - dv. SAE rises at 0.5 ns through a kit inverter; SO is read at 1.6 ns.
-* dv is bisected with alterparam and reset between -80 mV and +80 mV, 10 steps (resolution 0.16 mV).
+* dv is bisected with alterparam and reset between -80 mV and +80 mV, 8 steps (resolution 0.6 mV).
 * The sample's mismatch stays the same across the steps. offset_mv is the split V(BL) - V(BLB) at which
 * SO turns from 0 to 1 (positive: BL must exceed BLB by that much).
 * SO is loaded by its next stage, the output latch (xschem/out_latch.sch), held closed (STROBE low).
@@ -65,6 +65,7 @@ XOL SO off VDD VDD q_out VDD VSS out_latch
 CQ q_out VSS 10f
 
 .control
+set num_threads=1
 save v(so) v(vdd) v(bl) v(blb)
 * plots change with every tran: the search state is kept in shell variables
 set lo = -0.08
@@ -100,7 +101,7 @@ if sov lt $vh
   echo "ERROR: SO = 0 at dv = +80 mV, the offset lies outside the search"
   quit 3
 end
-repeat 10
+repeat 8
   let mid = ($lo + $hi)/2
   set mids = "$&mid"
   alterparam dv = $mids

@@ -26,9 +26,16 @@ def test_nominal_known_answers():
     assert f["split_1_mv"] == pytest.approx(100.0, abs=1e-3)
     assert f["split_0_mv"] == pytest.approx(100.0, abs=1e-3)
     assert f["sense_margin_mv"] == pytest.approx(60.0, abs=1e-3)
-    # the 100 mV dip at 50 ns lies outside the accesses; the 40 mV one at 135 ns is inside
+    assert f["split_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert f["sigma_offset_mv"] == pytest.approx(10.0, abs=1e-9)
+    # the 100 mV dips at 50 and 192 ns lie outside the accesses; the 40 mV one at 135 ns is inside
     assert f["vddp_droop_mv"] == pytest.approx(40.0, abs=1e-3)
     assert f["read_bits_correct"] == 32
+
+
+def test_droop_in_the_last_cycle_counts():
+    f = run("late_droop")
+    assert f["vddp_droop_mv"] == pytest.approx(70.0, abs=1e-3)
 
 
 def test_worst_in_the_other_order():
@@ -36,6 +43,18 @@ def test_worst_in_the_other_order():
     assert f["t_access_1_ns"] == pytest.approx(3.0, abs=1e-6)
     assert f["t_access_0_ns"] == pytest.approx(2.5, abs=1e-6)
     assert f["t_access_ns"] == pytest.approx(3.0, abs=1e-6)
+    assert f["split_1_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert f["split_0_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert f["split_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert f["sense_margin_mv"] == pytest.approx(40.0, abs=1e-3)
+
+
+def test_smaller_split_in_the_other_order():
+    f = run("split0_smaller")
+    assert f["split_1_mv"] == pytest.approx(100.0, abs=1e-3)
+    assert f["split_0_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert f["split_mv"] == pytest.approx(50.0, abs=1e-3)
+    assert f["sense_margin_mv"] == pytest.approx(10.0, abs=1e-3)
 
 
 def test_glitch_counts_the_last_crossing():
