@@ -86,22 +86,24 @@ def pwl(ev, scale):
     return " ".join(pts)
 
 
-def header(title, lines, klu=True):
+def header(title, lines, klu=True, rshunt=None):
     """Title, comment lines, stand-alone models and the macro. klu: the deck asks for the KLU
     solver (about three times faster than Sparse on the whole macro); a deck whose operating
-    point KLU can't hold passes klu=False and runs on Sparse."""
+    point KLU can't hold passes klu=False and runs on Sparse. rshunt (ohms): ngspice's shunt
+    from every node to ground, for a deck whose long transient KLU could not carry without it."""
     return [f"* cupram {title}"] + [f"* {x}" for x in lines] + [
         "* Pins are driven by kit buffers (sg13g2_buf_1, CLK sg13g2_buf_4) on their own supply",
         "* VDRV from ideal PWL sources with 0.1 ns edges; each Q is loaded with 10 fF; the macro's",
         "* VDD comes from VVDD alone.",
-        "* Stand-alone models (signoff replaces these lines with its corner's):",
+        "* Stand-alone models at typical (signoff replaces these lines and sets vdd with its corner's;",
+        "* no .temp here: the corner's temperature is signoff's, and ngspice's default is 27 C):",
         ".lib cornerMOSlv.lib mos_tt",
         ".lib cornerCAP.lib cap_typ",
         ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".param vdd=1.2",
-        ".temp 27",
         ".include ../spice/cupram.spice",
-        ".option klu" if klu else "* solver: Sparse (no .option klu; see the writer)",
+        (".option klu" + (f" rshunt={rshunt:g}" if rshunt else "")) if klu
+        else "* solver: Sparse (no .option klu; see the writer)",
         "VVDD vdd 0 {vdd}",
         "VDRV vdrv 0 {vdd}",
     ]

@@ -33,6 +33,9 @@ HEAD = """\
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/power_gate.spice
 .include ../spice/array.spice
+* KLU: with Sparse, one mismatch sample (tt, seed 15) stalled in this sweep for over 15 minutes;
+* KLU ran it in 34 s, and gave the same vret_mv and hnm_mv as Sparse on seed 1 (docs/failures.md)
+.option klu
 
 VVDD VDD 0 {vdd}
 XPG VDD VDD VDD SA VDDP VDDA power_gate

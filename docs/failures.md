@@ -3,3 +3,128 @@
 Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/cupram.toml BENCH --corner C`
 unless another command is given.
 
+
+## Sense amplifier: 5 mV systematic offset
+- Symptom: `sa_offset` at tt, no mismatch, gave an offset of about -5 mV where a symmetric
+  latch gives 0.
+- Cause: only one latch output (SO) drove a load (the output latch's isolation NAND); the other
+  output was bare, so the two latch nodes had unequal capacitance and the latch leaned.
+- Fix: a dummy kit NAND on the unused output (xschem/sense_amp.sch), the same load as SO sees;
+  the nominal offset is then under the bench's resolution.
+
+## SAE two nanoseconds after CLK
+- Symptom: the first whole-macro access run at tt put SAE about 2.1 ns after CLK, most of the
+  4.0 ns access budget at typical, leaving nothing for the slow corners.
+- Cause: the inverter chain of xschem/sae_delay.sch was drawn with 1.0 um channels, longer than
+  the split needs.
+- Fix: 0.7 um channels (and a faster WLEN path in the control block); the split at SAE is checked
+  by the access bench's sense_margin_mv.
+
+## Whole-macro transient: "timestep too small"
+- Symptom: with `.options reltol=1e-4` the access bench on the whole macro stopped 2.6 ns in with
+  "timestep too small" on an internal node of a kit clock buffer at rest.
+- Cause: a tolerance ten times tighter than the default on a circuit of about 4000 PSP devices;
+  the step control could not meet it on a node whose charge barely moves.
+- Fix: reltol 1e-3 (the ngspice default) with KLU and gear integration, set once for every bench
+  in the sign-off configuration's [spice] options; the deck then ran through.
+
+## Whole-macro runs too slow for CI
+- Symptom: the access bench at tt had reached only a few tens of ns after several minutes.
+- Cause: the default Sparse solver on about 4000 PSP devices (60 to 160 ms an iteration, against
+  about 28 ms with KLU) and a 10 ps maximum step over 172 ns.
+- Fix: KLU in the sign-off configuration; the benches' maximum steps set from the edges they
+  measure.
+
+## Sizing samples: write trips copied from one design to others
+- Symptom: the first sampler run at fs_hot gave a write margin of 647.0 mV to five of twelve
+  designs whose own trips, each run alone, are 338 to 582 mV (sizing.sample.corner_jobs on the
+  first twelve fitting points, nominal models).
+- Cause: one deck held every design, swept by shared bitline sources. When one cell flips, the
+  DC sweep's Newton fails at that point and ngspice re-solves the whole matrix by gmin stepping,
+  which lands cells that had not reached their own trip in the written state too.
+- Fix: the write sweep runs one design (one mismatch sample) to an ngspice run
+  (sizing/sample.py deck_write); the read and hold sweeps, whose forced curves have no jump,
+  stay batched and agree with single runs to 0.1 mV.
+
+## Sizing samples: retention point wrong or never found with many designs in one deck
+- Symptom: the DC retention point (power gate and the array's equivalent) of all 223 sampled
+  designs in one operating point ran over 3 minutes and 900 MB at each corner without a result;
+  in decks of 12 designs, one design at fs_hot read VDDA = 456 mV where its own continuation
+  gives 679 mV, and at ss_cold the operating point failed gmin and source stepping and fell back
+  to a transient operating point (latches left near metastable).
+- Cause: one matrix for every design: one design's convergence trouble re-solves them all, and a
+  lone operating point of cross-coupled cells can settle off their written states.
+- Fix: the retention point one design (one mismatch sample) a run, reached by continuation (a
+  DC sweep that first forces every storage node to its written value through a conductance
+  falling from 10 mS to 0, then turns the array header off), with every cell checked to hold a
+  state over the sweep; the hold bench (sizing/type_hold_margin.py) reaches VDDA the same way.
+  At ss_cold the continuation from nodesets alone had read 625 mV for fitting point 10, whose
+  forced continuation gives 813 mV.
+
+## Function bench: cells metastable at the start, then "timestep too small"
+- Symptom: `macro_function` at tt stopped 10.8 ns into its first transient with "timestep too
+  small" (KLU; with Sparse and a 1 ns step, 20.5 ns in); its second transient's operating point
+  then failed too.
+- Cause: the storage nodes were set by .nodeset; the whole macro's operating point needs gmin
+  stepping, which drops nodesets, and the solver reported singular matrices at the PSP models'
+  internal nodes on the way. The cells were left near their metastable point and resolved all at
+  once in the transient.
+- Fix: .ic on every storage pair (held during each operating point only, released at the first
+  time point), and the retention phase split in two: a settling transient in retention (VDDA
+  onto the diode's DC point, VDDP and the bitlines floating down), whose last point is carried
+  by .ic into the transient that holds 200 ns, wakes and reads.
+
+## Hold bench: butterfly sweep stalled after the retention point
+- Symptom: `signoff sim signoff/cupram.toml hold_margin --corner tt --samples 30 -j 3` on the
+  sized cell: samples 1 to 7 took 2 to 4 minutes each, samples 8 and 9 sat over ten minutes in
+  "dynamic gmin stepping" at the start of the butterfly sweep.
+- Cause: the butterfly was a second DC sweep, whose first point solves the whole array (about
+  1800 PSP devices, VDDP floating) from scratch, not from the retention point just found.
+- Fix: one DC sweep carries the whole bench (sizing/type_hold_margin.py): retention point by
+  continuation, then the cell under test's two forced curves, supplied by a copy of VDDA (an
+  E source that draws nothing from it); each point starts from the last. `python3 -m
+  sizing.agree tt` then gave hnm 411.927 mV against the sampler's 411.768 mV.
+- Not closed: in the one-sweep form, 15 of the first 18 tt samples ran in 1.5 to 3 minutes, but
+  samples 5, 15 and 17 were still running after 5 to 11 minutes (the run was stopped there);
+  at fs_hot all 30 ran in 8 min 45 s with -j 3, one (sample 24) for about 5 minutes.
+  The point that stalls is not yet found; a sweep with finer steps where the array header turns
+  off, or the bench's own minutes entry, is the next thing to try.
+
+## Access bench stopped with "timestep too small" on the CLK buffer
+- Symptom: benches/access.sp (KLU, `tran 10p 191n 0 100p`) stopped with "timestep too small" on
+  the bench's CLK buffer (xbclk.net1): at tt 1.2 V 27 C at 10.4 ns (first CLK edge), at tt and
+  fs_hot 1.08 V -40 C at rest (2.4 and 2.0 ns). `.option itl4=100` did not help at tt 1.2 V.
+  The same deck ran through with Sparse, and with KLU at 10, 50 and 200 ps maximum steps
+  (tt 1.2 V), and at ss_cold, sf_cold (both temperatures), fs_hot and tt 125 C.
+- Cause: not found; a step sequence that the step control cannot leave (the deck's inputs are
+  50 ps PWL ramps into kit buffers).
+- Fix: `.option rshunt=1e12` (1 pA at 1 V on each node) let fs_hot -40 C run through; tt -40 C
+  still stopped (2.4 ns at 100 ps, 0.9 ns at 50 ps) until `gmin=1e-10` was added too. tt 1.2 V
+  was not rerun with both. t_access at tt 1.2 V
+  moves by up to 41 ps between maximum steps of 10 to 200 ps (not monotonic in the step), about
+  2 % at reltol 1e-3.
+
+## Function bench at sf_cold: "timestep too small" 512 ns in
+- Symptom: `macro_function` at sf_cold (KLU) stopped 512 ns into phase 1 with "timestep too
+  small" on the first stage of the CEN pin's kit buffer, a node at rest; tt ran through.
+- Cause: not traced to one node. The node named is the first that the convergence test checks,
+  and it was at rest; the access bench met the same stop on the CLK buffer and ran through with
+  a shunt conductance on every node, so the solution as a whole was ill-conditioned (nodes held
+  only by off devices in series stacks).
+- Fix: `rshunt=1e12` (1 pA/V from every node to ground) in the function deck, as in the access
+  deck; its effect on the retention state is a few percent of a cell's leakage.
+
+## Power bench: phase 1 not finished after an hour
+- Symptom: the two-transient power bench did not finish its 560 ns first transient in 69 min.
+- Cause (likely; no run separated it): all 580 storage nodes were stored at every time point,
+  with the output interpolated to 0.1 ns; the function bench, which stores only its outputs,
+  ran its 1200 ns first part in about 20 min.
+- Fix: one transient (active cycles, PD, 500 us of retention), storing only the VDD branch
+  current, CLK, READY and the two rails.
+
+## Hold bench: a mismatch sample stalled in the sweep
+- Symptom: `hold_margin` at tt with 30 samples: sample 15 (seed 15) still in its DC sweep after
+  16 min, against about 1.8 min a sample (Sparse solver).
+- Cause: not traced further; the same deck on KLU ran that sample in 34 s, and gave sample 1's
+  vret_mv (947.890 mV) and hnm_mv (398.562 mV) as Sparse did.
+- Fix: `.option klu` in the hold bench (sizing/type_hold_margin.py).
