@@ -163,3 +163,26 @@ def carry_check(nodes, at_end=False):
                  f" ne (v({a})[{k}] gt v({b})[{k}]))")
     L.append('echo "carry_errors = $&ce"')
     return L
+
+
+def step_marks(windows, every):
+    """A source that does nothing but mark a breakpoint every `every` ns over each window
+    [(start, stop)] (ns): ngspice keeps one step limit for a whole transient, so a deck that
+    also settles for milliseconds sets a long limit and caps its steps this way where CLK runs.
+    Without it, steps of microseconds across a clock phase stepped over events that no source
+    edge marks (the sense amplifier's firing after its delay chain): at ff_hot the first read
+    of the function bench returned 208 of 256 bits, and right with a 1 ns limit."""
+    pts = []
+    for a, b in windows:
+        n = int(round((b - a) / every))
+        pts += [a + every * i for i in range(n + 1)]
+    pts = sorted(set(round(t, 3) for t in pts))
+    body = " ".join(f"{ns(t)} 0" for t in pts)
+    lines, cur = [], "VMARK mark 0 PWL("
+    for tok in body.split(" "):
+        if len(cur) > 90:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + tok if not cur.endswith("(") else tok
+    lines.append(cur + ")")
+    return ["* breakpoints that cap the step where CLK runs (see benches/deckgen.py step_marks)"] + lines

@@ -33,7 +33,8 @@ LAST_EDGE = PD_EDGE + 5
 P1_STOP = FIRST_EDGE + G.PERIOD * LAST_EDGE + 30.0
 SETTLE_US = 500.0   # retention, CLK low
 RET_US = 50.0       # averaging window at its end
-TMAX_US = 5.0       # one step limit for the whole transient; edges are breakpoints
+TMAX_US = 5.0       # one step limit for the whole transient, for the retention part
+MARK_NS = 1.0       # where CLK runs, a breakpoint every 1 ns caps the step (deckgen.step_marks)
 
 
 def edge(k):
@@ -60,6 +61,7 @@ def deck():
         "Whole macro as transistors, the sequencer and registers as kit cell SPICE.",
         f"One transient: 16 active cycles, PD, then {SETTLE_US:g} us of retention with CLK low."])
     L += G.sources([ev])
+    L += G.step_marks([(0.0, P1_STOP)], MARK_NS)
     L += G.ics(nodes)
     L += [".control", "set num_threads=1",
           "save vvdd#branch clk ready xdut.vdda xdut.vddp",

@@ -128,3 +128,14 @@ unless another command is given.
 - Cause: not traced further; the same deck on KLU ran that sample in 34 s, and gave sample 1's
   vret_mv (947.890 mV) and hnm_mv (398.562 mV) as Sparse did.
 - Fix: `.option klu` in the hold bench (sizing/type_hold_margin.py).
+
+## Function bench at ff_hot: words read as 0 after microsecond steps
+- Symptom: `macro_function` at ff_hot returned 208 of 256 bits in its first read: words 5, 7,
+  ..., 15 (0x5555) read as 0x0000, while their word lines fired at the write and at the read.
+- Cause: the deck's one step limit was 5 us (for the millisecond settling in retention);
+  between the pins' edges the steps grew across events that no source edge marks (the sense
+  amplifier's firing after its delay chain, the output latch's strobe). A 620 ns run of the same
+  deck with a 1 ns limit read word 5 right and showed its cells holding the data.
+- Fix: a source that only marks a breakpoint every 1 ns where CLK runs (benches/deckgen.py
+  step_marks), in the function and power decks; the settling keeps its long steps. The power
+  bench's first active-current figure (157.8 uA at tt) came from the deck before this fix.
