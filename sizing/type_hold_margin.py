@@ -34,8 +34,13 @@ HEAD = """\
 .include ../build/xschem/power_gate.spice
 .include ../spice/array.spice
 * KLU: with Sparse, one mismatch sample (tt, seed 15) stalled in this sweep for over 15 minutes;
-* KLU ran it in 34 s, and gave the same vret_mv and hnm_mv as Sparse on seed 1 (docs/failures.md)
-.option klu
+* KLU ran it in 34 s, and gave the same vret_mv and hnm_mv as Sparse on seed 1. rshunt (1 pA/V
+* from every node to ground): KLU alone spent 30 min on the first point of ss_cold's seed 1
+* (gmin and source stepping failed, singular matrix at a PSP gate node); with rshunt it ran in
+* 18 s and gave the same vret_mv and hnm_mv to 1 uV. At tt (seed 1) the shunts' leakage lowers
+* vret_mv by 25 mV (947.9 to 922.6) and hnm_mv by 9.5 mV: the harder case for the hold margin;
+* 1e13 and 1e14 ohm left ss_cold's first point in gmin stepping (docs/failures.md)
+.option klu rshunt=1e12
 
 VVDD VDD 0 {vdd}
 XPG VDD VDD VDD SA VDDP VDDA power_gate

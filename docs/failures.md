@@ -127,7 +127,11 @@ unless another command is given.
   16 min, against about 1.8 min a sample (Sparse solver).
 - Cause: not traced further; the same deck on KLU ran that sample in 34 s, and gave sample 1's
   vret_mv (947.890 mV) and hnm_mv (398.562 mV) as Sparse did.
-- Fix: `.option klu` in the hold bench (sizing/type_hold_margin.py).
+- Fix: `.option klu` in the hold bench (sizing/type_hold_margin.py). With KLU alone, ss_cold's
+  seed 1 then spent 30 min on its first point (gmin and source stepping failed, a singular
+  matrix at a PSP gate node); `rshunt=1e12` ran it in 18 s with the same figures to 1 uV. At tt
+  (seed 1) that shunt lowers vret_mv by 25 mV and hnm_mv by 9.5 mV (the harder case for the
+  margin); 1e13 and 1e14 ohm did not free ss_cold's first point.
 
 ## Function bench at ff_hot: words read as 0 after microsecond steps
 - Symptom: `macro_function` at ff_hot returned 208 of 256 bits in its first read: words 5, 7,
