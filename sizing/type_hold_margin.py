@@ -12,7 +12,10 @@ HEAD = """\
 *    every word line low, WLOFF high from VDD, PRE_N at VDDP (precharge off), WE, SAE and data
 *    low. The cells hold a checkerboard (nodesets below: row r, column c holds Q = 1 when r + c is
 *    even). VDDA's DC retention point is reached by continuation, one DC sweep of TS, each point
-*    starting from the last: for TS from -1 to 0 the header is on (VDDA at VDD) and each storage
+*    starting from the last: for TS from -2 to -1 VDD ramps from 0 to its value (the first point,
+*    every node at 0 V, needs no gmin or source stepping: at sf_cold and ss_cold the operating
+*    point of the full-supply array stalled there); for TS from -1 to 0 the header is on (VDDA
+*    at VDD) and each storage
 *    node is pulled to its written value through a conductance falling from 10 mS to 0 (BF
 *    sources below; nodesets alone are lost where the first operating point needs gmin
 *    stepping, as at ss_cold, and leave cells at their metastable point, which pulls VDDA down
@@ -42,9 +45,9 @@ HEAD = """\
 * 1e13 and 1e14 ohm left ss_cold's first point in gmin stepping (docs/failures.md)
 .option klu rshunt=1e12
 
-VVDD VDD 0 {vdd}
+BVDD VDD 0 V = {vdd} * min(max(v(ts) + 2, 0), 1)
 XPG VDD VDD VDD SA VDDP VDDA power_gate
-VTS TS 0 -1
+VTS TS 0 -2
 BSA SA 0 V = min(max(v(ts), 0), 1) * v(vdd)
 XARR 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDDP
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VDD 0
@@ -61,16 +64,17 @@ BFQB QB 0 I = max(0, min(1, (v(ts) - 2.1) / 0.1)) * (v(qb) - min(max(v(ts) - 2.2
 set num_threads=1
 """
 
-# points: TS = -1 + 0.02 i; i = 102 is TS = 1.04, curve A is i = 105 to 155, curve B 160 to 210
+# points: TS = -2 + 0.02 i; i = 50 is TS = -1 (full supply), i = 152 is TS = 1.04, curve A is
+# i = 155 to 205, curve B 210 to 260
 # (each written with its own slice as the scale: wrdata runs to the plot scale's length)
 TAIL = """\
 save v(q) v(qb)
-dc VTS -1 3.2 0.02
-if length(v(vdda)) ne 211
+dc VTS -2 3.2 0.02
+if length(v(vdda)) ne 261
   echo hold_margin: the sweep did not reach its end
   quit 1
 end
-let vret = v(vdda)[102]
+let vret = v(vdda)[152]
 let vret_mv = 1000 * vret
 print vret_mv
 let held = 1
@@ -78,12 +82,12 @@ let held = 1
 
 BUTTERFLY = """\
 if held = 1
-  let qa = v(q)[105,155]
-  let qba = v(qb)[105,155]
+  let qa = v(q)[155,205]
+  let qba = v(qb)[155,205]
   setscale qa
   wrdata butterfly_a.txt qa qba
-  let qb2 = v(q)[160,210]
-  let qbb = v(qb)[160,210]
+  let qb2 = v(q)[210,260]
+  let qbb = v(qb)[210,260]
   setscale qb2
   wrdata butterfly_b.txt qb2 qbb
 else
@@ -104,7 +108,7 @@ def saves():
 
 
 def checks():
-    return "".join(f"let held = held * (vecmin(abs(v({q}) - v({qb}))) gt 0.5 * vret)\n"
+    return "".join(f"let held = held * (vecmin(abs(v({q})[50,260] - v({qb})[50,260])) gt 0.5 * vret)\n"
                    for q, qb in cells())
 
 
@@ -122,7 +126,7 @@ def nodesets():
 
 
 def forces():
-    """The written states forced for TS < 0: I = g (V - V_written), g = 10 mS at TS = -1, 0 from TS = 0."""
+    """The written states forced for TS < 0: I = g (V - V_written), g = 10 mS at TS = -1 (20 mS at -2), 0 from TS = 0."""
     lines = []
     for c in range(16):
         for r in range(16):
