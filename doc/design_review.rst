@@ -31,18 +31,19 @@ the periphery's registers near their active values for the whole 200 ns, so wake
 from a collapsed periphery, and a weak trickle header or a word-line glitch during the VDDP ramp
 would pass unseen.
 
-Design: the second transient of ``macro_function`` starts from the whole macro's DC retention
-operating point, with the cells, the sequencer's flops and the output latches carried from the
-first transient's last point: VDDA is held by the diode and VDDP, the bitlines and the input
-registers settle at their own DC values (VDDP floating). During wake the inputs would write
-(word 5, 0x5A5A) until READY; the first read is at the first edge after READY. The deck prints
-VDDP and VDDA at that point; the post step prints the highest word-line voltage during wake.
-This runs at every corner (row ``function``).
+Design: ``macro_function`` is one transient. After the writes and reads, PD rises, CLK stops
+and the macro stays 5 ms in retention with nothing switching: VDDA falls onto the diode's DC
+point, VDDP (floating), the bitlines and the periphery's input registers decay to theirs. The
+200 ns that the row holds start from there, with the simulated state, nothing set by hand.
+During wake the inputs would write (word 5, 0x5A5A) until READY; the first read is at the first
+edge after READY. The post step prints VDDA and VDDP where the 200 ns start and the highest
+word-line voltage during wake. At tt VDDP was 174 mV there after 500 us of settling (at
+ss_cold 625 mV and still falling, hence the 5 ms). The row ``function`` asks for this at every
+corner; it is open (the transient does not yet run through at every corner).
 
-Row: ``retention_vddp`` keeps VDDP's DC point in the bench at most 600 mV, so that the bench
-really starts from a collapsed periphery (``macro_function.vddp_ret_mv``); ``wake_wl`` keeps the
-highest word-line voltage during wake below the access device's threshold
-(``macro_function.wl_wake_max_mv``).
+Rows: ``retention_vddp`` (VDDP where the 200 ns start, at most 600 mV) and ``wake_wl`` (the
+highest word-line voltage during wake, at most 100 mV), at tt while ``function`` is open; the
+case stays on the open list with ``function``.
 
 3. EN registered from CE_R fires one cycle late
 -----------------------------------------------
@@ -69,8 +70,9 @@ access time, while real parts misread. The plan names ``sense_margin`` without a
 and its worst case (sf at 125 C) is not one of the five corners.
 
 Design: the access bench prints the bitline split at SAE, and ``sense_margin_mv`` = split less
-4 sigma of the sense amplifier's offset (sigma from the ``sa_offset`` bench with 30 fixed-seed
-samples).
+4 sigma of the sense amplifier's offset (sigma 14.1 mV, the worst of ten ``sa_offset`` runs of 30
+fixed-seed samples, five corners at -40 and 125 C). The split measured at SAE is 440 to 1000 mV,
+so the row holds with a wide margin.
 
 Row: ``sense_margin``: at least 30 mV at every corner at 1.08 V, both -40 and 125 C; the sf
 corner at 125 C is reached through ``at`` on the sf_cold corner.

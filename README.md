@@ -43,14 +43,15 @@ the schematic; CI (`make test`) runs all of them at every corner that the rows a
 | row (specification) | limit | figure | run |
 |---|---|---|---|
 | function_typical: checkerboard, inverse, 200 ns retention from the DC point, wake, read | 512 bits | **512** | macro_function, tt |
-| wake_up: PD falling to READY | 100 ns | **45.4 ns** | macro_function, tt |
+| function, every corner | 512 bits | 512 at fs_hot (an earlier form of the deck); at ss_cold, ff_hot, sf_cold the transient stops with "timestep too small" before the last read (**open**, see `signoff/pending`) | macro_function |
+| wake_up: PD falling to READY | 100 ns | **45.3 to 45.6 ns** at the five corners (runs that reached READY) | macro_function |
 | access_time, CLK to Q, 1.08 V, -40 and 125 C | 4.0 ns | **1.88 to 3.15 ns** at nine of ten conditions (worst ss_cold 125 C; six of the nine ran before the deck took its rshunt and gmin options); ff_hot 125 C not run outside CI | access, every corner |
 | access_time_3ns (stretch) | 3.0 ns | 3.145 ns at ss_cold 125 C: missed; met at the other eight | access |
 | active_current, 50 MHz alternating read and write, tt | 120 uA | **157.8 uA: not met** (open in `signoff/pending`) | power, tt |
 | retention_current, tt | 150 nA | **25.6 nA** (VDDA at 1060.6 mV, VDDP 226 mV) | power, tt |
 | read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 144.1 (tt), 173.6 (ss_cold), 90.9 (ff_hot), 185.7 (sf_cold), 84.5 (fs_hot) mV | read_margin, 30 samples |
 | write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 242.5 (tt), 190.0 (ss_cold), 304.3 (ff_hot), 153.3 (sf_cold), 347.9 (fs_hot) mV | write_margin, 30 samples |
-| hold noise margin at the DC retention VDDA, mean - 4 sigma | 50 mV | 260.3 mV at fs_hot (VDDA 761 to 786 mV); the other corners in CI | hold_margin, 30 samples |
+| hold noise margin at the DC retention VDDA, mean - 4 sigma | 50 mV | 372.5 (tt), 297.0 (ss_cold), 287.9 (ff_hot), 324.6 (sf_cold), 260.2 (fs_hot) mV, VDDA 736 to 950 mV | hold_margin, 30 samples (sf_cold with the committed deck; the others before its supply ramp, tt also before its rshunt) |
 | sense_margin (own row): split at SAE less 4 sigma of SA offset | 30 mV | 387 to 946 mV (SA offset sigma 14.1 mV at worst) | access; sa_offset, 30 samples |
 | DR-5, DR-6 and reset rows (own): bits read back | all | 16/16 (entry_edge), 256/256 (reset_write, first-cut cell), 16/16 (reset_admit) | tt |
 
