@@ -69,9 +69,10 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
 vddp_ret_mv). One typical run of `macro_function` (the whole macro, about 4000 PSP
-devices, 1.2 us of operation and 500 us of retention in one transient) took 29.6 min of wall
-time on one core of a loaded 8-core machine (`signoff sim signoff/cupram.toml macro_function
---corner tt`).
+devices, 1.2 us of operation, 5 ms of retention and the wake-up with its reads in one transient)
+took 42 min of wall time on one core of an 8-core machine that was running eight other
+simulations (`signoff sim signoff/cupram.toml macro_function --corner tt`, 08:32 to 09:14 UTC
+on 2026-12-25); the same bench with 500 us of retention and 5 us steps took 29.6 min.
 
 Other targets: `make` (netlists of every leaf and the synthesised sequencer), `make size` (the
 bitcell's sizing flow, writing `sizing/result.toml`), `make sim BENCH=access CORNER=ss_cold`
