@@ -43,7 +43,7 @@ the schematic; CI (`make test`) runs all of them at every corner that the rows a
 | row (specification) | limit | figure | run |
 |---|---|---|---|
 | function_typical: checkerboard, inverse, 200 ns retention from the DC point, wake, read | 512 bits | **512** | macro_function, tt |
-| function, every corner | 512 bits | 512 at fs_hot (an earlier form of the deck); at ss_cold, ff_hot, sf_cold the transient stops with "timestep too small" before the last read (**open**, see `signoff/pending`) | macro_function |
+| function, every corner | 512 bits | 512 at tt, ss_cold, ff_hot, sf_cold (CI); at fs_hot the transient stops with "timestep too small" 472 ns in (**open**, see `signoff/pending`) | macro_function |
 | wake_up: PD falling to READY | 100 ns | **45.3 to 45.6 ns** at the five corners (runs that reached READY) | macro_function |
 | access_time, CLK to Q, 1.08 V, -40 and 125 C | 4.0 ns | **1.88 to 3.15 ns** at nine of ten conditions (worst ss_cold 125 C; six of the nine ran before the deck took its rshunt and gmin options); ff_hot 125 C not run outside CI | access, every corner |
 | access_time_3ns (stretch) | 3.0 ns | 3.145 ns at ss_cold 125 C: missed; met at the other eight | access |
@@ -54,6 +54,12 @@ the schematic; CI (`make test`) runs all of them at every corner that the rows a
 | hold noise margin at the DC retention VDDA, mean - 4 sigma | 50 mV | 372.5 (tt), 297.0 (ss_cold), 287.9 (ff_hot), 324.6 (sf_cold), 260.2 (fs_hot) mV, VDDA 736 to 950 mV | hold_margin, 30 samples (sf_cold with the committed deck; the others before its supply ramp, tt also before its rshunt) |
 | sense_margin (own row): split at SAE less 4 sigma of SA offset | 30 mV | 387 to 946 mV (SA offset sigma 14.1 mV at worst) | access; sa_offset, 30 samples |
 | DR-5, DR-6 and reset rows (own): bits read back | all | 16/16 (entry_edge), 256/256 (reset_write, first-cut cell), 16/16 (reset_admit) | tt |
+
+CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25 09:27 UTC) took 54 minutes and ended
+SIGNOFF FAIL: besides the items listed then, the hold bench did not finish 4 of 30 samples at
+ff_hot, and the wake_wl row's figure was taken for a wrong unit. Both are since answered (the
+first listed in `signoff/pending`, the second with the bench's as_printed); CI has not been run
+again after that change.
 
 The model, the logic flow and the layout are not built yet; they and every unmet figure are
 listed in `signoff/pending`. The design review's findings and the runs that answer them are in

@@ -143,3 +143,10 @@ unless another command is given.
 - Fix: a source that only marks a breakpoint every 1 ns where CLK runs (benches/deckgen.py
   step_marks), in the function and power decks; the settling keeps its long steps. The power
   bench's first active-current figure (157.8 uA at tt) came from the deck before this fix.
+
+## Hold bench at ff_hot: samples stalled after the supply ramp was added
+- Symptom: in CI (2026-12-25 09:27 UTC) 4 of 30 mismatch samples at ff_hot did not finish the
+  hold bench's sweep within the time limit; the deck before the ramp ran all 30 there.
+- Cause: not traced; the VDD ramp at the start of the sweep (added because sf_cold's first
+  point stalled without it) changes the path of the continuation.
+- Fix: none yet; listed in signoff/pending.
