@@ -1,6 +1,6 @@
 """Pieces shared by the writers of the whole-macro decks (benches/gen_*.py): the pins' stimulus
-through kit buffers, the macro instance with its loads, and the carrying of the simulated
-storage state into a second transient that starts from the DC retention point.
+through kit buffers, the macro instance with its loads, the storage nodes' starting state and
+the breakpoints that cap the step where CLK runs.
 The decks they write are generated files; this module is not used when a deck runs."""
 import os
 
@@ -86,11 +86,10 @@ def pwl(ev, scale):
     return " ".join(pts)
 
 
-def header(title, lines, klu=True, rshunt=None):
-    """Title, comment lines, stand-alone models and the macro. klu: the deck asks for the KLU
-    solver (about three times faster than Sparse on the whole macro); a deck whose operating
-    point KLU can't hold passes klu=False and runs on Sparse. rshunt (ohms): ngspice's shunt
-    from every node to ground, for a deck whose long transient KLU could not carry without it."""
+def header(title, lines, rshunt=None):
+    """Title, comment lines, stand-alone models and the macro, on the KLU solver (about three
+    times faster than Sparse on the whole macro). rshunt (ohms): ngspice's shunt from every node
+    to ground, for a deck whose long transient KLU could not carry without it."""
     return [f"* cupram {title}"] + [f"* {x}" for x in lines] + [
         "* Pins are driven by kit buffers (sg13g2_buf_1, CLK sg13g2_buf_4) on their own supply",
         "* VDRV from ideal PWL sources with 0.1 ns edges; each Q is loaded with 10 fF; the macro's",
@@ -102,8 +101,7 @@ def header(title, lines, klu=True, rshunt=None):
         ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".param vdd=1.2",
         ".include ../spice/cupram.spice",
-        (".option klu" + (f" rshunt={rshunt:g}" if rshunt else "")) if klu
-        else "* solver: Sparse (no .option klu; see the writer)",
+        ".option klu" + (f" rshunt={rshunt:g}" if rshunt else ""),
         "VVDD vdd 0 {vdd}",
         "VDRV vdrv 0 {vdd}",
     ]
@@ -129,39 +127,12 @@ def sources(phases):
 
 
 def ics(nodes):
-    """.ic on every storage pair through params (sa<i>, sb<i>) that the control section sets.
-    .ic holds the pair only during a transient's operating point and releases it at the first
-    time point. Not .nodeset: the whole macro's operating point needs ngspice's gmin stepping,
-    which drops nodesets and leaves the cells at their metastable point (Q = QB)."""
-    L = ["* storage nodes held during each transient's operating point only (.ic): the first",
-         "* transient starts from Q = 0 in every pair; the later ones from the last point of the",
-         "* one before (alterparam in the control section)"]
-    for i, (a, b) in enumerate(nodes):
-        L.append(f".param sa{i}=0 sb{i}={{vdd}}")
-        L.append(f".ic v({a})={{sa{i}}} v({b})={{sb{i}}}")
-    return L
-
-
-def carry(nodes, n_phases_after=2, n_phase_before=1):
-    """Control lines: read the last point of every storage node into the .ic params,
-    switch the stimulus to the next phase and reset (re-parse with the new values)."""
-    L = ["set pcarry = $curplot", "let nl = length(time) - 1"]
-    for i, (a, b) in enumerate(nodes):
-        L += [f"let x = v({a})[nl]", f"alterparam sa{i} = $&x",
-              f"let x = v({b})[nl]", f"alterparam sb{i} = $&x"]
-    L += [f"alterparam ph{n_phase_before} = 0", f"alterparam ph{n_phases_after} = 1", "reset"]
-    return L
-
-
-def carry_check(nodes, at_end=False):
-    """Control lines (run in a later transient's plot): each pair kept the side it had at the
-    end of the transient before ({$pcarry}); at its first point, or with at_end at its last."""
-    L = ["let ce = 0", "let nc = length(time) - 1"]
-    k = "nc" if at_end else "0"
+    """.ic on every storage pair, Q = 0: held during the operating point only and released at
+    the first time point. Not .nodeset: the whole macro's operating point needs ngspice's gmin
+    stepping, which drops nodesets and leaves the cells at their metastable point (Q = QB)."""
+    L = ["* storage nodes start at Q = 0, held during the operating point only (.ic)"]
     for a, b in nodes:
-        L.append(f"let ce = ce + (({{$pcarry}}.v({a})[{{$pcarry}}.nl] gt {{$pcarry}}.v({b})[{{$pcarry}}.nl])"
-                 f" ne (v({a})[{k}] gt v({b})[{k}]))")
-    L.append('echo "carry_errors = $&ce"')
+        L.append(f".ic v({a})=0 v({b})={{vdd}}")
     return L
 
 
