@@ -69,10 +69,11 @@ unless another command is given.
   stepping, which drops nodesets, and the solver reported singular matrices at the PSP models'
   internal nodes on the way. The cells were left near their metastable point and resolved all at
   once in the transient.
-- Fix: .ic on every storage pair (held during each operating point only, released at the first
-  time point), and the retention phase split in two: a settling transient in retention (VDDA
-  onto the diode's DC point, VDDP and the bitlines floating down), whose last point is carried
-  by .ic into the transient that holds 200 ns, wakes and reads.
+- Fix: .ic on every storage pair (held during the operating point only, released at the first
+  time point), and the whole bench as one transient: the writes and reads, then settling in
+  retention (VDDA onto the diode's DC point, VDDP and the bitlines floating down), then the
+  200 ns, the wake-up and the reads, so no state is carried by hand and no second operating
+  point is solved.
 
 ## Hold bench: butterfly sweep stalled after the retention point
 - Symptom: `signoff sim signoff/cupram.toml hold_margin --corner tt --samples 30 -j 3` on the
