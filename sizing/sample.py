@@ -4,7 +4,7 @@ The read and hold decks hold one instance per design (or per mismatch sample), a
 shared sources, so one DC sweep gives every design's curve (their forced curves have no jump).
 The write trip and the retention point run one design a deck: a cell that flips, or one design's
 convergence trouble, re-solves the whole matrix and moved other designs' states when batched
-(docs/failures.md). A mismatch sample of those decks draws with its own seed (seed + offset +
+(Design failures). A mismatch sample of those decks draws with its own seed (seed + offset +
 sample). Decks carry their own header: the kit's
 cornerMOSlv.lib section (mos_ss, or mos_ss_mismatch with a fixed .option seed), temperature and
 {vdd}; the OSDI lines come from the kit's .spiceinit, copied beside the deck. At most MAX_JOBS

@@ -20,7 +20,7 @@
    target that no size in the box meets alone, its best figure (result.toml [unmet]).
 6. Check: the sizes rounded up to the 5 nm grid, 30 mismatch samples of their own (seed 2002) at
    all five corners (tt too) at 1.08 V, beside the models' prediction there.
-Writes sizing/result.toml and docs/butterfly_tt.png.
+Writes sizing/result.toml and doc/butterfly_tt.png.
 
     python3 -m sizing.size_bitcell [--samples build/sizing/samples.csv]   (reuse a sample file)
 """
@@ -273,7 +273,7 @@ def main(argv=None):
             if gb > 1 + 1e-6:
                 unmet.append((name, xb, gb))
     check = mismatch_all(x_grid, tuple(sample.CORNERS), os.path.join(WORK, "check"), seed=SEED_CHECK)
-    nominal = plot(x_grid, os.path.join(ROOT, "docs", "butterfly_tt.png"), os.path.join(WORK, "plot"))
+    nominal = plot(x_grid, os.path.join(ROOT, "doc", "butterfly_tt.png"), os.path.join(WORK, "plot"))
     elapsed = time.time() - t0
 
     # result.toml

@@ -42,7 +42,7 @@ HEAD = """\
 * (gmin and source stepping failed, singular matrix at a PSP gate node); with rshunt it ran in
 * 18 s and gave the same vret_mv and hnm_mv to 1 uV. At tt (seed 1) the shunts' leakage lowers
 * vret_mv by 25 mV (947.9 to 922.6) and hnm_mv by 9.5 mV: the harder case for the hold margin;
-* 1e13 and 1e14 ohm left ss_cold's first point in gmin stepping (docs/failures.md)
+* 1e13 and 1e14 ohm left ss_cold's first point in gmin stepping (Design failures)
 .option klu rshunt=1e12
 
 BVDD VDD 0 V = {vdd} * min(max(v(ts) + 2, 0), 1)

@@ -63,7 +63,7 @@ again after that change.
 
 The model, the logic flow and the layout are not built yet; they and every unmet figure are
 listed in `signoff/pending`. The design review's findings and the runs that answer them are in
-`docs/review.md`; the bitcell's sizing run is in `docs/sizing.md`.
+`doc/design_review.rst`; the bitcell's sizing run is in `doc/sizing.md`.
 
 ## Set-up and commands
 
@@ -99,8 +99,8 @@ SIGNOFF OPEN means that everything that failed is on the list of open items,
   driver, SAE delay, control, output latch, power gate), the reason for every size beside its
   device; `spice/` upper levels (column, array, row decoder, top `cupram.spice`).
 - `rtl/cupram_seq.sv` the power-mode sequencer, synthesised by Yosys to kit cells by `make`.
-- `sizing/` the sizing flow; `docs/sizing.md` its run.
+- `sizing/` the sizing flow; `doc/sizing.md` its run.
 - `benches/` ngspice decks and their post steps; decks typed out by a script say so.
-- `docs/review.md` the design review's findings and the run that answers each;
-  `doc/design_review.rst` the second reading of the plan; `docs/failures.md` design failures
+- `doc/design_review.rst` the design review table: every finding and the run that answers it;
+  `doc/failures.md` design failures
   met on the way.

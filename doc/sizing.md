@@ -23,7 +23,7 @@ the run that made it; `sizing/result.toml` (written by `make size`) holds them a
      reached by continuation: written states forced, released, then the array header off;
    - iread: cell current into the bitline with WL on.
    Read and hold butterflies run many designs in one deck; the write trip and the retention
-   point run one design a deck (docs/failures.md: batched, one cell's flip or one design's
+   point run one design a deck (Design failures: batched, one cell's flip or one design's
    convergence trouble moved the others). One CSV, `build/sizing/samples.csv`, read back (and
    refused when missing, empty or garbled) before fitting.
 3. **Models** (`sizing/posy.py`, Daems et al. section 3.2): each figure at each condition as
@@ -150,7 +150,7 @@ both at the corner's nominal models and 1.08 V, and fails beyond 2 mV:
 | tt | 198.461 / 198.461 | 364.614 / 364.614 | 411.927 / 411.768 | 958.524 / 958.572 |
 | fs_hot | 139.626 / 139.626 | 463.983 / 463.983 | 306.521 / 306.634 | 783.752 / 783.752 |
 
-(hold bench in its one-sweep form, docs/failures.md; wall time 45 s at tt, 23 s at fs_hot, one
+(hold bench in its one-sweep form, Design failures; wall time 45 s at tt, 23 s at fs_hot, one
 core each.)
 
 ## Sign-off benches with mismatch
@@ -170,7 +170,7 @@ own seeds 1 to 30, one sample a run, the schematic of the sized cell):
 | hold_margin (hnm_mv) | tt | 15 of 30 | 395.33 | 4.62 | 376.84 | 50 | stopped after 12.5 min |
 
 The hold run is not a sign-off figure: it was stopped with 15 samples done (samples 1 to 18
-but 5, 15 and 17, which were still running after 5 to 11 minutes; docs/failures.md, "Hold
+but 5, 15 and 17, which were still running after 5 to 11 minutes; Design failures, "Hold
 bench"). Each finished sample printed vret_mv (907 to 950 mV, mean 939 mV) and hnm_mv. A first
 run of the bench in its earlier two-sweep form gave, on its seven finished samples, the same
 hnm to 0.2 mV. At fs_hot all 30 samples ran (vret_mv 760.8 to 786.0, sigma 5.8 mV), one of
@@ -184,7 +184,7 @@ samples give sigma to about 13 %, and a 200-sample run of the sampler's read dec
 ## Not run
 
 - The sign-off hold bench with mismatch at tt to the end (stopped at 15 of 30 samples; stalls,
-  docs/failures.md) and at ss_cold, sf_cold and ff_hot; the read and write benches at sf_cold
+  Design failures) and at ss_cold, sf_cold and ff_hot; the read and write benches at sf_cold
   and ff_hot.
 - `sizing.agree` at ss_cold, sf_cold and ff_hot.
 - No extracted cell: every figure here is on the schematic (`build/xschem/bitcell.spice`).
