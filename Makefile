@@ -4,6 +4,7 @@
 #   make macro      the whole macro at typical (macro_function bench, tt corner)
 #   make test       pytest, then signoff on each configuration
 #   make sim BENCH=access CORNER=tt   one bench at one corner while designing
+#   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -20,7 +21,7 @@ JOBS     ?= $(shell nproc)
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq size macro sim test pytest signoff clean
+.PHONY: all netlists seq size macro sim test pytest signoff crossings clean
 all: netlists seq
 
 netlists: $(NETLISTS)
@@ -46,6 +47,11 @@ macro: all
 
 sim: all
 	signoff sim signoff/cupram.toml $(BENCH) --corner $(CORNER)
+
+# the crossings of the specification's ranges that no sign-off corner holds (sweeps/crossings.toml)
+CROSSINGS := ss_cold_bcs,ff_hot_lowv,ff_hot_lowv_wcs,ff_cold_highv,tt_wcs,tt_bcs
+crossings: all
+	signoff sim sweeps/crossings.toml read_margin write_margin hold_margin --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests
