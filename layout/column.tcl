@@ -1,0 +1,372 @@
+# cupram bit column, drawn in Magic (IHP SG13G2, sg13_lv MOS only).
+#
+# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
+# (make layout). Writes build/layout/{bitcell,precharge,write_driver,sense_amp,column}.mag and
+# build/layout/column.gds (with its subcells).
+#
+# Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
+# bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
+# Everything fits the bitcell's width (3.79 um), devices folded along the column.
+#   Metal2, vertical: VSS (x 0.305 and 3.485), BL (0.80) and BLB (2.99) the full height,
+#     symmetric about the centre; VDDA at the centre through the array; DIN and SO local.
+#   Metal3, horizontal: a word line a row, VSS a row pair (upper cell edge), and across the
+#     periphery the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
+#     through-lines labelled at both side edges.
+#   Metal4, vertical: VDDP from the precharge's rail over the array to the lower periphery's.
+#   Wells: the array's n-well stripes (VDDA) stay 0.9 um inside the side edges; the periphery's
+#     n-wells (VDDP) span the column's width (they join the next column's, same net) and stay
+#     at least 1.8 um from the array's (NW.b1) and 0.9 um inside the bottom edge, where the
+#     output latch's well (VDD) abuts.
+# The sizes drawn are those of the leaves' schematics as they stand (xschem/precharge.sch,
+# write_driver.sch, sense_amp.sch); a change there needs the matching change here.
+
+set ::COLUMN_BUILD 1
+source [file join [file dirname [info script]] bitcell.tcl]
+
+set CW $::BC_W
+set CX [expr {$::BC_W / 2.0}]
+
+proc R {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# x mirrored about the column's centre
+proc mx {x} { return [expr {$::BC_W - $x}] }
+# Via1 (drawn 0.20 square, cut 0.19) centred at x y, with Metal1 and Metal2 around it
+# (0.045 um beyond the via on the long side, 0.005 on the other: V1.c, V1.c1)
+proc V1 {x y {dir h}} {
+    set a 0.10
+    if {$dir eq "h"} { set ex 0.145; set ey 0.105 } else { set ex 0.105; set ey 0.145 }
+    R m1 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R m2 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R via1 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
+}
+proc V2 {x y {dir h}} {
+    set a 0.10
+    if {$dir eq "h"} { set ex 0.145; set ey 0.105 } else { set ex 0.105; set ey 0.145 }
+    R m2 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R m3 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R via2 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
+}
+proc V3 {x y {dir h}} {
+    set a 0.10
+    if {$dir eq "h"} { set ex 0.145; set ey 0.105 } else { set ex 0.105; set ey 0.145 }
+    R m3 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R m4 [expr {$x-$ex}] [expr {$y-$ey}] [expr {$x+$ex}] [expr {$y+$ey}]
+    R via3 [expr {$x-$a}] [expr {$y-$a}] [expr {$x+$a}] [expr {$y+$a}]
+}
+# A poly contact pad (0.30 poly around a 0.16 cut) centred at x y, Metal1 0.05 beyond the cut
+# along dir (h or v)
+proc PC {x y {dir v}} {
+    R poly [expr {$x-0.15}] [expr {$y-0.15}] [expr {$x+0.15}] [expr {$y+0.15}]
+    R pc [expr {$x-0.08}] [expr {$y-0.08}] [expr {$x+0.08}] [expr {$y+0.08}]
+    if {$dir eq "v"} {
+        R m1 [expr {$x-0.08}] [expr {$y-0.13}] [expr {$x+0.08}] [expr {$y+0.13}]
+    } else {
+        R m1 [expr {$x-0.13}] [expr {$y-0.08}] [expr {$x+0.13}] [expr {$y+0.08}]
+    }
+}
+# A column of diffusion contacts: cut box x1..x1+0.16 by y1..y2 (Magic arrays the cuts) and
+# Metal1 0.05 beyond it at both ends
+proc DCV {ctype x1 y1 y2} {
+    R $ctype $x1 $y1 [expr {$x1+0.16}] $y2
+    R m1 $x1 [expr {$y1-0.05}] [expr {$x1+0.16}] [expr {$y2+0.05}]
+}
+# A row of diffusion contacts: cut box x1..x2 by y1..y1+0.16, Metal1 0.05 beyond at both ends
+proc DCH {ctype x1 x2 y1} {
+    R $ctype $x1 $y1 $x2 [expr {$y1+0.16}]
+    R m1 [expr {$x1-0.05}] $y1 [expr {$x2+0.05}] [expr {$y1+0.16}]
+}
+proc LBL {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+}
+proc newcell {name} {
+    load $name -silent
+    box values 0 0 0 0
+    select top cell
+    erase *
+}
+
+# =====================================================================================
+# Precharge and equaliser (xschem/precharge.sch): MPBL, MPBLB 1.0/0.13 and MPEQ 0.5/0.13,
+# PMOS on VDDP with their gates on PRE_N. Vertical gates: one strip BL | PRE_N | VDDP | PRE_N |
+# BLB (MPBL, MPBLB, W 1.0 along the column) above the equaliser's strip BL | PRE_N | BLB
+# (W 0.5); the three gates meet on one poly bar between the strips. Symmetric about the
+# column's centre. Local origin: the lower edge of the equaliser's diffusion.
+proc draw_precharge {} {
+    global CW CX
+    newcell precharge
+    # diffusions
+    R pdiff 1.235 0.0 2.555 0.50
+    R pdiff 1.235 0.77 2.555 1.77
+    # gates: MPEQ at the centre, MPBL and MPBLB either side of the VDDP contacts
+    R poly 1.83 -0.18 1.96 0.70
+    R poly 1.575 0.57 1.705 1.95
+    R poly 2.085 0.57 2.215 1.95
+    R poly 0.80 0.57 2.215 0.70
+    R poly 0.80 0.57 0.93 1.20
+    PC 0.95 1.05 v
+    # contacts: BL column, VDDP column (upper strip), BLB column
+    DCV pdc 1.305 0.07 0.43
+    DCV pdc 1.305 0.84 1.70
+    DCV pdc 2.325 0.07 0.43
+    DCV pdc 2.325 0.84 1.70
+    DCV pdc 1.815 0.84 1.70
+    # BL and BLB: one Metal1 bar each over both strips, out to their Metal2 lines
+    R m1 1.305 0.02 1.465 1.75
+    R m1 2.325 0.02 2.485 1.75
+    R m1 0.70 0.02 1.465 0.28
+    R m1 2.325 0.02 3.09 0.28
+    V1 0.80 0.15
+    V1 2.99 0.15
+    R m2 0.70 -0.60 0.90 0.25
+    R m2 2.89 -0.60 3.09 0.25
+    # n-well tie (VDDP) above the strips, on the VDDP contacts' Metal1
+    R nsd 1.645 2.10 2.145 2.40
+    DCH nsc 1.815 1.975 2.17
+    R m1 1.815 0.79 1.975 2.38
+    # VDDP: via stack onto the Metal3 rail, PRE_N: via stack onto its through-line
+    V1 1.895 1.60 v
+    R m2 1.795 1.45 1.995 2.45
+    V2 1.895 2.30 v
+    V1 0.95 1.05 v
+    R m1 0.79 0.89 1.11 1.21
+    R m2 0.80 0.75 1.10 1.35
+    V2 0.95 1.05
+    R m3 0 0.95 $CW 1.15
+    R m3 0 2.20 $CW 2.40
+    # Metal4 VDDP line starts here and runs down over the array
+    V3 1.895 2.30 v
+    R m4 1.795 -0.60 1.995 2.445
+    # n-well over the whole width (the next column's joins it)
+    R nwell 0 -0.31 $CW 2.64
+    foreach side {0 1} {
+        set xa [expr {$side ? $CW - 0.30 : 0.10}]
+        LBL PRE_N metal3 $xa 0.95 [expr {$xa+0.20}] 1.15
+        LBL VDDP metal3 $xa 2.20 [expr {$xa+0.20}] 2.40
+    }
+    LBL BL metal2 0.70 0.05 0.90 0.25
+    LBL BLB metal2 2.89 0.05 3.09 0.25
+}
+
+# =====================================================================================
+# Sense amplifier (xschem/sense_amp.sch). Vertical gates on horizontal strips, all on one grid
+# symmetric about the column's centre: contact columns at C0 1.365, C1 1.895, C2 2.425 and two
+# gate lines between them, PL at 1.63 (net SB) and PR at 2.16 (net ST). The two gate lines run
+# through four strips, so the latch's pairs and the output stages share them:
+#   S3 (P, W 0.5)  BL | SAE | ST | SB | VDDP | ST | SB | SAE | BLB   MPIT, MP1, MP2, MPIB
+#   S2 (P, W 1.0)  SO | SB | VDDP | ST | SOD                           MPO, MPD
+#   -- gap: the n-well edge and the latch's cross-coupling (ST at the upper, SB at the lower pad)
+#   S4 (N, W 1.0)  ST | SB | TAIL | ST | SB                            MN1, MN2
+#   S5 (N, W 0.5)  SO | SB | VSS | ST | SOD                            MNO, MND
+#   S6 (N, W 1.0)  TAIL | SAE | VSS | SAE | TAIL                       MNT as two 1.0 fingers
+#   NAND (kit sg13g2_nand2_1's devices, dummy load on SOD): P 1.12 VDDP | VDDP | SODY | SOD | VDDP
+#   and N 0.74 VSS | VDDP | net1 | SOD | SODY
+# Metal2: DIN 0.30 through; SO 0.95 down to the bottom edge; ST 1.365, SB 2.425, TAIL 1.895,
+# SOD 2.84, SAE 3.49 (the output stage is the only thing not mirrored: SO on the left, the
+# dummy on the right). BL and BLB reach MPIT and MPIB on Metal4 from above.
+# Local origin: the column's bottom edge.
+proc sa_strip {dtype ctype y1 y2 cols {ctop 0.07}} {
+    # cols: list of {x net}; a net of "-" gets no contact
+    set x1 [expr {[lindex $cols 0 0] - 0.15}]
+    set x2 [expr {[lindex $cols end 0] + 0.15}]
+    R $dtype $x1 $y1 $x2 $y2
+    foreach c $cols {
+        lassign $c x net
+        if {$net ne "-"} { DCV $ctype [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$y2 - $ctop}] }
+    }
+}
+proc draw_sense_amp {} {
+    global CW CX
+    newcell sense_amp
+    set C0 1.365; set C1 1.895; set C2 2.425
+    set PL 1.63; set PR 2.16
+    # ---- NAND dummy (bottom): N strip 0.20-0.94, P strip 1.86-2.98
+    sa_strip ndiff ndc 0.20 0.94 [list [list $C0 VSS] [list $C1 -] [list $C2 SODY]]
+    sa_strip pdiff pdc 1.86 2.98 [list [list $C0 VDDP] [list $C1 SODY] [list $C2 VDDP]]
+    R poly [expr {$PL-0.065}] 0.02 [expr {$PL+0.065}] 3.16
+    R poly [expr {$PR-0.065}] 0.02 [expr {$PR+0.065}] 3.16
+    # gate pads in the gap: VDDP (left line) at x 1.03, SOD (right line) at x 2.76
+    R poly 1.03 1.33 $PL 1.46
+    PC 1.03 1.40 h
+    R poly $PR 1.45 2.76 1.58
+    PC 2.76 1.515 h
+    # SODY: P centre column down to N right column
+    R m1 1.815 1.20 1.975 1.91
+    R m1 1.815 1.06 2.505 1.22
+    R m1 2.345 0.89 2.505 1.22
+    # ---- S6: MNT in two fingers, 3.90-4.90; SAE lines joined below by a poly bar with a pad
+    sa_strip ndiff ndc 3.90 4.90 [list [list $C0 TAIL] [list $C1 VSS] [list $C2 TAIL]]
+    R poly [expr {$PL-0.065}] 3.59 [expr {$PL+0.065}] 5.08
+    R poly [expr {$PR-0.065}] 3.59 [expr {$PR+0.065}] 5.08
+    R poly [expr {$PL-0.065}] 3.59 [expr {$PR+0.065}] 3.72
+    PC $C1 3.50 h
+    # ---- S5 5.45-5.95, S4 6.25-7.25 (N); S2 8.31-9.31, S3 9.61-10.11 (P)
+    sa_strip ndiff ndc 5.45 5.95 [list [list $C0 SO] [list $C1 VSS] [list $C2 SOD]]
+    sa_strip ndiff ndc 6.25 7.25 [list [list $C0 ST] [list $C1 TAIL] [list $C2 SB]] 0.15
+    sa_strip pdiff pdc 8.31 9.31 [list [list $C0 SO] [list $C1 VDDP] [list $C2 SOD]]
+    sa_strip pdiff pdc 9.61 10.11 [list [list 0.855 BL] [list $C0 ST] [list $C1 VDDP] [list $C2 SB] [list 2.935 BLB]]
+    # latch gate lines: L 0.13 over the output stages, 0.15 over the latch (S4, S3)
+    foreach x [list $PL $PR] {
+        R poly [expr {$x-0.065}] 5.27 [expr {$x+0.065}] 10.29
+        R poly [expr {$x-0.075}] 6.07 [expr {$x+0.075}] 7.43
+        R poly [expr {$x-0.075}] 9.43 [expr {$x+0.075}] 10.29
+    }
+    # MPIT, MPIB gates (SAE), joined over S3 by a bar with a pad above
+    R poly 1.045 9.43 1.175 10.60
+    R poly 2.615 9.43 2.745 10.60
+    R poly 1.045 10.47 2.745 10.60
+    PC $C1 10.62 h
+    # cross-coupling pads in the gap: SB (left line) at 1.75 / 7.52, ST (right line) at 2.04 / 8.00
+    R poly [expr {$PL-0.065}] 7.37 1.90 7.67
+    PC 1.75 7.52 h
+    R poly 1.89 7.85 [expr {$PR+0.065}] 8.15
+    PC 2.04 8.00 h
+    # ---- Metal1 joins
+    # VSS: S5 and S6 centre columns; VDDP: S2 and S3 centre columns
+    R m1 1.815 4.85 1.975 5.50
+    R m1 1.815 9.26 1.975 9.66
+    # ST at the upper pad, SB at the lower pad, each from its Metal2 line
+    R m1 1.22 7.895 2.17 8.105
+    R m1 1.62 7.415 2.57 7.625
+    # ---- Metal2 lines and their vias
+    # ST 1.365: S3, gap, S4
+    V1 $C0 9.86 v
+    R m1 [expr {$C0-0.105}] 9.63 [expr {$C0+0.105}] 10.09
+    V1 $C0 8.00 v
+    V1 $C0 6.75 v
+    R m2 [expr {$C0-0.1}] 6.60 [expr {$C0+0.1}] 10.005
+    # SB 2.425
+    V1 $C2 9.86 v
+    R m1 [expr {$C2-0.105}] 9.63 [expr {$C2+0.105}] 10.09
+    V1 $C2 7.52 v
+    V1 $C2 6.75 v
+    R m2 [expr {$C2-0.1}] 6.60 [expr {$C2+0.1}] 10.005
+    # TAIL: S4 centre down to S6's outer columns
+    V1 $C1 6.75 v
+    R m2 [expr {$C1-0.1}] 4.60 [expr {$C1+0.1}] 6.90
+    R m2 $C0 4.50 $C2 4.70
+    V1 $C0 4.60 v
+    V1 $C2 4.60 v
+    # SO 0.95: S2 and S5 left columns down to the bottom edge
+    R m1 0.80 8.71 $C0 8.87
+    V1 0.95 8.79 v
+    R m1 0.80 5.62 $C0 5.78
+    V1 0.95 5.70 v
+    R m2 0.85 0 1.05 8.935
+    # SOD 2.84: S2 and S5 right columns and the NAND's SOD pad
+    R m1 $C2 8.71 2.99 8.87
+    V1 2.84 8.79 v
+    R m1 $C2 5.62 2.99 5.78
+    V1 2.84 5.70 v
+    V1 2.84 1.515
+    R m1 2.63 1.40 3.10 1.63
+    R m2 2.74 1.37 2.94 8.935
+    # SAE 3.49: the pad over S3 and the pad under S6, and its Metal3 through-line
+    R m1 $C1 10.54 3.635 10.70
+    V1 3.49 10.62
+    R m1 $C1 3.42 3.635 3.58
+    V1 3.49 3.50
+    R m2 3.39 3.355 3.59 10.765
+    V2 3.49 3.50
+    R m3 0 3.40 $CW 3.60
+    # ---- supplies on Metal3 rails (through-lines)
+    # VSS: S6 centre column, NAND N's VSS column and the substrate tie beside it
+    V1 $C1 4.10 v
+    V2 $C1 4.10 v
+    R m2 1.645 3.95 2.145 4.25
+    R m3 0 4.00 $CW 4.20
+    V1 $C0 0.57 v
+    V2 $C0 0.57 v
+    R m2 1.265 0.32 1.565 0.82
+    R m3 0 0.47 $CW 0.67
+    # the two VSS rails joined on Metal4
+    V3 2.60 0.57 v
+    V3 2.60 4.10 v
+    R m4 2.50 0.425 2.70 4.245
+    R psd 0.45 0.30 0.95 0.80
+    DCH psc 0.62 0.78 0.49
+    R m1 0.57 0.49 $C0 0.65
+    # VDDP: S2 centre column; NAND P's outer columns, the gates of P1 and N1 and a well tie
+    V1 $C1 8.79 v
+    V2 $C1 8.79 v
+    R m2 1.745 8.54 2.045 9.04
+    R m3 0 8.69 $CW 8.89
+    V1 $C0 2.42 v
+    V2 $C0 2.42 v
+    R m2 1.265 2.17 1.565 2.67
+    V1 $C2 2.42 v
+    V2 $C2 2.42 v
+    R m2 2.23 2.17 2.53 2.67
+    R m3 0 2.32 $CW 2.52
+    R m1 0.95 1.27 1.11 2.00
+    R m1 0.57 1.88 1.445 2.28
+    R nsd 0.45 2.05 0.95 2.35
+    DCH nsc 0.62 0.78 2.12
+    # upper well tie, on its own VDDP rail
+    R nsd 0.30 10.45 0.80 10.75
+    DCH nsc 0.47 0.63 10.52
+    V1 0.55 10.60 v
+    V2 0.55 10.60 v
+    R m1 0.40 10.45 0.75 10.75
+    R m2 0.40 10.35 0.70 10.85
+    R m3 0 10.50 $CW 10.70
+    # Metal4 VDDP joins the rails (and the precharge's, over the array)
+    V3 $C1 8.79 v
+    V3 $C1 10.60 v
+    V3 $C1 2.42 v
+    R m4 [expr {$C1-0.1}] 2.275 [expr {$C1+0.1}] 11.3
+    # BL and BLB: MPIT and MPIB sources up to Metal4
+    foreach {x} {0.80 2.99} {
+        R m1 [expr {$x-0.145}] 9.755 [expr {$x+0.145}] 9.965
+        V1 $x 9.86 v
+        V2 $x 9.86 v
+        V3 $x 9.86 v
+        R m2 [expr {$x-0.15}] 9.61 [expr {$x+0.15}] 10.11
+        R m3 [expr {$x-0.15}] 9.61 [expr {$x+0.15}] 10.11
+        R m4 [expr {$x-0.1}] 9.715 [expr {$x+0.1}] 11.3
+    }
+    # DIN: Metal2 at the bottom edge, up to Metal4 at once and through
+    R m2 0.15 0 0.45 0.50
+    V2 0.30 0.15
+    V3 0.30 0.15
+    R m3 0 0.05 0.70 0.26
+    R m4 0.20 0.005 0.40 11.3
+    # ---- wells
+    R nwell 0 1.55 $CW 3.29
+    R nwell 0 8.00 $CW 10.99
+    # labels
+    foreach side {0 1} {
+        set xa [expr {$side ? $CW - 0.30 : 0.10}]
+        LBL SAE metal3 $xa 3.40 [expr {$xa+0.20}] 3.60
+        LBL VSS metal3 $xa 4.00 [expr {$xa+0.20}] 4.20
+        LBL VDDP metal3 $xa 8.69 [expr {$xa+0.20}] 8.89
+    }
+    LBL SO metal2 0.85 0 1.05 0.20
+    LBL DIN metal2 0.20 0 0.40 0.20
+    LBL BL metal4 0.70 11.0 0.90 11.2
+    LBL BLB metal4 2.89 11.0 3.09 11.2
+}
+# ---- main (temporary while the blocks are drawn one by one)
+if {[info exists ::BLOCKS]} {
+    file mkdir build/layout
+    cd build/layout
+    foreach b $::BLOCKS {
+        draw_$b
+        save $b
+        gds write $b
+        select top cell
+        drc catchup
+        drc check
+        puts "magic drc $b:"
+        foreach {why boxes} [drc listall why] {
+            set n 0
+            foreach bx $boxes {
+                if {$n < 6} { puts "  $why: $bx" }
+                incr n
+            }
+        }
+    }
+    quit -noprompt
+}
