@@ -348,6 +348,226 @@ proc draw_sense_amp {} {
     LBL BL metal4 0.70 11.0 0.90 11.2
     LBL BLB metal4 2.89 11.0 3.09 11.2
 }
+
+# =====================================================================================
+# Write driver (xschem/write_driver.sch). Vertical gates on horizontal strips.
+# Left block, contact columns c0 0.35, c1 0.86, c2 1.37, c3 1.88 and gate lines g1 0.605
+# (WLOFF), g2 1.115 (WEB), g3 1.625 (DIN above, DINB below), bottom to top:
+#   N-A (W 0.5 under WLOFF, 0.3 else)  VSS | WLOFF | ENB | WEB | VSS | DINB | ENB   MNA1-3
+#   P-A (W 0.9)  VDDP | WLOFF | NA1 | WEB | NA2 | DINB | ENB                         MPA1-3
+#   P-B (W 0.9)  VDDP | WLOFF | NB1 | WEB | NB2 | DIN | EN                           MPB1-3
+#   N-B          VSS | WLOFF | EN | WEB | VSS | DIN | EN                             MNB1-3
+# Right block (columns 2.56 and 3.07, gate 2.815): the WE inverter beside N-A and P-A, the DIN
+# inverter beside P-B and N-B. On top the bitline pull-downs, one strip BL | EN | VSS | ENB | BLB
+# (W 1.0) symmetric about the centre. WLOFF and WEB enter at the gate lines' lower ends; ENB
+# rises on Metal4 (2.40), DIN arrives on Metal4 (0.30). Local origin: the block's lower edge.
+proc wd_col {ctype x y1 y2 {mb 0.07} {mt 0.07}} { DCV $ctype [expr {$x - 0.08}] [expr {$y1 + $mb}] [expr {$y2 - $mt}] }
+proc draw_write_driver {} {
+    global CW CX
+    newcell write_driver
+    set c0 0.46; set c1 0.97; set c2 1.48; set c3 1.99
+    set g1 0.715; set g2 1.225; set g3 1.735
+    set e0 2.56; set e1 3.07; set ge 2.815
+    # ---- N-A: wide (0.5) part 0.40-0.90 left of x 1.09, narrow (0.3) part 0.60-0.90
+    R ndiff 0.31 0.40 1.09 0.90
+    R ndiff 1.09 0.60 2.14 0.90
+    wd_col ndc $c0 0.40 0.90
+    wd_col ndc $c1 0.60 0.90
+    wd_col ndc $c2 0.60 0.90
+    wd_col ndc $c3 0.60 0.90
+    # ---- P-A 1.82-2.72, P-B 3.64-4.54 (the series nodes get no contact)
+    R pdiff 0.31 1.82 2.14 2.72
+    wd_col pdc $c0 1.82 2.72
+    wd_col pdc $c3 1.82 2.72 0.07 0.15
+    R pdiff 0.31 3.64 2.14 4.54
+    wd_col pdc $c0 3.64 4.54
+    wd_col pdc $c3 3.64 4.54 0.15 0.07
+    # ---- N-B: narrow part 5.46-5.76, wide part 5.46-5.96 left of x 1.09
+    R ndiff 0.31 5.46 1.09 5.96
+    R ndiff 1.09 5.46 2.14 5.76
+    wd_col ndc $c0 5.46 5.96
+    wd_col ndc $c1 5.46 5.76
+    wd_col ndc $c2 5.46 5.76
+    wd_col ndc $c3 5.46 5.76
+    # gate lines: WLOFF and WEB through all four strips with their pads below N-A
+    foreach g [list $g1 $g2] {
+        R poly [expr {$g-0.065}] 0.0 [expr {$g+0.065}] 6.14
+        PC $g 0.15 h
+    }
+    # DINB through N-A and P-A, pad at 2.94; DIN through P-B and N-B, pad at 3.42
+    R poly [expr {$g3-0.065}] 0.42 [expr {$g3+0.065}] 3.09
+    PC $g3 2.94 h
+    R poly [expr {$g3-0.065}] 3.27 [expr {$g3+0.065}] 5.94
+    PC $g3 3.42 h
+    # ---- right block: WE inverter (N 0.60-0.90, P 1.82-2.32), DIN inverter (P 4.04-4.54,
+    #      N 5.46-5.76); outputs on the inner column, supplies on the outer one
+    R ndiff 2.41 0.60 3.22 0.90
+    wd_col ndc $e0 0.60 0.90
+    wd_col ndc $e1 0.60 0.90
+    R pdiff 2.41 1.82 3.22 2.32
+    wd_col pdc $e0 1.82 2.32
+    wd_col pdc $e1 1.82 2.32
+    R pdiff 2.41 4.04 3.22 4.54
+    wd_col pdc $e0 4.04 4.54
+    wd_col pdc $e1 4.04 4.54
+    R ndiff 2.41 5.46 3.22 5.76
+    wd_col ndc $e0 5.46 5.76
+    wd_col ndc $e1 5.46 5.76
+    R poly [expr {$ge-0.065}] 0.42 [expr {$ge+0.065}] 2.50
+    R poly $ge 1.505 3.0 1.635
+    PC 3.0 1.57 h
+    R poly [expr {$ge-0.065}] 3.86 [expr {$ge+0.065}] 5.94
+    R poly $ge 4.935 3.0 5.065
+    PC 3.0 5.00 h
+    # ---- bitline pull-downs 6.70-7.70: BL 1.385 | EN 1.64 | VSS 1.895 | ENB 2.15 | BLB 2.405
+    R ndiff 1.235 6.70 2.555 7.70
+    foreach x {1.385 1.895 2.405} { wd_col ndc $x 6.70 7.70 }
+    R poly 1.575 6.25 1.705 7.88
+    R poly 2.085 6.25 2.215 7.88
+    PC 1.64 6.40 h
+    PC 2.15 6.40 h
+
+    # ---- nets
+    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.50) to its gate
+    V1 $c1 0.70
+    R m1 0.77 0.62 1.17 0.85
+    V1 $c3 0.70
+    R m2 $c1 0.60 2.50 0.80
+    V2 2.50 0.70
+    V3 2.50 0.70
+    R m2 2.35 0.45 2.65 0.95
+    R m3 2.20 0.58 2.80 0.82
+    R m1 [expr {$c3-0.08}] 0.85 [expr {$c3+0.08}] 1.87
+    R m4 2.40 0.555 2.60 6.545
+    V3 2.50 6.40
+    V2 2.50 6.40
+    V1 2.50 6.40
+    R m2 2.35 6.10 2.65 6.58
+    R m3 2.25 6.25 2.75 6.55
+    R m1 2.15 6.32 2.50 6.48
+    # EN: N-B c1 and c3 on Metal2, P-B c3 on Metal1, up on Metal2 to its gate
+    V1 $c1 5.61
+    R m1 0.81 5.48 1.13 5.765
+    V1 $c3 5.61
+    R m2 $c1 5.51 $c3 5.71
+    R m1 [expr {$c3-0.08}] 4.49 [expr {$c3+0.08}] 5.51
+    R m2 [expr {$c3-0.1}] 5.51 [expr {$c3+0.1}] 6.50
+    R m2 1.495 6.295 [expr {$c3+0.1}] 6.505
+    V1 1.64 6.40
+    R m1 1.45 6.23 1.83 6.53
+    # VSS: N-A c0, c2 and the WE inverter's N; N-B c0, c2; the DIN inverter's N; the pull-downs
+    R m1 [expr {$c0-0.08}] 1.07 [expr {$c2+0.08}] 1.23
+    R m1 [expr {$c0-0.08}] 0.85 [expr {$c0+0.08}] 1.23
+    R m1 [expr {$c2-0.08}] 0.85 [expr {$c2+0.08}] 1.23
+    V1 $c2 1.15
+    V2 $c2 1.15
+    R m2 1.18 1.01 1.78 1.27
+    R m1 [expr {$e1-0.08}] 0.85 [expr {$e1+0.08}] 1.25
+    V1 $e1 1.10
+    V2 $e1 1.10
+    R m2 2.87 0.95 3.37 1.24
+    R m3 0 1.045 $CW 1.255
+    R m1 [expr {$c0-0.08}] 5.02 [expr {$c2+0.08}] 5.18
+    R m1 [expr {$c0-0.08}] 5.02 [expr {$c0+0.08}] 5.51
+    R m1 [expr {$c2-0.08}] 5.02 [expr {$c2+0.08}] 5.51
+    V1 $c1 5.10
+    V2 $c1 5.10
+    R m2 0.67 4.96 1.27 5.24
+    R m3 0 4.995 $CW 5.205
+    R m1 [expr {$e1-0.08}] 5.71 [expr {$e1+0.08}] 6.00
+    V1 $e1 5.90
+    V2 $e1 5.90
+    R m2 2.92 5.65 3.22 6.15
+    R m3 0 5.795 $CW 6.005
+    V1 1.895 7.45 v
+    V2 1.895 7.45
+    R m2 1.745 7.20 2.045 7.70
+    R m3 0 7.345 $CW 7.555
+    # substrate ties (VSS): under the WE inverter, and left of the pull-downs
+    R psd 0.15 7.35 1.00 7.70
+    DCH psc 0.32 0.48 7.47
+    R m1 0.20 7.47 0.90 7.63
+    V1 0.40 7.55
+    V2 0.40 7.55
+    R m2 0.10 7.40 0.55 7.72
+    # the VSS rails joined on Metal4 (3.45)
+    foreach y {1.15 5.10 5.90 7.45} { V3 3.45 $y }
+    R m4 3.35 1.005 3.55 7.595
+    # VDDP: P-A and P-B c0 (Metal1 between them), both inverters' P; rails joined by Metal4
+    R m1 [expr {$c0-0.08}] 2.67 [expr {$c0+0.08}] 3.69
+    V1 $c0 4.29 v
+    V2 $c0 4.29
+    R m2 0.31 4.04 0.61 4.54
+    V1 $e1 4.29 v
+    V2 $e1 4.29 v
+    R m1 2.965 4.06 3.175 4.52
+    R m2 2.72 4.04 3.18 4.37
+    R m3 0 4.185 $CW 4.395
+    V1 $e1 2.07
+    V2 $e1 2.07
+    R m2 2.77 1.965 3.37 2.225
+    R m3 0 1.965 $CW 2.175
+    V3 1.895 2.07
+    V3 1.895 4.29
+    R m4 1.795 0 1.995 8.10
+    # WE: pad onto its Metal3 through-line; WLOFF: pad onto its Metal3 through-line
+    R m1 2.82 1.43 3.55 1.65
+    V1 3.40 1.57
+    V2 3.40 1.57
+    R m2 3.0 1.465 3.6 1.725
+    R m3 0 1.465 $CW 1.675
+    V1 $g1 0.12
+    V2 $g1 0.12
+    R m1 0.41 0.015 0.91 0.235
+    R m2 0.465 0.0 0.965 0.30
+    R m3 0 0.045 $CW 0.255
+    # WEB: the WE inverter's output column to the WEB pad (under N-A, on Metal1)
+    R m1 [expr {$e0-0.08}] 0.07 [expr {$e0+0.08}] 2.27
+    R m1 $g2 0.07 $e0 0.23
+    # DINB: the DIN inverter's output column down to the DINB pad
+    R m1 [expr {$e0-0.08}] 2.86 [expr {$e0+0.08}] 5.71
+    R m1 $g3 2.86 $e0 3.02
+    # DIN: Metal4 (0.30) to a Metal3 piece at 3.42, down to the DIN pad and on to the inverter's
+    R m4 0.20 0 0.40 3.565
+    V3 0.30 3.42
+    R m3 0.155 3.315 3.645 3.525
+    V2 $g3 3.42
+    V1 $g3 3.42
+    R m1 1.56 3.27 1.91 3.53
+    R m2 1.435 3.30 2.035 3.56
+    V2 3.50 3.42 v
+    R m2 3.40 3.275 3.60 5.145
+    V1 3.50 5.00 v
+    R m1 3.0 4.92 3.50 5.08
+    # BL and BLB: pull-down drains out to Metal4
+    R m1 0.80 6.87 1.385 7.03
+    R m1 2.405 6.87 2.99 7.03
+    foreach x {0.80 2.99} {
+        V1 $x 6.95
+        V2 $x 6.95
+        V3 $x 6.95
+        R m2 [expr {$x-0.15}] 6.70 [expr {$x+0.15}] 7.20
+        R m3 [expr {$x-0.25}] 6.80 [expr {$x+0.25}] 7.10
+        R m4 [expr {$x-0.1}] 0 [expr {$x+0.1}] 8.10
+    }
+    # n-well (VDDP) with a tie between the inverters' P strips
+    R nwell 0 1.51 $CW 4.85
+    R nsd 2.80 2.85 3.30 3.15
+    DCH nsc 2.99 3.15 2.92
+    R m1 [expr {$e1-0.08}] 2.27 [expr {$e1+0.08}] 3.13
+    # labels
+    foreach side {0 1} {
+        set xa [expr {$side ? $CW - 0.30 : 0.10}]
+        LBL WLOFF metal3 $xa 0.05 [expr {$xa+0.20}] 0.25
+        LBL WE metal3 $xa 1.47 [expr {$xa+0.20}] 1.67
+        LBL VSS metal3 $xa 5.00 [expr {$xa+0.20}] 5.20
+        LBL VDDP metal3 $xa 4.19 [expr {$xa+0.20}] 4.39
+    }
+    LBL DIN metal4 0.20 0.0 0.40 0.20
+    LBL BL metal4 0.70 0.0 0.90 0.20
+    LBL BLB metal4 2.89 0.0 3.09 0.20
+}
+
 # ---- main (temporary while the blocks are drawn one by one)
 if {[info exists ::BLOCKS]} {
     file mkdir build/layout
