@@ -4,6 +4,7 @@
 #   make macro      the whole macro at typical (macro_function bench, tt corner)
 #   make test       pytest, then signoff on each configuration
 #   make sim BENCH=access CORNER=tt   one bench at one corner while designing
+#   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -54,6 +55,20 @@ signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$c || exit 1; done
 
 test: pytest signoff
+
+# ---- layout: Magic Tcl scripts write the GDS of the bitcell and the column into build/layout
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/column.gds build/layout/bitcell.gds
+
+.PHONY: layout
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/column.tcl layout/bitcell.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl >build/layout/magic.log 2>&1 </dev/null
+	@grep '^magic drc' build/layout/magic.log
+	@test -s build/layout/column.gds && test -s build/layout/bitcell.gds
 
 clean:
 	rm -rf build

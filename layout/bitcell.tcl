@@ -7,9 +7,9 @@
 # Sizes are the GP's (sizing/result.toml, the schematic xschem/bitcell.sch):
 #   PU 0.150/0.130, PD 0.185/0.130, PG 0.150/0.145 (W/L in um).
 #
-# Plan (origin at the lower left; the cell is 3.79 um wide, 1.465 um from row edge to row edge):
+# Plan (origin at the lower left; the cell is 3.85 um wide, 1.465 um from row edge to row edge):
 #   - N diffusion strips at both side edges (PG above PD), P strips inside them in an n-well
-#     stripe in the middle (VDDA); the two halves are mirror images about x = 1.895.
+#     stripe in the middle (VDDA); the two halves are mirror images about x = 1.925.
 #   - Lower edge (y = 0), shared with the mirrored row below: VSS contacts of both PD, VDDA
 #     contacts of both PU and an N+ tie of the n-well (VDDA).
 #   - Upper edge (y = 1.465), shared with the mirrored row above: BL and BLB contacts and a P+
@@ -28,7 +28,7 @@
 # from a gate), Cnt.a 0.16, Cnt.c 0.07, Cnt.e 0.14, NW.c/NW.d 0.31, NW.f 0.24, M1 0.16/0.18,
 # M2/M3 0.20/0.21, V1/V2 0.19.
 
-set ::BC_W 3.79
+set ::BC_W 3.85
 set ::BC_H 1.465
 
 proc bc_rect {layer x1 y1 x2 y2} {
@@ -68,8 +68,8 @@ proc draw_bitcell {} {
     bc_pair pdiff 1.21  0.15 1.36 0.42
     bc_pair pdiff 1.21  0.42 1.51 0.72
     # ---- ties: N+ in the well (VDDA) at the lower edge, P+ substrate (VSS) at the upper edge
-    bc_rect nsd 1.72 -0.20 2.07 0.15
-    bc_rect psd 1.245 1.315 2.545 1.615
+    bc_rect nsd 1.72 -0.15 [expr {$W - 1.72}] 0.15
+    bc_rect psd 1.245 1.315 [expr {$W - 1.245}] 1.615
 
     # ---- poly
     # left gate (net QB): PD1 and PU1 (L 0.13), ends in a contact pad right of the left P strip
@@ -91,7 +91,7 @@ proc draw_bitcell {} {
     bc_pair ndc 0.225 1.385 0.385 1.545
     bc_pair pdc 1.28 -0.08 1.44 0.08
     bc_pair pdc 1.28  0.49 1.44 0.65
-    bc_rect nsc 1.815 -0.08 1.975 0.08
+    bc_rect nsc [expr {$W/2 - 0.08}] -0.08 [expr {$W/2 + 0.08}] 0.08
     bc_pair psc 1.32 1.385 1.48 1.545
     bc_rect pc 1.67 0.29 1.83 0.45
     bc_rect pc 0.72 0.60 0.88 0.76
@@ -110,7 +110,7 @@ proc draw_bitcell {} {
     bc_rect m1 1.62 0.49 [expr {$W - 0.175}] 0.65
     bc_rect m1 1.62 0.29 1.88 0.65
     # BL and BLB contacts out to their Metal2 lines (mirror pair)
-    bc_pair m1 0.175 1.36 0.945 1.57
+    bc_pair m1 0.175 1.36 0.975 1.57
     # substrate tie: one bar over both of its contacts
     bc_rect m1 1.255 1.36 [expr {$W - 1.255}] 1.57
     # word line: from its poly contact to the via stack in the middle
@@ -118,15 +118,15 @@ proc draw_bitcell {} {
 
     # ---- Via1 (drawn 0.20, cut 0.19)
     bc_pair via1 0.205 -0.10 0.405 0.10
-    bc_rect via1 1.795 -0.10 1.995 0.10
-    bc_pair via1 0.70 1.365 0.90 1.565
+    bc_rect via1 [expr {$W/2 - 0.10}] -0.10 [expr {$W/2 + 0.10}] 0.10
+    bc_pair via1 0.73 1.365 0.93 1.565
     bc_rect via1 1.30 1.365 1.50 1.565
     bc_rect via1 2.345 0.955 2.545 1.155
 
     # ---- Metal2, vertical lines through the cell (they overlap the mirrored neighbours' ends)
     bc_pair m2 0.205 -0.145 0.405 1.61
-    bc_pair m2 0.70  -0.145 0.90  1.61
-    bc_rect m2 1.795 -0.145 1.995 1.61
+    bc_pair m2 0.73  -0.145 0.93  1.61
+    bc_rect m2 [expr {$W/2 - 0.10}] -0.145 [expr {$W/2 + 0.10}] 1.61
     # pads of the substrate ties and of the word line
     bc_rect m2 1.255 1.065 1.545 1.565
     bc_rect m2 2.30 0.655 2.59 1.155
@@ -143,10 +143,10 @@ proc draw_bitcell {} {
     # ---- ports, labelled on metal in the schematic's order: BL BLB WL VDDA VSS Q QB
     set i 1
     foreach {name layer x1 y1 x2 y2} [list \
-        BL   metal2 0.70 0.30 0.90 0.50 \
-        BLB  metal2 [expr {$W - 0.90}] 0.30 [expr {$W - 0.70}] 0.50 \
+        BL   metal2 0.73 0.30 0.93 0.50 \
+        BLB  metal2 [expr {$W - 0.93}] 0.30 [expr {$W - 0.73}] 0.50 \
         WL   metal3 0.40 0.955 0.60 1.155 \
-        VDDA metal2 1.795 0.30 1.995 0.50 \
+        VDDA metal2 [expr {$W/2 - 0.10}] 0.30 [expr {$W/2 + 0.10}] 0.50 \
         VSS  metal2 0.205 0.30 0.405 0.50 \
         Q    metal1 0.20 0.49 0.36 0.65 \
         QB   metal1 [expr {$W - 0.36}] 0.49 [expr {$W - 0.20}] 0.65] {
@@ -167,7 +167,7 @@ if {![info exists ::COLUMN_BUILD]} {
     drc catchup
     drc check
     select top cell
-    puts "magic drc bitcell: [drc count total]"
-    drc why
+    puts "magic drc bitcell:"
+    foreach {why boxes} [drc listall why] { foreach bx $boxes { puts "  $why: $bx" } }
     quit -noprompt
 }

@@ -23,8 +23,8 @@
 set ::COLUMN_BUILD 1
 source [file join [file dirname [info script]] bitcell.tcl]
 
-set CW $::BC_W
-set CX [expr {$::BC_W / 2.0}]
+set CW 3.79
+set CX 1.895
 
 proc R {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -82,6 +82,8 @@ proc LBL {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 proc newcell {name} {
+    # a fresh cell: anything saved by an earlier run is dropped first
+    if {[lsearch [cellname list allcells] $name] >= 0} { cellname delete $name }
     load $name -silent
     box values 0 0 0 0
     select top cell
@@ -148,6 +150,7 @@ proc draw_precharge {} {
     }
     LBL BL metal2 0.70 0.05 0.90 0.25
     LBL BLB metal2 2.89 0.05 3.09 0.25
+    property FIXED_BBOX "0 0 $CW 2.60"
 }
 
 # =====================================================================================
@@ -347,6 +350,7 @@ proc draw_sense_amp {} {
     LBL DIN metal2 0.20 0 0.40 0.20
     LBL BL metal4 0.70 11.0 0.90 11.2
     LBL BLB metal4 2.89 11.0 3.09 11.2
+    property FIXED_BBOX "0 0 $CW 11.30"
 }
 
 # =====================================================================================
@@ -487,9 +491,9 @@ proc draw_write_driver {} {
     R psd 0.15 7.35 1.00 7.70
     DCH psc 0.32 0.48 7.47
     R m1 0.20 7.47 0.90 7.63
-    V1 0.40 7.55
-    V2 0.40 7.55
-    R m2 0.10 7.40 0.55 7.72
+    V1 0.30 7.55 v
+    V2 0.30 7.55
+    R m2 0.05 7.38 0.48 7.72
     # the VSS rails joined on Metal4 (3.45)
     foreach y {1.15 5.10 5.90 7.45} { V3 3.45 $y }
     R m4 3.35 1.005 3.55 7.595
@@ -566,27 +570,113 @@ proc draw_write_driver {} {
     LBL DIN metal4 0.20 0.0 0.40 0.20
     LBL BL metal4 0.70 0.0 0.90 0.20
     LBL BLB metal4 2.89 0.0 3.09 0.20
+    property FIXED_BBOX "0 0 $CW 8.10"
 }
 
-# ---- main (temporary while the blocks are drawn one by one)
-if {[info exists ::BLOCKS]} {
+# =====================================================================================
+# The column: sense amplifier at the bottom (0), write driver (11.30), 16 rows (19.80, pitch
+# 1.465, row 15 lowest, mirrored in pairs), precharge on top (44.92). The periphery blocks are
+# drawn 3.79 um wide and placed 0.03 um in, so that they are symmetric about the cell's centre
+# (1.925); their wells and Metal3 through-lines are carried to both side edges here. Periphery
+# wells stay 1.8 um from the array's n-wells.
+set ::Y_WD 11.30
+set ::Y_ARR 19.80
+set ::Y_PRE 44.92
+set ::XP 0.03
+proc place {cell x y {orient ""}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
+}
+proc draw_column {} {
+    set W $::BC_W
+    set H $::BC_H
+    set XP $::XP
+    newcell column
+    place sense_amp $XP 0
+    place write_driver $XP $::Y_WD
+    for {set r 0} {$r < 16} {incr r} {
+        set k [expr {15 - $r}]
+        set y [expr {$::Y_ARR + $k * $H}]
+        # odd rows upside down: rows 2i and 2i+1 share the VDDA/VSS edge, rows 2i+1 and 2i+2
+        # the bitline edge
+        if {$r % 2} { place bitcell 0 $y v } else { place bitcell 0 $y }
+    }
+    place precharge $XP $::Y_PRE
+    set ytop [expr {$::Y_ARR + 16 * $H}]
+    # periphery n-wells and Metal3 through-lines out to both side edges
+    foreach {y1 y2} [list 1.55 3.29 8.00 10.99 [expr {$::Y_WD + 1.51}] [expr {$::Y_WD + 4.85}] \
+                         [expr {$::Y_PRE - 0.31}] [expr {$::Y_PRE + 2.64}]] {
+        R nwell 0 $y1 $W $y2
+    }
+    foreach {y1 y2} {0.47 0.67 2.32 2.52 3.40 3.60 4.00 4.20 8.69 8.89 10.50 10.70} { R m3 0 $y1 $W $y2 }
+    foreach {y1 y2} {0.045 0.255 1.045 1.255 1.465 1.675 1.965 2.175 4.185 4.395 4.995 5.205 5.795 6.005 7.345 7.555} {
+        R m3 0 [expr {$::Y_WD + $y1}] $W [expr {$::Y_WD + $y2}]
+    }
+    foreach {y1 y2} {0.95 1.15 2.20 2.40} { R m3 0 [expr {$::Y_PRE + $y1}] $W [expr {$::Y_PRE + $y2}] }
+    # bitlines: Metal2 from the write driver's Metal4 stacks up through the array to the precharge
+    foreach x [list [expr {0.80 + $XP}] [expr {2.99 + $XP}]] {
+        R m2 [expr {$x-0.1}] [expr {$::Y_WD + 6.95}] [expr {$x+0.1}] [expr {$::Y_ARR + 0.1}]
+        R m2 [expr {$x-0.1}] [expr {$ytop - 0.1}] [expr {$x+0.1}] [expr {$::Y_PRE + 0.1}]
+    }
+    # VSS: the array's Metal2 lines down onto the write driver's top VSS rail
+    R m2 0.205 [expr {$::Y_WD + 7.40}] 0.405 [expr {$::Y_ARR + 0.1}]
+    R m2 [expr {$W - 0.405}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.205}] [expr {$::Y_ARR + 0.1}]
+    V2 [expr {$W - 0.305}] [expr {$::Y_WD + 7.45}] v
+    # VSS: sense amplifier's rails joined to the write driver's on Metal4
+    set xv [expr {3.45 + $XP}]
+    V3 $xv 4.10
+    R m4 [expr {$xv-0.1}] 3.955 [expr {$xv+0.1}] [expr {$::Y_WD + 1.30}]
+    # VDDP: Metal4 over the array from the write driver to the precharge
+    R m4 [expr {$W/2 - 0.1}] [expr {$::Y_WD + 8.0}] [expr {$W/2 + 0.1}] [expr {$::Y_PRE + 0.1}]
+    # ---- ports, labelled on metal in the top cell
+    for {set r 0} {$r < 16} {incr r} {
+        set k [expr {15 - $r}]
+        set y0 [expr {$::Y_ARR + $k * $H}]
+        if {$r % 2} { set yw [expr {$y0 + $H - 1.055}] } else { set yw [expr {$y0 + 1.055}] }
+        foreach xa [list 0.02 [expr {$W - 0.22}]] {
+            LBL WL$r metal3 $xa [expr {$yw-0.1}] [expr {$xa+0.2}] [expr {$yw+0.1}]
+        }
+    }
+    foreach xa [list 0.02 [expr {$W - 0.22}]] {
+        LBL PRE_N metal3 $xa [expr {$::Y_PRE + 0.95}] [expr {$xa+0.2}] [expr {$::Y_PRE + 1.15}]
+        LBL WE metal3 $xa [expr {$::Y_WD + 1.47}] [expr {$xa+0.2}] [expr {$::Y_WD + 1.67}]
+        LBL WLOFF metal3 $xa [expr {$::Y_WD + 0.05}] [expr {$xa+0.2}] [expr {$::Y_WD + 0.25}]
+        LBL SAE metal3 $xa 3.40 [expr {$xa+0.2}] 3.60
+        LBL VDDP metal3 $xa 8.69 [expr {$xa+0.2}] 8.89
+        LBL VSS metal3 $xa 4.00 [expr {$xa+0.2}] 4.20
+    }
+    LBL DIN metal2 [expr {0.20 + $XP}] 0 [expr {0.40 + $XP}] 0.20
+    LBL SO metal2 [expr {0.85 + $XP}] 0 [expr {1.05 + $XP}] 0.20
+    LBL VDDA metal2 [expr {$W/2 - 0.1}] [expr {$::Y_ARR + 10}] [expr {$W/2 + 0.1}] [expr {$::Y_ARR + 10.2}]
+    property FIXED_BBOX "0 0 $W [expr {$::Y_PRE + 2.60}]"
+}
+
+# ---- main: every cell into build/layout (run from the project's root), then Magic's own DRC
+# count for each (the sign-off DRC is the kit's KLayout deck, run by signoff)
+if {![info exists ::NO_MAIN]} {
     file mkdir build/layout
     cd build/layout
-    foreach b $::BLOCKS {
+    foreach b {precharge sense_amp write_driver column} {
         draw_$b
+    }
+    foreach b {bitcell precharge sense_amp write_driver column} {
+        load $b
         save $b
-        gds write $b
+    }
+    load column
+    gds write column
+    load bitcell
+    gds write bitcell
+    foreach b {bitcell precharge sense_amp write_driver column} {
+        load $b
         select top cell
         drc catchup
         drc check
-        puts "magic drc $b:"
+        set n 0
         foreach {why boxes} [drc listall why] {
-            set n 0
-            foreach bx $boxes {
-                if {$n < 6} { puts "  $why: $bx" }
-                incr n
-            }
+            foreach bx $boxes { puts "  $b: $why: $bx"; incr n }
         }
+        puts "magic drc $b: $n errors"
     }
     quit -noprompt
 }
