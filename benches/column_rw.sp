@@ -14,7 +14,9 @@ cupram column_rw: one bit column written and read back through its own control l
 * Prints: split_mv_k (V(BL) - V(BLB) at SAE 50 %, k = 2 3 6 7), so_k (SO at T+8 ns, in V),
 * q_k (output latch Q at T+9.5 ns), t_so_after_sae_ps_k (SAE 50 % to SO's last 50 % crossing, in
 * reads of 1; negative when SO has followed BLB through the open input before SAE), wr_k
-* (cell node Q after each write, in V), correct_reads (of 4) and correct_writes (of 4).
+* (cell node Q after each write, in V), correct_reads (of 4), correct_writes (of 4) and
+* correct_bits, their sum (8 when all are right): the figure of the column's own row.
+* Under signoff/column.toml the column is the extracted layout (Magic, C only).
 
 .include ../spice/column.spice
 .include ../build/xschem/out_latch.spice
@@ -208,5 +210,7 @@ echo "wr_4 = $&w4"
 echo "wr_5 = $&w5"
 echo "correct_reads = $&okrd"
 echo "correct_writes = $&okwr"
+let okall = okrd + okwr
+echo "correct_bits = $&okall"
 .endc
 .end
