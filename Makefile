@@ -1,10 +1,12 @@
 # cupram: the build. Every generated file lands under build/; nothing here edits a source.
-#   make            netlists of every block, the synthesised sequencer
+#   make            netlists of every block, the synthesised sequencer, the drawn layout
 #   make size       the bitcell's sizing flow (sizing/result.toml)
 #   make macro      the whole macro at typical (macro_function bench, tt corner)
 #   make test       pytest, then signoff on each configuration
 #   make sim BENCH=access CORNER=tt   one bench at one corner while designing
 #   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
+#   make kit-rules  LU.b and the wide-metal spacing measured on the column's GDS
+#   make dr12       two columns abutted and extracted: DIN0 and DIN1 stay apart
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +24,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists seq size macro sim test pytest signoff clean
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -60,8 +62,12 @@ test: pytest signoff
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_GDS := build/layout/column.gds build/layout/bitcell.gds
 
-.PHONY: layout
+.PHONY: layout kit-rules dr12
 layout: $(LAYOUT_GDS)
+
+# the project's own measure of LU.b and the wide-metal spacing on the column's GDS
+kit-rules: $(LAYOUT_GDS)
+	$(PYTHON) scripts/kit_rules.py build/layout/column.gds
 
 $(LAYOUT_GDS) &: layout/column.tcl layout/bitcell.tcl
 	@mkdir -p build/layout
