@@ -65,6 +65,11 @@ LAYOUT_GDS := build/layout/column.gds build/layout/bitcell.gds
 .PHONY: layout kit-rules dr12
 layout: $(LAYOUT_GDS)
 
+# design review DR-12: two columns abutted in Magic and extracted keep DIN0 and DIN1 apart
+dr12: $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dr12_pair.tcl >build/layout/dr12.log 2>&1 </dev/null
+	$(PYTHON) scripts/dr12_check.py build/layout/dr12/pair.spice
+
 # the project's own measure of LU.b and the wide-metal spacing on the column's GDS
 kit-rules: $(LAYOUT_GDS)
 	$(PYTHON) scripts/kit_rules.py build/layout/column.gds
