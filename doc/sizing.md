@@ -70,6 +70,20 @@ margin and every read current is far from its target (g 0.24 to 0.58). The four 
 each other (0.150/0.170, 0.217/0.130, 0.176/0.152 um) and stopped at the cap of four with a
 move above 2 %; the result is the fifth GP, on the last kappa.
 
+**Drawn area.** The cell drawn with these sizes (`layout/bitcell.tcl`, `make layout`; kit DRC
+clean and LVS-matched by `signoff run signoff/column.toml --only drc,lvs`) takes 3.85 um x
+1.465 um = 5.64 um^2 in the array (its abutment box: row edge to row edge, column edge to
+column edge), 2.03 times the GP's estimate of 2.78 um^2 for the same sizes, so the estimate
+was 51 % short. signoff's figure bitcell.area_um2 is 8.10 um^2, the standalone cell's bounding
+box, which also counts the halves of the contacts, the tie and the n-well that it shares with
+its mirrored neighbours. Where the estimate's (0.9 + sum W)(1.6 + sum L) falls short: the
+0.9 um of p-well kept inside each side edge (NW.b1 against the word-line drivers' wells), the
+mirrored halves, whose cross-coupling must cross the axis once (a poly detour and a second gate
+contact in a middle region about 0.8 um wide), contact cuts 0.14 um from a gate wherever the
+0.15 um strips widen for a cut (Gat.d), and the n-well tie's minimum area (Act.d, 0.122 um^2),
+which set the middle's width. The estimate's constants were never fitted to a layout; a
+point-symmetric cell, or the array's edge cells taking the 0.9 um margins, would come closer.
+
 Targets (mV) at the optimum (`sizing/result.toml` [targets]):
 
 | target | limit | q_wc | 2 SE | target | model mean - 4 sigma |
@@ -187,6 +201,8 @@ samples give sigma to about 13 %, and a 200-sample run of the sampler's read dec
   Design failures) and at ss_cold, sf_cold and ff_hot; the read and write benches at sf_cold
   and ff_hot.
 - `sizing.agree` at ss_cold, sf_cold and ff_hot.
-- No extracted cell: every figure here is on the schematic (`build/xschem/bitcell.spice`).
-- The area is the GP's estimate, not a layout's; the cell's layout is not drawn.
+- No extracted cell: every figure here is on the schematic (`build/xschem/bitcell.spice`); the
+  drawn cell's extracted netlist (`signoff extract signoff/column.toml bitcell`) has not been
+  run through the margin benches here.
+- The GP's objective is its area estimate; the drawn area (above) is not fed back into it.
 - The GP iterations stopped at their cap of four GPs with the last move above 2 % (see Result).
