@@ -151,3 +151,46 @@ unless another command is given.
 - Cause: not traced; the VDD ramp at the start of the sweep (added because sf_cold's first
   point stalled without it) changes the path of the continuation.
 - Fix: none yet; listed in signoff/pending.
+
+## Bitcell: the n-well tie too small once the cells were mirrored
+- Symptom: the column's Magic DRC (`make layout`) flagged Gat.d and Cnt.e between the n-well
+  tie and the poly of the row above at every VDDA edge, though the bitcell alone was clean.
+- Cause: the tie had been drawn 0.35 um wide and stretched downwards to 0.35 um tall to meet
+  Act.d (0.122 um^2) in the cell alone; its mirror image in the next row reached 0.05 um into
+  this cell, 0.02 um from the gate contact's poly. Inside 3.79 um the tie could be neither
+  taller (the gates) nor wider (0.21 um to the pull-ups' diffusion).
+- Fix: the cell widened to 3.85 um, the tie 0.41 um wide and within the shared edge's +-0.15 um;
+  the periphery, drawn 3.79 um wide, is placed 0.03 um in and its wells and Metal3 lines are
+  carried to the edges in the column.
+
+## Column script: rows placed twice
+- Symptom: the column's GDS held 35 instances instead of 19, rows of an earlier placement
+  overlapping the new ones.
+- Cause: Magic's `load` of a cell already saved in build/layout brought its old instances back,
+  and `erase *` clears paint only.
+- Fix: each cell is deleted before it is drawn again (layout/column.tcl, newcell), and make
+  layout removes build/layout/*.mag first.
+
+## Column: bitline pull-downs too close to the bottom row's substrate tie
+- Symptom: `signoff run signoff/column.toml --only drc,lvs` failed pSD.j (pSD to an NFET gate,
+  0.30 um) and pSD.d at the write driver's top edge.
+- Cause: the pull-down strip ended 0.35 um under row 15, whose shared bitline edge carries a
+  P+ tie; the tie's pSD reached within 0.25 um of the pull-down gates.
+- Fix: the array starts 0.3 um higher (19.80 um).
+
+## Sense amplifier and write driver drawn: two shorts found by LVS
+- Symptom: LVS of the blocks alone (signoff with each block as a cell) reported 7 PMOS for 8 in
+  the sense amplifier and a net joining WEB and ENB in the write driver.
+- Cause: a Metal1 bar joining the NAND's two VDDP columns crossed its SODY column (the dummy's
+  P1 then shorted out); a via's Metal1 pad on the ENB line touched the WEB column beside it.
+- Fix: the second VDDP column reaches the rail through its own via stack; the ENB line goes
+  from Metal2 to Metal4 without a Metal1 pad there.
+
+## LU.b measure: KLayout's region growth read diagonal distances short
+- Symptom: the first form of scripts/kit_rules.py gave 12.00 um where a test case's farthest
+  N+ corner lies 12.09 um from the tie, and 30.00 for 30.04.
+- Cause: the distance was found by growing the ties (Region.sized) until they covered the N+;
+  that growth cuts corners at 45 degrees outside the circle, so it reaches up to 8 % too far on a
+  diagonal and reads short, never safe for a maximum-distance rule.
+- Fix: exact Euclidean distances from every N+ vertex and a 0.05 um grid inside it to the ties'
+  edges (tests/test_kit_rules.py holds both cases to 0.04 um).
