@@ -5,15 +5,9 @@
 * Q<i> and QB<i> are the storage nodes of row i; they are ports of the bitcell only for the margin benches
 * and join no other net here.
 *
-* Estimated wire loads, schematic only (removed once the column is drawn and extracted):
-* BL and BLB run the full column height on Metal2, about 0.2 um wide. With a cell pitch of about 1.5 um
-* along the bitline (first-cut cell, taken as about 1.5 um x 2.4 um) the 16 rows are 24 um, plus about
-* 16 um through precharge, write driver and sense amplifier: about 40 um. Metal2 at minimum width and space
-* beside its neighbours (the other bitline, a rail) is taken as about 0.25 fF/um (area, fringe and both side
-* couplings, an estimate from the kit's Magic extraction coefficients for Metal2), so 10 fF on each bitline,
-* as kit cparasitic, which follows the corner's capacitance setting. The wire's resistance (about 200 squares
-* of Metal2, tens of ohms) is left out. Junction and gate loads come from the devices themselves
-* (sg13_lv MOS compute as, ad, ps, pd when none is given).
+* No wire load is estimated here: the column is drawn (layout/column.tcl), and the sign-off
+* configurations simulate its extracted netlist, whose wiring capacitance comes from Magic's
+* extraction. This netlist is the column's schematic for LVS.
 
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/precharge.spice
@@ -40,6 +34,4 @@ XB14 BL BLB WL14 VDDA VSS Q14 QB14 bitcell
 XB15 BL BLB WL15 VDDA VSS Q15 QB15 bitcell
 XWD BL BLB DIN WE WLOFF VDDP VSS write_driver
 XSA BL BLB SAE SO VDDP VSS sense_amp
-XCBL BL VSS cparasitic c=10f
-XCBLB BLB VSS cparasitic c=10f
 .ends column
