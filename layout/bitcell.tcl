@@ -17,7 +17,7 @@
 #   - Poly: PD and PU of one side share one horizontal gate; the word line is one horizontal
 #     poly across both PG. The cross-coupling has to cross the axis once: the right gate (Q)
 #     reaches the left side in poly over the top of the P strips, the left gate (QB) is
-#     reached by QB's Metal1. This crossing, and the word line's contact in the right gap, are
+#     reached by QB's Metal1. This crossing, and the word line's contact right of the middle, are
 #     the only parts that are not mirror images.
 #   - Metal2, vertical through the cell: VSS (over each N strip), BL, VDDA (centre), BLB, VSS.
 #   - Metal3, horizontal: WL of the row, VSS at the upper edge (shared with the row above).
@@ -81,9 +81,9 @@ proc draw_bitcell {} {
     bc_rect poly 2.08 0.22 2.21 0.92
     bc_rect poly 0.65 0.79 2.21 0.92
     bc_rect poly 0.65 0.53 0.95 0.92
-    # word line: PG1 and PG2 (L 0.145), contact pad in the right gap
+    # word line: PG1 and PG2 (L 0.145), contact pad right of the middle, clear of BLB's line
     bc_rect poly 0.125 1.10 [expr {$W - 0.125}] 1.245
-    bc_rect poly 2.84 0.945 3.14 1.245
+    bc_rect poly 2.45 0.945 2.75 1.245
 
     # ---- contacts (0.16 um cuts)
     bc_pair ndc 0.225 -0.08 0.385 0.08
@@ -95,7 +95,7 @@ proc draw_bitcell {} {
     bc_pair psc 1.32 1.385 1.48 1.545
     bc_rect pc 1.67 0.29 1.83 0.45
     bc_rect pc 0.72 0.60 0.88 0.76
-    bc_rect pc 2.91 1.015 3.07 1.175
+    bc_rect pc 2.52 1.015 2.68 1.175
 
     # ---- Metal1
     # VSS pads on the PD sources (mirror pair)
@@ -113,8 +113,8 @@ proc draw_bitcell {} {
     bc_pair m1 0.175 1.36 0.975 1.57
     # substrate tie: one bar over both of its contacts
     bc_rect m1 1.255 1.36 [expr {$W - 1.255}] 1.57
-    # word line: from its poly contact to the via stack in the middle
-    bc_rect m1 2.30 0.95 3.12 1.175
+    # word line: from its poly contact to the via stack beside it
+    bc_rect m1 2.30 0.95 2.73 1.175
 
     # ---- Via1 (drawn 0.20, cut 0.19)
     bc_pair via1 0.205 -0.10 0.405 0.10
