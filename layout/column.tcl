@@ -2,21 +2,29 @@
 #
 # Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/column.tcl
 # (make layout). Writes build/layout/{bitcell,precharge,write_driver,sense_amp,column}.mag and
-# build/layout/column.gds (with its subcells).
+# build/layout/column.gds (with its subcells) and build/layout/bitcell.gds, then prints Magic's
+# own DRC count for each cell (the sign-off DRC is the kit's KLayout deck, run by signoff).
 #
 # Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
 # bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
-# Everything fits the bitcell's width (3.79 um), devices folded along the column.
-#   Metal2, vertical: VSS (x 0.305 and 3.485), BL (0.80) and BLB (2.99) the full height,
-#     symmetric about the centre; VDDA at the centre through the array; DIN and SO local.
-#   Metal3, horizontal: a word line a row, VSS a row pair (upper cell edge), and across the
-#     periphery the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
+# Everything fits the bitcell's width (3.85 um; the periphery is drawn 3.79 um wide and placed
+# 0.03 um in), devices folded along the column.
+#   Metal2, vertical: BL (x 0.83) and BLB (3.02) the full height of the array and on to the
+#     precharge, symmetric about the centre (1.925); VSS (0.305, 3.545) and VDDA (centre)
+#     through the array; DIN and SO at the bottom edge, each the column's own.
+#   Metal3, horizontal: a word line a row, VSS at each bitline edge, and across the periphery
+#     the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
 #     through-lines labelled at both side edges.
-#   Metal4, vertical: VDDP from the precharge's rail over the array to the lower periphery's.
+#   Metal4, vertical: BL and BLB through the write driver down to the sense amplifier, DIN up
+#     from the bottom edge to the write driver, VDDP over the array from the precharge's rail to
+#     the lower periphery's, VSS joining the periphery's rails.
 #   Wells: the array's n-well stripes (VDDA) stay 0.9 um inside the side edges; the periphery's
 #     n-wells (VDDP) span the column's width (they join the next column's, same net) and stay
 #     at least 1.8 um from the array's (NW.b1) and 0.9 um inside the bottom edge, where the
 #     output latch's well (VDD) abuts.
+#   Substrate ties (VSS): one at each bitline edge of the array (every row pair), one in the write
+#     driver and one at the bottom of the sense amplifier; n-well ties at every VDDA edge and in
+#     each periphery well.
 # The sizes drawn are those of the leaves' schematics as they stand (xschem/precharge.sch,
 # write_driver.sch, sense_amp.sch); a change there needs the matching change here.
 
