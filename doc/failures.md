@@ -194,3 +194,17 @@ unless another command is given.
   diagonal and reads short, never safe for a maximum-distance rule.
 - Fix: exact Euclidean distances from every N+ vertex and a 0.05 um grid inside it to the ties'
   edges (tests/test_kit_rules.py holds both cases to 0.04 um).
+
+## Access bench: "timestep too small" on the CLK buffer again, once the column is drawn
+- Symptom: `signoff sim signoff/cupram.toml access --corner tt --at vdd=1.08 --at temp=-40`
+  stopped at 0.80 ns on xbclk.net1 with the extracted columns and bitcells, and at 2.40 ns with
+  `--schematic` (spice/column.spice and spice/array.spice without their estimated wire loads);
+  ss_cold 1.08 V stopped at 1.60 ns (125 C) and 8.10 ns (-40 C), extracted. The same command on
+  the commit before the layout work (estimated loads, schematic) ran through in 206 s (sense
+  margin 667 mV).
+- Cause: not found; the deck's known standstill at the CLK buffer at rest (the entry above),
+  which rshunt and gmin had only just cleared at tt -40 C; taking the 10 fF bitline and 0.5 fF
+  word-line and control-line estimates out, or putting the extracted column in, brings it back.
+- Fix: none yet; the access deck's solver settings are where it has to be mended (Sparse ran the
+  deck through before). The column's own row (column_rw on the extracted column, 5 corners)
+  runs through.
