@@ -6,9 +6,11 @@ cupram column_rw: one bit column written and read back through its own control l
 * these edges in the macro): PRE_N rises at T+0.3 ns and falls at T+10.3 ns; the word line and WE are
 * high from T+1.0 to T+9.5 ns (WL falls before PRE_N falls); SAE is high from T+2.0 to T+9.8 ns and
 * STROBE from T+2.2 to T+9.0 ns, in read cycles only. CLK rises at T = 10 + 20 k ns, cycle k = 0..7:
-*   k=0 write 1 to row 15   k=1 write 0 to row 14   k=2 read row 15   k=3 read row 14
-*   k=4 write 0 to row 15   k=5 write 1 to row 14   k=6 read row 15   k=7 read row 14
-* Rows 15 and 14 start at the opposite value (.ic), so every write flips its cell. Rows 0..13 hold 0.
+*   k=0 write 1 to row 15   k=1 write 0 to row 0    k=2 read row 15   k=3 read row 0
+*   k=4 write 0 to row 15   k=5 write 1 to row 0    k=6 read row 15   k=7 read row 0
+* Row 15 is the near end of the bitlines (next to the write driver and the sense amplifier), row 0
+* the far end (next to the precharge). Both start at the opposite value (.ic), so every write flips
+* its cell. Rows 1..14 hold 0.
 * Each word-line driver also carries 15 fF for the 15 other columns' access gates and wire (about
 * 1 fF a column) that it drives in the array.
 * Prints: split_mv_k (V(BL) - V(BLB) at SAE 50 %, k = 2 3 6 7), so_k (SO at T+8 ns, in V),
@@ -54,17 +56,17 @@ XDRST RST_N rst_i VDD VSS sg13g2_inv_1
 VISOI iso_i 0 0
 XDISO ISO_N iso_i VDD VSS sg13g2_inv_1
 
-* ---- word lines: rows 15 and 14 pulse, the others are held low by their drivers
+* ---- word lines: rows 15 and 0 pulse, the others are held low by their drivers
 VWL15I wl15_i 0 PWL(0 {vdd} 11n {vdd} 11.05n 0 19.5n 0 19.55n {vdd}
 + 51n {vdd} 51.05n 0 59.5n 0 59.55n {vdd}
 + 91n {vdd} 91.05n 0 99.5n 0 99.55n {vdd}
 + 131n {vdd} 131.05n 0 139.5n 0 139.55n {vdd})
-VWL14I wl14_i 0 PWL(0 {vdd} 31n {vdd} 31.05n 0 39.5n 0 39.55n {vdd}
+VWL0I wl0_i 0 PWL(0 {vdd} 31n {vdd} 31.05n 0 39.5n 0 39.55n {vdd}
 + 71n {vdd} 71.05n 0 79.5n 0 79.55n {vdd}
 + 111n {vdd} 111.05n 0 119.5n 0 119.55n {vdd}
 + 151n {vdd} 151.05n 0 159.5n 0 159.55n {vdd})
 VWLIDLE wlidle_i 0 {vdd}
-XDWL0 WL0 wlidle_i VDDP VSS sg13g2_inv_2
+XDWL0 WL0 wl0_i VDDP VSS sg13g2_inv_2
 XDWL1 WL1 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL2 WL2 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL3 WL3 wlidle_i VDDP VSS sg13g2_inv_2
@@ -78,9 +80,9 @@ XDWL10 WL10 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL11 WL11 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL12 WL12 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL13 WL13 wlidle_i VDDP VSS sg13g2_inv_2
-XDWL14 WL14 wl14_i VDDP VSS sg13g2_inv_2
+XDWL14 WL14 wlidle_i VDDP VSS sg13g2_inv_2
 XDWL15 WL15 wl15_i VDDP VSS sg13g2_inv_2
-XCWL14 WL14 VSS cparasitic c=15f
+XCWL0 WL0 VSS cparasitic c=15f
 XCWL15 WL15 VSS cparasitic c=15f
 
 * ---- the block and its next stage
@@ -89,16 +91,16 @@ XCOL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 XOL SO STROBE ISO_N RST_N Q VDD VSS out_latch
 CQ Q VSS 10f
 
-* ---- initial state: rows 15 and 14 opposite to their first write, rows 0..13 hold 0
-.ic v(xcol.q15)=0 v(xcol.qb15)={vdd} v(xcol.q14)={vdd} v(xcol.qb14)=0
-+ v(xcol.q0)=0 v(xcol.qb0)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd}
+* ---- initial state: rows 15 and 0 opposite to their first write, rows 1..14 hold 0
+.ic v(xcol.q15)=0 v(xcol.qb15)={vdd} v(xcol.q0)={vdd} v(xcol.qb0)=0
++ v(xcol.q14)=0 v(xcol.qb14)={vdd} v(xcol.q1)=0 v(xcol.qb1)={vdd} v(xcol.q2)=0 v(xcol.qb2)={vdd}
 + v(xcol.q3)=0 v(xcol.qb3)={vdd} v(xcol.q4)=0 v(xcol.qb4)={vdd} v(xcol.q5)=0 v(xcol.qb5)={vdd}
 + v(xcol.q6)=0 v(xcol.qb6)={vdd} v(xcol.q7)=0 v(xcol.qb7)={vdd} v(xcol.q8)=0 v(xcol.qb8)={vdd}
 + v(xcol.q9)=0 v(xcol.qb9)={vdd} v(xcol.q10)=0 v(xcol.qb10)={vdd} v(xcol.q11)=0 v(xcol.qb11)={vdd}
 + v(xcol.q12)=0 v(xcol.qb12)={vdd} v(xcol.q13)=0 v(xcol.qb13)={vdd}
 
 .control
-save v(vdd) v(xcol.bl) v(xcol.blb) v(sae) v(so) v(q) v(xcol.q15) v(xcol.q14) v(wl15) v(wl14) v(pre_n) v(we)
+save v(vdd) v(xcol.bl) v(xcol.blb) v(sae) v(so) v(q) v(xcol.q15) v(xcol.q0) v(wl15) v(wl0) v(pre_n) v(we)
 tran 5p 170n
 let vsup = 1e99
 meas tran vsup find v(vdd) at=1n
@@ -108,7 +110,7 @@ if vsup > 1e98
 end
 let vh = vsup/2
 let bad = 0
-* ---- reads: k = 2 (row 15, 1), 3 (row 14, 0), 6 (row 15, 0), 7 (row 14, 1); SAE rise n = 1..4
+* ---- reads: k = 2 (row 15, 1), 3 (row 0, 0), 6 (row 15, 0), 7 (row 0, 1); SAE rise n = 1..4
 let nrd = 0
 let okrd = 0
 let exp = vector(4)
@@ -178,16 +180,16 @@ foreach n 1 2 3 4
     echo "t_so_after_sae_ps_$kk = $&tso_ps"
   end
 end
-* ---- writes: k = 0 (row 15, 1), 1 (row 14, 0), 4 (row 15, 0), 5 (row 14, 1), cell node Q at T+9.8 ns
+* ---- writes: k = 0 (row 15, 1), 1 (row 0, 0), 4 (row 15, 0), 5 (row 0, 1), cell node Q at T+9.8 ns
 let okwr = 0
 let w0 = 1e99
 meas tran w0 find v(xcol.q15) at=19.8n
 let w1 = 1e99
-meas tran w1 find v(xcol.q14) at=39.8n
+meas tran w1 find v(xcol.q0) at=39.8n
 let w4 = 1e99
 meas tran w4 find v(xcol.q15) at=99.8n
 let w5 = 1e99
-meas tran w5 find v(xcol.q14) at=119.8n
+meas tran w5 find v(xcol.q0) at=119.8n
 if w0 > 1e98 | w1 > 1e98 | w4 > 1e98 | w5 > 1e98
   echo "ERROR: a cell node after a write was not measured"
   quit 3
