@@ -1,10 +1,13 @@
 # cupram: the build. Every generated file lands under build/; nothing here edits a source.
-#   make            netlists of every block, the synthesised sequencer
+#   make            netlists of every block, the synthesised sequencer, the drawn layout
 #   make size       the bitcell's sizing flow (sizing/result.toml)
 #   make macro      the whole macro at typical (macro_function bench, tt corner)
 #   make test       pytest, then signoff on each configuration
 #   make sim BENCH=access CORNER=tt   one bench at one corner while designing
 #   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
+#   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
+#   make kit-rules  LU.b and the wide-metal spacing measured on the column's GDS
+#   make dr12       two columns abutted and extracted: DIN0 and DIN1 stay apart
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -22,7 +25,7 @@ LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists seq size macro sim test pytest signoff crossings clean
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -60,6 +63,29 @@ signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$c || exit 1; done
 
 test: pytest signoff
+
+# ---- layout: Magic Tcl scripts write the GDS of the bitcell and the column into build/layout
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_GDS := build/layout/column.gds build/layout/bitcell.gds
+
+.PHONY: layout kit-rules dr12
+layout: $(LAYOUT_GDS)
+
+# design review DR-12: two columns abutted in Magic and extracted keep DIN0 and DIN1 apart
+dr12: $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dr12_pair.tcl >build/layout/dr12.log 2>&1 </dev/null
+	$(PYTHON) scripts/dr12_check.py build/layout/dr12/pair.spice
+
+# the project's own measure of LU.b and the wide-metal spacing on the column's GDS
+kit-rules: $(LAYOUT_GDS)
+	$(PYTHON) scripts/kit_rules.py build/layout/column.gds
+
+$(LAYOUT_GDS) &: layout/column.tcl layout/bitcell.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl >build/layout/magic.log 2>&1 </dev/null
+	@grep '^magic drc' build/layout/magic.log
+	@test -s build/layout/column.gds && test -s build/layout/bitcell.gds
 
 clean:
 	rm -rf build
