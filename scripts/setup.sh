@@ -8,12 +8,13 @@ if command -v apt-get >/dev/null && [ "$(id -u)" = 0 ]; then
   apt-get update -qq
   DEBIAN_FRONTEND=noninteractive apt-get install -y -qq make rsync coreutils python3-pip >/dev/null
 fi
-# sizing flow, measurements and plots (numpy, scipy, matplotlib); tests (pytest)
-python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest 2>/dev/null ||
-  python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy scipy matplotlib pytest
+# sizing flow, measurements and plots (numpy, scipy, matplotlib); the rule script and the layout
+# picture (klayout); tests (pytest)
+python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout 2>/dev/null ||
+  python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy scipy matplotlib pytest klayout
 for tool in ngspice xschem yosys signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no IHP SG13G2 kit under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
-python3 -c "import numpy, scipy, matplotlib, pytest" || { echo "setup: a Python package is missing"; exit 1; }
+python3 -c "import numpy, scipy, matplotlib, pytest, klayout.db" || { echo "setup: a Python package is missing"; exit 1; }
 echo "setup: done"
