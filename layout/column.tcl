@@ -99,17 +99,17 @@ proc newcell {name} {
 }
 
 # =====================================================================================
-# Precharge and equaliser (xschem/precharge.sch): MPBL, MPBLB 1.0/0.13 and MPEQ 0.5/0.13,
+# Precharge and equaliser (xschem/precharge.sch): MPBL, MPBLB 0.6/0.13 and MPEQ 0.3/0.13,
 # PMOS on VDDP with their gates on PRE_N. Vertical gates: one strip BL | PRE_N | VDDP | PRE_N |
-# BLB (MPBL, MPBLB, W 1.0 along the column) above the equaliser's strip BL | PRE_N | BLB
-# (W 0.5); the three gates meet on one poly bar between the strips. Symmetric about the
+# BLB (MPBL, MPBLB, W 0.6 along the column) above the equaliser's strip BL | PRE_N | BLB
+# (W 0.3); the three gates meet on one poly bar between the strips. Symmetric about the
 # column's centre. Local origin: the lower edge of the equaliser's diffusion.
 proc draw_precharge {} {
     global CW CX
     newcell precharge
     # diffusions
-    R pdiff 1.235 0.0 2.555 0.50
-    R pdiff 1.235 0.77 2.555 1.77
+    R pdiff 1.235 0.0 2.555 0.30
+    R pdiff 1.235 0.77 2.555 1.37
     # gates: MPEQ at the centre, MPBL and MPBLB either side of the VDDP contacts
     R poly 1.83 -0.18 1.96 0.70
     R poly 1.575 0.57 1.705 1.95
@@ -118,14 +118,14 @@ proc draw_precharge {} {
     R poly 0.80 0.57 0.93 1.20
     PC 0.95 1.05 v
     # contacts: BL column, VDDP column (upper strip), BLB column
-    DCV pdc 1.305 0.07 0.43
-    DCV pdc 1.305 0.84 1.70
-    DCV pdc 2.325 0.07 0.43
-    DCV pdc 2.325 0.84 1.70
-    DCV pdc 1.815 0.84 1.70
+    DCV pdc 1.305 0.07 0.23
+    DCV pdc 1.305 0.84 1.30
+    DCV pdc 2.325 0.07 0.23
+    DCV pdc 2.325 0.84 1.30
+    DCV pdc 1.815 0.84 1.30
     # BL and BLB: one Metal1 bar each over both strips, out to their Metal2 lines
-    R m1 1.305 0.02 1.465 1.75
-    R m1 2.325 0.02 2.485 1.75
+    R m1 1.305 0.02 1.465 1.35
+    R m1 2.325 0.02 2.485 1.35
     R m1 0.70 0.02 1.465 0.28
     R m1 2.325 0.02 3.09 0.28
     V1 0.80 0.15
@@ -162,22 +162,32 @@ proc draw_precharge {} {
 }
 
 # =====================================================================================
-# Sense amplifier (xschem/sense_amp.sch). Vertical gates on horizontal strips, all on one grid
-# symmetric about the column's centre: contact columns at C0 1.365, C1 1.895, C2 2.425 and two
-# gate lines between them, PL at 1.63 (net SB) and PR at 2.16 (net ST). The two gate lines run
-# through four strips, so the latch's pairs and the output stages share them:
-#   S3 (P, W 0.5)  BL | SAE | ST | SB | VDDP | ST | SB | SAE | BLB   MPIT, MP1, MP2, MPIB
-#   S2 (P, W 1.0)  SO | SB | VDDP | ST | SOD                           MPO, MPD
+# Sense amplifier (xschem/sense_amp.sch). Vertical gates on horizontal strips, symmetric about
+# the column's centre: contact columns C0 1.365, C1 1.895, C2 2.425 and two gate lines between
+# them, PL 1.63 and PR 2.16. Bottom to top:
+#   NAND (kit sg13g2_nand2_1's devices, dummy load on SOD): N 0.74 VSS | VDDP | net1 | SOD | SODY
+#     and P 1.12 VDDP | VDDP | SODY | SOD | VDDP
+#   S6 (N, W 1.0)  TAIL | SAED | VSS | SAED | TAIL            MNT as two 1.0 fingers
+#   S5 (N, W 0.5)  SO | SB | VSS | ST | SOD                   MNO, MND (NOR inputs on the latch)
+#   S4 (N, W 1.0)  ST | SB | TAIL | ST | SB                   MN1, MN2
 #   -- gap: the n-well edge and the latch's cross-coupling (ST at the upper, SB at the lower pad)
-#   S4 (N, W 1.0)  ST | SB | TAIL | ST | SB                            MN1, MN2
-#   S5 (N, W 0.5)  SO | SB | VSS | ST | SOD                            MNO, MND
-#   S6 (N, W 1.0)  TAIL | SAE | VSS | SAE | TAIL                       MNT as two 1.0 fingers
-#   NAND (kit sg13g2_nand2_1's devices, dummy load on SOD): P 1.12 VDDP | VDDP | SODY | SOD | VDDP
-#   and N 0.74 VSS | VDDP | net1 | SOD | SODY
-# Metal2: DIN 0.30 through; SO 0.95 down to the bottom edge; ST 1.365, SB 2.425, TAIL 1.895,
-# SOD 2.84, SAE 3.49 (the output stage is the only thing not mirrored: SO on the left, the
-# dummy on the right). BL and BLB reach MPIT and MPIB on Metal4 from above.
-# Local origin: the column's bottom edge.
+#   S3 (P, W 0.5)  BL | SAE | ST | SB | VDDP | ST | SB | SAE | BLB   MPIT, MP1, MP2, MPIB
+#   -- the SAE bar of MPIT and MPIB, then the gate pads of ST (left) and SB (right)
+#   S2 (P, W 1.0)  SOD | ST | ND1 | SAEBL | VDDP | SAEBL | NO1 | SB | SO   MPD, MPDE, MPOE, MPO
+#   S9 (P)         SAED | SAEBL | VDDP | SAE | SAEBL          MPE2 (W 1.0), MPE1 (W 0.6)
+#   -- the n-well edge; the SAEBL pad on PL
+#   S8 (N)         SAED | SAEBL | VSS | SAE | SAEBL           MNE2 (W 0.5), MNE1 (W 0.3)
+#   -- the SAE pad on PR
+#   S7 (N, W 0.5)  SOD | SAEBL | VSS | SAEBL | SO             MNDE, MNOE
+# The latch's lines PL (SB) and PR (ST) run from S5 to S3 only. Above S3 the series NOR stacks
+# sit in one strip with their own gates; PL carries SAEBL from S2 through S9 and S8 to S7 (S2's
+# and S7's right gates join it by a bar), PR carries SAE through S9 and S8. The NOR outputs sit
+# on the outer columns, so SO and SOD cross once, on Metal3 under S3.
+# Metal2: SO 0.95 from the bottom edge to S5, over to 3.45 on Metal3 under S3, and 2.84 above
+# it; SOD 2.84 from the NAND to S5, over to 0.35 under S3, and 0.95 above it; ST 1.365, SB 2.425,
+# TAIL 1.895. Metal4: SAE 2.45 (from its Metal3 through-line to MPIT's bar and to S9/S8), SAED
+# 1.365 (from S9/S8 down to MNT's pad), VSS 3.45, VDDP 1.895; BL and BLB reach MPIT and MPIB
+# from above. Local origin: the column's bottom edge.
 proc sa_strip {dtype ctype y1 y2 cols {ctop 0.07}} {
     # cols: list of {x net}; a net of "-" gets no contact
     set x1 [expr {[lindex $cols 0 0] - 0.15}]
@@ -187,6 +197,15 @@ proc sa_strip {dtype ctype y1 y2 cols {ctop 0.07}} {
         lassign $c x net
         if {$net ne "-"} { DCV $ctype [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$y2 - $ctop}] }
     }
+}
+# an inverter pair strip (S9, S8): the left part (gate PL) y1..y2l, the right part (gate PR)
+# y1..y2r, stepped 0.07 um left of PR; C1 contacted over the common height only
+proc sa_pair {dtype ctype y1 y2l y2r} {
+    R $dtype 1.215 $y1 2.025 $y2l
+    R $dtype 2.025 $y1 2.575 $y2r
+    DCV $ctype 1.285 [expr {$y1 + 0.07}] [expr {$y2l - 0.07}]
+    DCV $ctype 1.815 [expr {$y1 + 0.07}] [expr {$y2r - 0.07}]
+    DCV $ctype 2.345 [expr {$y1 + 0.07}] [expr {$y2r - 0.07}]
 }
 proc draw_sense_amp {} {
     global CW CX
@@ -207,103 +226,178 @@ proc draw_sense_amp {} {
     R m1 1.815 1.20 1.975 1.91
     R m1 1.815 1.06 2.505 1.22
     R m1 2.345 0.89 2.505 1.22
-    # ---- S6: MNT in two fingers, 3.90-4.90; SAE lines joined below by a poly bar with a pad
+    # ---- S6: MNT in two fingers, 3.90-4.90; SAED lines joined below by a poly bar with a pad
     sa_strip ndiff ndc 3.90 4.90 [list [list $C0 TAIL] [list $C1 VSS] [list $C2 TAIL]]
     R poly [expr {$PL-0.065}] 3.59 [expr {$PL+0.065}] 5.08
     R poly [expr {$PR-0.065}] 3.59 [expr {$PR+0.065}] 5.08
     R poly [expr {$PL-0.065}] 3.59 [expr {$PR+0.065}] 3.72
     PC $C1 3.50 h
-    # ---- S5 5.45-5.95, S4 6.25-7.25 (N); S2 8.31-9.31, S3 9.61-10.11 (P)
+    # ---- S5 5.45-5.95, S4 6.25-7.25 (N); S3 8.31-8.81 (P)
     sa_strip ndiff ndc 5.45 5.95 [list [list $C0 SO] [list $C1 VSS] [list $C2 SOD]]
     sa_strip ndiff ndc 6.25 7.25 [list [list $C0 ST] [list $C1 TAIL] [list $C2 SB]] 0.15
-    sa_strip pdiff pdc 8.31 9.31 [list [list $C0 SO] [list $C1 VDDP] [list $C2 SOD]]
-    sa_strip pdiff pdc 9.61 10.11 [list [list 0.855 BL] [list $C0 ST] [list $C1 VDDP] [list $C2 SB] [list 2.935 BLB]]
-    # latch gate lines: L 0.13 over the output stages, 0.15 over the latch (S4, S3)
+    sa_strip pdiff pdc 8.31 8.81 [list [list 0.855 BL] [list $C0 ST] [list $C1 VDDP] [list $C2 SB] [list 2.935 BLB]]
+    # latch gate lines: L 0.13 over the output stage's inputs (S5), 0.15 over the latch (S4, S3)
     foreach x [list $PL $PR] {
-        R poly [expr {$x-0.065}] 5.27 [expr {$x+0.065}] 10.29
+        R poly [expr {$x-0.065}] 5.27 [expr {$x+0.065}] 8.99
         R poly [expr {$x-0.075}] 6.07 [expr {$x+0.075}] 7.43
-        R poly [expr {$x-0.075}] 9.43 [expr {$x+0.075}] 10.29
+        R poly [expr {$x-0.075}] 8.13 [expr {$x+0.075}] 8.99
     }
-    # MPIT, MPIB gates (SAE), joined over S3 by a bar with a pad above
-    R poly 1.045 9.43 1.175 10.60
-    R poly 2.615 9.43 2.745 10.60
-    R poly 1.045 10.47 2.745 10.60
-    PC $C1 10.62 h
+    # MPIT, MPIB gates (SAE), joined above S3 by a bar with a pad
+    R poly 1.045 8.13 1.175 9.30
+    R poly 2.615 8.13 2.745 9.30
+    R poly 1.045 9.17 2.745 9.30
+    PC $C1 9.32 h
     # cross-coupling pads in the gap: SB (left line) at 1.75 / 7.52, ST (right line) at 2.04 / 8.00
     R poly [expr {$PL-0.065}] 7.37 1.90 7.67
     PC 1.75 7.52 h
     R poly 1.89 7.85 [expr {$PR+0.065}] 8.15
     PC 2.04 8.00 h
+    # ---- S2 10.26-11.26: the NOR stacks; ST and SB gates with pads below (9.75), the SAEBL gates
+    # on PL and on a short PR gate joined to PL by a bar above
+    sa_strip pdiff pdc 10.26 11.26 [list [list 1.055 SOD] [list 1.32 -] [list 1.63 -] [list $C1 VDDP] [list 2.16 -] [list 2.47 -] [list 2.735 SO]]
+    R poly 1.255 9.60 1.385 11.44
+    PC 1.32 9.75 h
+    R poly 2.405 9.60 2.535 11.44
+    PC 2.47 9.75 h
+    R poly [expr {$PR-0.065}] 10.08 [expr {$PR+0.065}] 11.57
+    R poly [expr {$PL-0.065}] 11.44 [expr {$PR+0.065}] 11.57
+    # ---- S9 11.93 (P): MPE2 1.0 under PL, MPE1 0.6 under PR
+    sa_pair pdiff pdc 11.93 12.93 12.53
+    # ---- S8 13.55 (N): MNE2 0.5 under PL, MNE1 0.3 under PR
+    sa_pair ndiff ndc 13.55 14.05 13.85
+    # ---- S7 14.66-15.16 (N): MNDE, MNOE
+    sa_strip ndiff ndc 14.66 15.16 [list [list $C0 SOD] [list $C1 VSS] [list $C2 SO]]
+    # PL: SAEBL from S2 to the bar over S7; PR: SAE over S9 and S8 to its pad (2.30, 14.15);
+    # S7's right gate joined to PL by the top bar; the SAEBL pad on PL between S9 and S8
+    R poly [expr {$PL-0.065}] 10.08 [expr {$PL+0.065}] 15.47
+    R poly [expr {$PR-0.065}] 11.75 [expr {$PR+0.065}] 14.30
+    PC 2.30 14.15 h
+    R poly [expr {$PR-0.065}] 14.48 [expr {$PR+0.065}] 15.47
+    R poly [expr {$PL-0.065}] 15.34 [expr {$PR+0.065}] 15.47
+    PC $PL 13.24 h
+
     # ---- Metal1 joins
-    # VSS: S5 and S6 centre columns; VDDP: S2 and S3 centre columns
+    # VSS: S5 and S6 centre columns; S8 and S7 centre columns
     R m1 1.815 4.85 1.975 5.50
-    R m1 1.815 9.26 1.975 9.66
+    R m1 1.815 13.78 1.975 14.73
+    # VDDP: S2 and S9 centre columns
+    R m1 1.815 11.20 1.975 12.00
+    # SAEBL: S9 and S8 right columns, and the pad on PL
+    R m1 2.345 12.46 2.505 13.62
+    R m1 1.50 13.16 2.505 13.32
     # ST at the upper pad, SB at the lower pad, each from its Metal2 line
     R m1 1.22 7.895 2.17 8.105
     R m1 1.62 7.415 2.57 7.625
     # ---- Metal2 lines and their vias
-    # ST 1.365: S3, gap, S4
-    V1 $C0 9.86 v
-    R m1 [expr {$C0-0.105}] 9.63 [expr {$C0+0.105}] 10.09
+    # ST 1.365: S3, gap, S4, and up to S2's ST gate pad
+    V1 $C0 8.56 v
+    R m1 [expr {$C0-0.105}] 8.33 [expr {$C0+0.105}] 8.79
     V1 $C0 8.00 v
     V1 $C0 6.75 v
-    R m2 [expr {$C0-0.1}] 6.60 [expr {$C0+0.1}] 10.005
-    # SB 2.425
-    V1 $C2 9.86 v
-    R m1 [expr {$C2-0.105}] 9.63 [expr {$C2+0.105}] 10.09
+    V1 $C0 9.75 v
+    R m1 1.19 9.58 1.47 9.92
+    R m2 [expr {$C0-0.1}] 6.60 [expr {$C0+0.1}] 9.895
+    # SB 2.425, likewise
+    V1 $C2 8.56 v
+    R m1 [expr {$C2-0.105}] 8.33 [expr {$C2+0.105}] 8.79
     V1 $C2 7.52 v
     V1 $C2 6.75 v
-    R m2 [expr {$C2-0.1}] 6.60 [expr {$C2+0.1}] 10.005
+    V1 $C2 9.75 v
+    R m1 2.32 9.58 2.60 9.92
+    R m2 [expr {$C2-0.1}] 6.60 [expr {$C2+0.1}] 9.895
     # TAIL: S4 centre down to S6's outer columns
     V1 $C1 6.75 v
     R m2 [expr {$C1-0.1}] 4.60 [expr {$C1+0.1}] 6.90
     R m2 $C0 4.50 $C2 4.70
     V1 $C0 4.60 v
     V1 $C2 4.60 v
-    # SO 0.95: S2 and S5 left columns down to the bottom edge
-    R m1 0.80 8.71 $C0 8.87
-    V1 0.95 8.79 v
+    # SO: S5's left column, 0.95 from the bottom edge up to 7.45; Metal3 over to 3.45; up past
+    # S3 and back to 2.84, to S2's and S7's right columns
     R m1 0.80 5.62 $C0 5.78
     V1 0.95 5.70 v
-    R m2 0.85 0 1.05 8.935
-    # SOD 2.84: S2 and S5 right columns and the NAND's SOD pad
-    R m1 $C2 8.71 2.99 8.87
-    V1 2.84 8.79 v
+    R m2 0.85 0 1.05 7.545
+    V2 0.945 7.40 v
+    R m3 0.84 7.30 3.555 7.50
+    V2 3.45 7.40 v
+    R m2 3.35 7.255 3.55 9.20
+    R m2 2.74 9.00 3.55 9.20
+    R m2 2.74 9.00 2.94 15.055
+    V1 2.79 10.76 v
+    R m1 $C2 14.83 2.945 14.99
+    V1 2.84 14.91 v
+    # SOD: S5's right column and the NAND's SOD pad on 2.84 up to 8.05; Metal3 over to 0.35; up
+    # past S3 and back to 0.95, to S2's and S7's left columns
     R m1 $C2 5.62 2.99 5.78
     V1 2.84 5.70 v
     V1 2.84 1.515
     R m1 2.63 1.40 3.10 1.63
-    R m2 2.74 1.37 2.94 8.935
-    # SAE 3.49: the pad over S3 and the pad under S6, and its Metal3 through-line
-    R m1 $C1 10.54 3.635 10.70
-    V1 3.49 10.62
-    R m1 $C1 3.42 3.635 3.58
-    V1 3.49 3.50
-    R m2 3.39 3.355 3.59 10.765
-    V2 3.49 3.50
-    R m3 0 3.40 $CW 3.60
+    R m2 2.74 1.37 2.94 8.045
+    V2 2.845 7.90 v
+    R m3 0.245 7.80 2.95 8.00
+    V2 0.35 7.90 v
+    R m2 0.25 7.755 0.45 9.20
+    R m2 0.25 9.00 1.05 9.20
+    R m2 0.85 9.00 1.05 15.055
+    V1 1.0 10.76 v
+    R m1 0.845 14.83 $C0 14.99
+    V1 0.95 14.91 v
+    # SAE: Metal4 2.45 from its through-line up to MPIT's bar pad (Metal3 over to 1.895) and to
+    # the inverters' pad on PR
+    V3 2.45 3.50
+    R m4 2.35 3.355 2.55 14.295
+    V3 2.45 9.32
+    R m3 1.75 9.215 2.595 9.425
+    V2 $C1 9.32
+    V1 $C1 9.32 v
+    R m1 1.765 9.15 2.025 9.52
+    R m2 1.75 9.15 2.04 9.65
+    V1 2.30 14.15
+    V2 2.30 14.15
+    V3 2.45 14.15 v
+    R m1 2.155 14.045 2.445 14.40
+    R m2 2.155 13.95 2.445 14.45
+    R m3 2.155 14.005 2.555 14.40
+    # SAED: S9 and S8 left columns on Metal2, Metal4 1.365 down to MNT's pad
+    V1 $C0 12.43 v
+    V1 $C0 13.80 v
+    R m2 [expr {$C0-0.1}] 12.285 [expr {$C0+0.1}] 13.945
+    R m1 1.26 13.57 1.47 14.03
+    V2 $C0 13.10 v
+    V3 $C0 13.10 v
+    R m3 1.125 12.94 1.605 13.26
+    R m4 [expr {$C0-0.1}] 2.885 [expr {$C0+0.1}] 13.245
+    V3 $C0 3.03 v
+    V2 $C0 3.03 v
+    R m3 1.125 2.88 1.605 3.18
+    R m2 1.26 2.885 2.0 3.085
+    R m2 1.79 2.885 2.0 3.645
+    V1 $C1 3.50 v
+    R m1 1.765 3.33 2.025 3.70
     # ---- supplies on Metal3 rails (through-lines)
-    # VSS: S6 centre column, NAND N's VSS column and the substrate tie beside it
+    # VSS: S6 centre column, NAND N's VSS column and the substrate tie beside it; S7's centre
     V1 $C1 4.10 v
     V2 $C1 4.10 v
     R m2 1.645 3.95 2.145 4.25
     R m3 0 4.00 $CW 4.20
+    R m3 0 3.40 $CW 3.60
     V1 $C0 0.57 v
     V2 $C0 0.57 v
     R m2 1.265 0.32 1.565 0.82
     R m3 0 0.47 $CW 0.67
-    # the two VSS rails joined on Metal4
-    V3 2.60 0.57 v
-    V3 2.60 4.10 v
-    R m4 2.50 0.425 2.70 4.245
+    V1 $C1 14.91 v
+    V2 $C1 14.91 v
+    R m2 1.745 14.66 2.045 15.16
+    R m3 0 14.81 $CW 15.01
+    # the three VSS rails joined on Metal4 (3.45, under the column's own VSS line)
+    V3 3.45 0.57 v
+    V3 3.45 4.10 v
+    V3 3.45 14.91 v
+    R m4 3.35 0.425 3.55 15.055
     R psd 0.45 0.30 0.95 0.80
     DCH psc 0.62 0.78 0.49
     R m1 0.57 0.49 $C0 0.65
-    # VDDP: S2 centre column; NAND P's outer columns, the gates of P1 and N1 and a well tie
-    V1 $C1 8.79 v
-    V2 $C1 8.79 v
-    R m2 1.745 8.54 2.045 9.04
-    R m3 0 8.69 $CW 8.89
+    # VDDP: NAND P's outer columns, the gates of P1 and N1 and a well tie on the lower rail; S3's,
+    # S2's (with S9's) centre columns and the upper well tie straight onto the Metal4 line
     V1 $C0 2.42 v
     V2 $C0 2.42 v
     R m2 1.265 2.17 1.565 2.67
@@ -315,50 +409,59 @@ proc draw_sense_amp {} {
     R m1 0.57 1.88 1.445 2.28
     R nsd 0.45 2.05 0.95 2.35
     DCH nsc 0.62 0.78 2.12
-    # upper well tie, on its own VDDP rail
-    R nsd 0.30 10.45 0.80 10.75
-    DCH nsc 0.47 0.63 10.52
-    V1 0.55 10.60 v
-    V2 0.55 10.60 v
-    R m1 0.40 10.45 0.75 10.75
-    R m2 0.40 10.35 0.70 10.85
-    R m3 0 10.50 $CW 10.70
-    # Metal4 VDDP joins the rails (and the precharge's, over the array)
-    V3 $C1 8.79 v
-    V3 $C1 10.60 v
+    V1 $C1 8.56 v
+    R m1 1.79 8.33 2.0 8.79
+    V2 $C1 8.56 v
+    V3 $C1 8.56 v
+    R m2 1.745 8.31 2.045 8.81
+    R m3 1.745 8.31 2.045 8.81
+    V1 $C1 10.76 v
+    V2 $C1 10.76 v
+    V3 $C1 10.76 v
+    R m2 1.745 10.51 2.045 11.01
+    R m3 1.745 10.51 2.045 11.01
+    R nsd 0.30 9.60 0.80 9.90
+    DCH nsc 0.47 0.63 9.67
+    R m1 0.395 9.55 0.68 9.95
+    V1 0.50 9.75 v
+    V2 0.50 9.75 v
+    R m2 0.395 9.50 0.605 10.20
+    R m3 0.395 9.65 2.04 9.85
+    V3 $C1 9.75
     V3 $C1 2.42 v
-    R m4 [expr {$C1-0.1}] 2.275 [expr {$C1+0.1}] 11.3
+    R m4 [expr {$C1-0.1}] 2.275 [expr {$C1+0.1}] 15.70
     # BL and BLB: MPIT and MPIB sources up to Metal4
     foreach {x} {0.80 2.99} {
-        R m1 [expr {$x-0.145}] 9.755 [expr {$x+0.145}] 9.965
-        V1 $x 9.86 v
-        V2 $x 9.86 v
-        V3 $x 9.86 v
-        R m2 [expr {$x-0.15}] 9.61 [expr {$x+0.15}] 10.11
-        R m3 [expr {$x-0.15}] 9.61 [expr {$x+0.15}] 10.11
-        R m4 [expr {$x-0.1}] 9.715 [expr {$x+0.1}] 11.3
+        R m1 [expr {$x-0.145}] 8.455 [expr {$x+0.145}] 8.665
+        V1 $x 8.56 v
+        V2 $x 8.56 v
+        V3 $x 8.56 v
+        if {$x < 1} { set xa 0.695; set xb 1.05 } else { set xa 2.74; set xb 3.095 }
+        R m2 $xa 8.34 $xb 8.77
+        R m3 $xa 8.34 $xb 8.77
+        R m4 [expr {$x-0.1}] 8.415 [expr {$x+0.1}] 15.70
     }
     # DIN: Metal2 at the bottom edge, up to Metal4 at once and through
     R m2 0.15 0 0.45 0.50
     V2 0.30 0.15
     V3 0.30 0.15
     R m3 0 0.05 0.70 0.26
-    R m4 0.20 0.005 0.40 11.3
+    R m4 0.20 0.005 0.40 15.70
     # ---- wells
     R nwell 0 1.55 $CW 3.29
-    R nwell 0 8.00 $CW 10.99
+    R nwell 0 8.00 $CW 13.24
     # labels
     foreach side {0 1} {
         set xa [expr {$side ? $CW - 0.30 : 0.10}]
         LBL SAE metal3 $xa 3.40 [expr {$xa+0.20}] 3.60
         LBL VSS metal3 $xa 4.00 [expr {$xa+0.20}] 4.20
-        LBL VDDP metal3 $xa 8.69 [expr {$xa+0.20}] 8.89
+        LBL VDDP metal3 $xa 2.32 [expr {$xa+0.20}] 2.52
     }
     LBL SO metal2 0.85 0 1.05 0.20
     LBL DIN metal2 0.20 0 0.40 0.20
-    LBL BL metal4 0.70 11.0 0.90 11.2
-    LBL BLB metal4 2.89 11.0 3.09 11.2
-    property FIXED_BBOX "0 0 $CW 11.30"
+    LBL BL metal4 0.70 15.40 0.90 15.60
+    LBL BLB metal4 2.89 15.40 3.09 15.60
+    property FIXED_BBOX "0 0 $CW 15.70"
 }
 
 # =====================================================================================
@@ -582,14 +685,14 @@ proc draw_write_driver {} {
 }
 
 # =====================================================================================
-# The column: sense amplifier at the bottom (0), write driver (11.30), 16 rows (19.80, pitch
-# 1.465, row 15 lowest, mirrored in pairs), precharge on top (44.92). The periphery blocks are
+# The column: sense amplifier at the bottom (0), write driver (15.70), 16 rows (24.20, pitch
+# 1.465, row 15 lowest, mirrored in pairs), precharge on top (49.32). The periphery blocks are
 # drawn 3.79 um wide and placed 0.03 um in, so that they are symmetric about the cell's centre
 # (1.925); their wells and Metal3 through-lines are carried to both side edges here. Periphery
 # wells stay 1.8 um from the array's n-wells.
-set ::Y_WD 11.30
-set ::Y_ARR 19.80
-set ::Y_PRE 44.92
+set ::Y_WD 15.70
+set ::Y_ARR 24.20
+set ::Y_PRE 49.32
 set ::XP 0.03
 proc place {cell x y {orient ""}} {
     box ${x}um ${y}um ${x}um ${y}um
@@ -612,11 +715,11 @@ proc draw_column {} {
     place precharge $XP $::Y_PRE
     set ytop [expr {$::Y_ARR + 16 * $H}]
     # periphery n-wells and Metal3 through-lines out to both side edges
-    foreach {y1 y2} [list 1.55 3.29 8.00 10.99 [expr {$::Y_WD + 1.51}] [expr {$::Y_WD + 4.85}] \
+    foreach {y1 y2} [list 1.55 3.29 8.00 13.24 [expr {$::Y_WD + 1.51}] [expr {$::Y_WD + 4.85}] \
                          [expr {$::Y_PRE - 0.31}] [expr {$::Y_PRE + 2.64}]] {
         R nwell 0 $y1 $W $y2
     }
-    foreach {y1 y2} {0.47 0.67 2.32 2.52 3.40 3.60 4.00 4.20 8.69 8.89 10.50 10.70} { R m3 0 $y1 $W $y2 }
+    foreach {y1 y2} {0.47 0.67 2.32 2.52 3.40 3.60 4.00 4.20 14.81 15.01} { R m3 0 $y1 $W $y2 }
     foreach {y1 y2} {0.045 0.255 1.045 1.255 1.465 1.675 1.965 2.175 4.185 4.395 4.995 5.205 5.795 6.005 7.345 7.555} {
         R m3 0 [expr {$::Y_WD + $y1}] $W [expr {$::Y_WD + $y2}]
     }
@@ -650,7 +753,7 @@ proc draw_column {} {
         LBL WE metal3 $xa [expr {$::Y_WD + 1.47}] [expr {$xa+0.2}] [expr {$::Y_WD + 1.67}]
         LBL WLOFF metal3 $xa [expr {$::Y_WD + 0.05}] [expr {$xa+0.2}] [expr {$::Y_WD + 0.25}]
         LBL SAE metal3 $xa 3.40 [expr {$xa+0.2}] 3.60
-        LBL VDDP metal3 $xa 8.69 [expr {$xa+0.2}] 8.89
+        LBL VDDP metal3 $xa 2.32 [expr {$xa+0.2}] 2.52
         LBL VSS metal3 $xa 4.00 [expr {$xa+0.2}] 4.20
     }
     LBL DIN metal2 [expr {0.20 + $XP}] 0 [expr {0.40 + $XP}] 0.20
