@@ -8,16 +8,20 @@
 # Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
 # bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
 # Everything fits the bitcell's width (3.85 um; the periphery is drawn 3.79 um wide and placed
-# 0.03 um in), devices folded along the column.
+# 0.03 um in), devices folded along the column; the column is 51.92 um tall (sense amplifier
+# 15.70, write driver 8.10 and 0.40 to the array, array 25.12, precharge 2.60).
 #   Metal2, vertical: BL (x 0.83) and BLB (3.02) the full height of the array and on to the
 #     precharge, symmetric about the centre (1.925); VSS (0.305, 3.545) and VDDA (centre)
 #     through the array; DIN and SO at the bottom edge, each the column's own.
 #   Metal3, horizontal: a word line a row, VSS at each bitline edge, and across the periphery
 #     the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
-#     through-lines labelled at both side edges.
+#     through-lines labelled at both side edges; inside a block, short pieces only (the sense
+#     amplifier's SO and SOD cross there), never touching a side edge.
 #   Metal4, vertical: BL and BLB through the write driver down to the sense amplifier, DIN up
 #     from the bottom edge to the write driver, VDDP over the array from the precharge's rail to
-#     the lower periphery's, VSS joining the periphery's rails.
+#     the lower periphery's, VSS joining the periphery's rails; inside the sense amplifier SAE
+#     from its through-line up to the input devices and the SAE inverters, and SAED from the
+#     inverters down to the tail's gate.
 #   Wells: the array's n-well stripes (VDDA) stay 0.9 um inside the side edges; the periphery's
 #     n-wells (VDDP) span the column's width (they join the next column's, same net) and stay
 #     at least 1.8 um from the array's (NW.b1) and 0.9 um inside the bottom edge, where the

@@ -208,3 +208,17 @@ unless another command is given.
 - Fix: none yet; the access deck's solver settings are where it has to be mended (Sparse ran the
   deck through before). The column's own row (column_rw on the extracted column, 5 corners)
   runs through.
+
+## Column: sense amplifier and precharge drawn to the old schematics
+- Symptom: `signoff run signoff/column.toml --only drc,lvs` failed LVS on the column: 81 NMOS in
+  the layout for 85 in the schematic, 51 PMOS for 55, 73 nets for 77; SAE lacked a PMOS gate and
+  VDDP four PMOS bodies (DRC clean).
+- Cause: the leaf schematics had moved on (precharge 1.0/0.5 um to 0.6/0.3 um; the sense
+  amplifier's tail on SAED behind two inverters, its output and dummy stages NOR gates with
+  SAEBL), and layout/column.tcl still drew the old leaves. The new series PMOS (MPOE, MPDE) do
+  not fit on the latch's shared gate lines, whose middle contact is VDDP for both outputs.
+- Fix: the NOR PMOS stacks drawn as one strip of their own above the latch with ST and SB
+  reaching their gates by pads, the inverters and the NOR enable NMOS in three more strips at
+  the top, SAE and SAED on Metal4, SO and SOD crossing once on Metal3; the precharge's
+  diffusions narrowed. The sense amplifier grew from 11.30 to 15.70 um, the column from 47.52
+  to 51.92 um. The same command then passed DRC and LVS.
