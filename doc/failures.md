@@ -222,3 +222,11 @@ unless another command is given.
   the top, SAE and SAED on Metal4, SO and SOD crossing once on Metal3; the precharge's
   diffusions narrowed. The sense amplifier grew from 11.30 to 15.70 um, the column from 47.52
   to 51.92 um. The same command then passed DRC and LVS.
+
+## DR-12 check: SO counted as the old inverter's output
+- Symptom: `make dr12` on the redrawn column printed "SO is not one net a column with 0 gates
+  and 2 drains each": SO of each column was its own net, with 3 sources/drains.
+- Cause: scripts/dr12_check.py expects the two drains of the old output inverter; the NOR output
+  stage (MPO, MNO, MNOE) puts 3 on SO. DIN, the word lines, PRE_N, WE, WLOFF and SAE counted as
+  expected.
+- Fix: open; the check's SO count (and the SO devices of its test netlist) go from 2 to 3.
