@@ -48,9 +48,10 @@ def main(argv):
     print(f"devices = {devices}")
     ok = True
     # each column's own pins: two nets, one a column. DIN drives its write driver's two inverter
-    # gates and two NOR gates (4); SO is its sense amplifier's output (2 drains). Shorted, they
+    # gates and two NOR gates (4); SO is its sense amplifier's output NOR (3 drains: MPO, MNO,
+    # MNOE). Shorted, they
     # would be one net with twice that.
-    for pin, gates, sd in (("DIN", 4, 0), ("SO", 0, 2)):
+    for pin, gates, sd in (("DIN", 4, 0), ("SO", 0, 3)):
         found = by_pin(count, pin)
         for n, (g, s) in sorted(found.items()):
             print(f"{n}: {g} gates, {s} sources/drains")

@@ -57,8 +57,8 @@ def main(argv):
     try:
         tb = turned.dbbox()
         whole = pixels(tmp, "column_turned", tb.enlarged(0.2, 0.2), 1400, 150)
-        # (y 16 to 27 of the column, turned)
-        close = pixels(tmp, "column_turned", db.DBox(-27.0, -0.1, -16.0, 3.95), 1400, 500)
+        # (y 20.4 to 31.4 of the column, turned: the write driver's pull-downs and rows 15 to 13)
+        close = pixels(tmp, "column_turned", db.DBox(-31.4, -0.1, -20.4, 3.95), 1400, 500)
     finally:
         tmp.unlink()
     out = lay.PixelBuffer(1400, 650)

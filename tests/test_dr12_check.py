@@ -15,7 +15,7 @@ def pair(din1="column_1/sense_amp_0/DIN", split_wl=False):
     for c, din in ((0, "column_0/sense_amp_0/DIN"), (1, din1)):
         for _ in range(4):
             lines.append(f"X{n} a{n} {din} b{n} sub sg13_lv_nmos w=0.3u l=0.13u"); n += 1
-        for _ in range(2):
+        for _ in range(3):
             lines.append(f"X{n} column_{c}/sense_amp_0/SO g{n} VSS sub sg13_lv_nmos w=0.5u l=0.13u"); n += 1
         for r in range(16):
             wl = f"column_{c if split_wl else 1}/bitcell_{r}/WL"
