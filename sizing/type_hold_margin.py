@@ -33,6 +33,11 @@ HEAD = """\
 *    VCA / 50 (about 19 mV; the post step's monotone cubics lose under 1 mV at 20 mV). The post
 *    step (sizing.butterfly) prints hnm_mv. A run is one mismatch sample: array, power gate and
 *    cell under test each carry their own draw.
+* The rows run this bench at 1.08 V at every corner: the lowest supply, where VDDA's retention
+* point is lowest (VDDA sits a diode drop below VDD). The function and power benches at tt run at
+* the corner's 1.2 V: without mismatch at tt this deck gives 1031.8 mV at 1.2 V and 922.5 mV at
+* 1.08 V (1060.6 and 958.5 mV without its rshunt; the power bench at 1.2 V: 1060.6 mV), so the
+* hold margin is judged about 100 mV below the whole macro's retention VDDA at typical.
 .include ../build/xschem/bitcell.spice
 .include ../build/xschem/power_gate.spice
 .include ../spice/array.spice

@@ -230,3 +230,105 @@ unless another command is given.
   stage (MPO, MNO, MNOE) puts 3 on SO. DIN, the word lines, PRE_N, WE, WLOFF and SAE counted as
   expected.
 - Fix: open; the check's SO count (and the SO devices of its test netlist) go from 2 to 3.
+
+## Rework of the whole-macro decks, tried and not adopted
+- The entries that follow record attempts at R3 and R4 of the review of the first circuit (a
+  function bench in two transients from a held DC retention point, one stimulus writer for the
+  whole-macro decks, shared solver options in one include). The function bench in that form ran
+  through at no corner (tt stopped 0.3 ns in; fs_hot and ff_hot were still in phase 1 after 73
+  and 65 CPU minutes), so none of it is committed: the files named below (benches/stim/,
+  benches/macro_solver.spice, benches/gen_stim.py) exist only in that attempt, and the committed
+  function bench is still the one-transient deck with 5 ms of settling.
+
+## Access bench at ff_hot 125 C: "timestep too small" just after the RST_N edge
+- Symptom: `signoff sim signoff/cupram.toml access --corner ff_hot --at vdd=1.08 --at temp=125`
+  (KLU, rshunt 1e12, gmin 1e-10, 100 ps maximum step) stopped at 25.140 ns with "timestep too
+  small" (timestep 1.25e-22 s), trouble with node xbclk.net1, the CLK buffer's inner node, at rest.
+  The same deck cut to 40 ns reproduces it in about a minute.
+- Traced: with every node saved from 24.9 ns, the last accepted points (25.054, 25.062, 25.078,
+  25.110, 25.140 ns) follow the RST_N input edge (ideal 50 ps ramp ending at 25.05 ns): the
+  nodes that moved most in the last accepted step are the gates on RST_N (the output latches'
+  reset devices, the sequencer's flops), 0.17 to 0.29 V and rising, i.e. every RST_N-driven
+  device entering conduction at once. The named node is the first in ngspice's node order that
+  fails the convergence test, not the cause. All 4240 PSP noise nodes (#NOI) were exactly 0 V at
+  every accepted point, so the induced-gate-noise node, which is singular at the operating point
+  ("singular matrix: check node ...#NOI"), is not what stops the transient.
+- Same deck, one change each (to 40 ns): Sparse instead of KLU stopped too (30.23 ns, at the
+  second CLK edge, same node); rshunt 1e14 in place of 1e12 ran through; chgtol 1e-16 ran
+  through (783 points against 465); reltol 1e-4 ran through (635 points). The stop moves with
+  any change of the step sequence: a step after an input ramp that the Newton iteration cannot
+  close within its 10 iterations, followed by step cuts down to 1e-22 s where it never closes.
+- Fix: not closed for the access bench (not this deck's file); see the function bench's entry
+  for the options chosen for the whole-macro decks.
+
+## Function bench: 42 minutes a corner, most of it settling that the row does not need
+- Symptom: `macro_function` took 42 min of wall time at tt (1.2 us of accesses, then 5 ms of
+  settling in retention so that VDDP reaches its retention point at cold corners, then 590 ns).
+- Cause: the DC retention point was reached by simulating the time the rails take to get there.
+- Fix: two transients in one deck. After phase 1 a script (benches/stim/carry.ngs) reads every
+  storage pair's last point and sets parameters so that the next operating point holds each
+  pair's low side at 0 V (benches/deckgen.py holds: a behavioural source that conducts at time
+  0 only); the stimulus switches to phase 2 and the circuit reloads; phase 2's operating point
+  is then the DC retention point with the simulated state held. No settling is simulated.
+  The bench prints vret_drift_mv (VDDA's largest move over the 200 ns of retention) to show
+  that phase 2 started from the DC point.
+
+## Function bench with holds: operating point failed, then a slow start
+- Symptom: with the low side of every pair held through 10 mS, the operating point at tt failed
+  dynamic and true gmin stepping and source stepping ("singular matrix" at PSP noise nodes
+  #NOI and gate nodes #GP on the way) and fell back to a transient operating point. Through
+  100 S it converged (dynamic gmin stepping). With the sequencer's flops and the output
+  latches left free at the start (RST_N low), or only the flops' masters free, tt failed
+  again; with the first node of every pair held (as the earlier .ic lines did) it converges.
+  Without rshunt 1e12 the operating point at tt failed again, also with the holds at 1e10 S.
+- Also seen: the first 0.5 ns at fs_hot took 283 accepted points (the last 3.6 ps) with the
+  .ic lines and the two-phase stimulus, against 37 points with the holds (the flops' masters
+  free) and 19 points for the deck before (5 us maximum step, breakpoints every 1 ns); in the
+  slow run the flops' masters flipped from their .ic state in the first 0.2 ns. Not separated
+  further.
+- Fix: holds at 100 S on the first node of every pair at the start; rshunt 1e12 kept in
+  benches/macro_solver.spice with its cost written beside it (it lowers the retention VDDA by
+  29 mV at tt, 1.2 V), open until a hold is found with which the operating point converges
+  without it.
+
+## Retention VDDA: 1060 mV in the whole-macro benches, 907 to 950 mV in the hold bench
+- Symptom: the power and function benches at tt printed VDDA at the retention point as
+  1060 mV; the hold bench's vret_mv at tt was 907 to 950 mV.
+- Cause: the supply. The hold rows run at 1.08 V at every corner; the tt corner that the
+  whole-macro benches run at is 1.2 V, and VDDA sits a diode drop below VDD. The hold deck
+  without mismatch at tt (by hand, signoff's run deck with the nominal model sections):
+  1060.6 mV at 1.2 V without its rshunt (the power bench's figure, to 0.1 mV), 1031.8 mV with
+  it; 958.5 mV at 1.08 V without, 922.5 mV with. Mismatch samples at 1.2 V (28 of 30 run):
+  1009.5 to 1032.3 mV.
+- Fix: none needed in the design: the hold margin is judged at 1.08 V, the lower VDDA, and with
+  the rshunt that lowers it by a further 36 mV.
+
+## Function bench (two transients) at tt: "timestep too small" 0.27 to 0.30 ns in
+- Symptom: `signoff sim signoff/cupram.toml macro_function --corner tt --out build/signoff/mf_tt`
+  stopped phase 1 at 0.297 ns with "timestep too small" (1.25e-21 s), trouble with node
+  xdrvcen.net1 (the inner node of the CEN pin's kit buffer, at rest); the carry script then ran
+  on the stopped phase (fixed: the deck now quits when phase 1 ends early, and the count of
+  unresolved pairs starts at the number of pairs).
+- Traced, by hand on signoff's run deck cut to 3 ns: the same stop with chgtol 1e-16 (0.297 ns)
+  and without it (0.269 ns), and with the holds replaced by the earlier .ic lines (0.278 ns). At
+  fs_hot, with every pair held at the start by .ic, the first 0.2 ns showed the masters of 8 of
+  the 9 sequencer flops flipping from their held state (net6 0 V to 0.83 to 1.08 V, net4 1.08 V
+  to 0 to 0.06 V): the start state holds them against their D input. Starting them free, or
+  held at the state their D gives, made the operating point at tt fail gmin and source stepping
+  (rshunt 1e12; gmin 1e-10 did not help).
+- Fix: none yet. At fs_hot and ff_hot, with the masters free at the start, the operating point
+  converged and phase 1 ran past the start (runs of 17:57 UTC).
+
+## Whole-macro decks three times slower with chgtol 1e-16
+- Symptom: the hand-written reset_admit deck (`signoff sim signoff/cupram.toml reset_admit
+  --corner tt`, 18:49 UTC) took 11.5 min of wall time for its 250 ns (4348 points; 16 of 16
+  bits), against 3.7 min for the deck before (16:59 UTC, KLU alone, 1 ns maximum step). The
+  function bench's phase 1 (1200 ns) at fs_hot and ff_hot had not ended after more than 55 min
+  of CPU each (runs from 17:57 UTC; stopped by hand at 19:10 UTC after 73 and 65 CPU minutes,
+  phase 1 still not ended).
+- Cause: the charge floor of the truncation test (chgtol 1e-16 in benches/macro_solver.spice)
+  cuts the step for every small node's charge; on the access deck cut to 40 ns it took 783
+  points against 465.
+- Fix: not yet. The removal of the 5 ms settling (two transients) is in, but the time a corner
+  is not measured to its end; chgtol's cost against the flip it guards (see the ff_hot entry of
+  the whole-macro notes) needs the convergence check that was not run.
