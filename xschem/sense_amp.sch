@@ -5,8 +5,11 @@ V {}
 S {}
 E {}
 T {cupram sense amplifier, latch type with PMOS-isolated inputs. SAE low: MPIT and MPIB join the latch nodes ST and SB to BL and BLB
-and the tail is off. SAE high: the inputs are cut off and the tail fires the cross-coupled pair; SO = not SB = 1 when BL > BLB,
-held while SAE stays high. Logic on VDDP, n-wells at VDDP. SOD is a dummy output that matches SO's inverter and load on ST.} -300 -520 0 0 0.3 0.3 {}
+and the tail is off. SAE high: the inputs are cut off first, and the tail, on SAED (SAE through two inverters, a few tens of ps later),
+then fires the cross-coupled pair on the split already isolated; SO = not SB = 1 when BL > BLB, held while SAE stays high.
+The output is a NOR of SB and SAEBL (not SAE): while SAE is low SO sits at 0 and no output gate conducts, whatever level the latch
+nodes take from a bitline that a write pulls to 0 or a read discharges. Logic on VDDP, n-wells at VDDP. SOD is a dummy output that
+matches SO's gate and load on ST.} -300 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -280 -420 0 0 {name=p1 lab=BL}
 C {iopin.sym} -280 -390 0 0 {name=p2 lab=BLB}
 C {ipin.sym} -280 -360 0 0 {name=p3 lab=SAE}
@@ -50,26 +53,26 @@ C {lab_pin.sym} 380 100 0 0 {name=l22 lab=ST}
 C {lab_pin.sym} 420 130 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 420 100 0 0 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MNT l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNT 2.0/0.13: tail: twice one input NMOS so the latch resolves in about 0.1 ns at ss_cold} 260 270 0 0 0.2 0.2 {}
+T {MNT 2.0/0.13: tail: twice one input NMOS so the latch resolves in about 0.1 ns at ss_cold; on SAED, so it turns on after the inputs are isolated} 260 270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 270 0 0 {name=l25 lab=TAIL}
-C {lab_pin.sym} 180 300 0 0 {name=l26 lab=SAE}
+C {lab_pin.sym} 180 300 0 0 {name=l26 lab=SAED}
 C {lab_pin.sym} 220 330 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 300 0 0 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -100 0 0 {name=MPO l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPO 1.0/0.13: output inverter: drives SO to the output latch (a few fF) in tens of ps} 860 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -130 0 0 {name=l29 lab=VDDP}
+T {MPO 1.0/0.13: output NOR, SB input: drives SO to the output latch (a few fF) in tens of ps, in series with MPOE} 860 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -130 0 0 {name=l29 lab=NO1}
 C {lab_pin.sym} 780 -100 0 0 {name=l30 lab=SB}
 C {lab_pin.sym} 820 -70 0 0 {name=l31 lab=SO}
 C {lab_pin.sym} 820 -100 0 0 {name=l32 lab=VDDP}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MNO l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNO 0.5/0.13: as MPO, NMOS half the PMOS width} 860 70 0 0 0.2 0.2 {}
+T {MNO 0.5/0.13: output NOR, SB input; NMOS half the PMOS width} 860 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 70 0 0 {name=l33 lab=SO}
 C {lab_pin.sym} 780 100 0 0 {name=l34 lab=SB}
 C {lab_pin.sym} 820 130 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 820 100 0 0 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -100 0 0 {name=MPD l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPD 1.0/0.13: dummy inverter on ST: same load as MPO/MNO on SB, so the latch stays balanced} 1160 -130 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 -130 0 0 {name=l37 lab=VDDP}
+T {MPD 1.0/0.13: dummy NOR on ST: same load as MPO/MNO on SB, so the latch stays balanced} 1160 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -130 0 0 {name=l37 lab=ND1}
 C {lab_pin.sym} 1080 -100 0 0 {name=l38 lab=ST}
 C {lab_pin.sym} 1120 -70 0 0 {name=l39 lab=SOD}
 C {lab_pin.sym} 1120 -100 0 0 {name=l40 lab=VDDP}
@@ -84,3 +87,51 @@ T {XDUM nand2_1: dummy load on SOD, the same gate as the output latch's isolatio
 C {lab_pin.sym} 1440 -20 0 0 {name=l45 lab=SOD}
 C {lab_pin.sym} 1440 20 0 0 {name=l46 lab=VDDP}
 C {lab_pin.sym} 1560 0 0 0 {name=l47 lab=SODY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=MPOE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPOE 1.0/0.13: output NOR, enable input: off while SAE is low, so a latch node near mid-rail draws no current through the output} 860 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 -270 0 0 {name=l101 lab=NO1}
+C {lab_pin.sym} 780 -300 0 0 {name=l102 lab=SAEBL}
+C {lab_pin.sym} 820 -330 0 0 {name=l103 lab=VDDP}
+C {lab_pin.sym} 820 -300 0 0 {name=l104 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNOE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNOE 0.5/0.13: output NOR, enable input: holds SO at 0 while SAE is low} 860 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l105 lab=SO}
+C {lab_pin.sym} 780 300 0 0 {name=l106 lab=SAEBL}
+C {lab_pin.sym} 820 330 0 0 {name=l107 lab=VSS}
+C {lab_pin.sym} 820 300 0 0 {name=l108 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=MPDE l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPDE 1.0/0.13: as MPOE, for the dummy} 1160 -330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 -270 0 0 {name=l109 lab=ND1}
+C {lab_pin.sym} 1080 -300 0 0 {name=l110 lab=SAEBL}
+C {lab_pin.sym} 1120 -330 0 0 {name=l111 lab=VDDP}
+C {lab_pin.sym} 1120 -300 0 0 {name=l112 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MNDE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNDE 0.5/0.13: as MNOE, for the dummy} 1160 270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 270 0 0 {name=l113 lab=SOD}
+C {lab_pin.sym} 1080 300 0 0 {name=l114 lab=SAEBL}
+C {lab_pin.sym} 1120 330 0 0 {name=l115 lab=VSS}
+C {lab_pin.sym} 1120 300 0 0 {name=l116 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -100 0 0 {name=MPE1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPE1 0.6/0.13: SAEBL = not SAE: drives the four NOR enables and the second inverter (about 3 fF)} 1860 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 -70 0 0 {name=l117 lab=SAEBL}
+C {lab_pin.sym} 1780 -100 0 0 {name=l118 lab=SAE}
+C {lab_pin.sym} 1820 -130 0 0 {name=l119 lab=VDDP}
+C {lab_pin.sym} 1820 -100 0 0 {name=l120 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 100 0 0 {name=MNE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNE1 0.3/0.13: as MPE1, NMOS half the PMOS width} 1860 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 70 0 0 {name=l121 lab=SAEBL}
+C {lab_pin.sym} 1780 100 0 0 {name=l122 lab=SAE}
+C {lab_pin.sym} 1820 130 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 1820 100 0 0 {name=l124 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -100 0 0 {name=MPE2 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPE2 1.0/0.13: SAED = SAE two inverters later: the tail's gate (2 um, about 3 fF) turns on after MPIT and MPIB are off} 2160 -130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 -70 0 0 {name=l125 lab=SAED}
+C {lab_pin.sym} 2080 -100 0 0 {name=l126 lab=SAEBL}
+C {lab_pin.sym} 2120 -130 0 0 {name=l127 lab=VDDP}
+C {lab_pin.sym} 2120 -100 0 0 {name=l128 lab=VDDP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 100 0 0 {name=MNE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNE2 0.5/0.13: as MPE2, NMOS half the PMOS width} 2160 70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2120 70 0 0 {name=l129 lab=SAED}
+C {lab_pin.sym} 2080 100 0 0 {name=l130 lab=SAEBL}
+C {lab_pin.sym} 2120 130 0 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 2120 100 0 0 {name=l132 lab=VSS}
