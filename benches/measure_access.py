@@ -1,29 +1,37 @@
-"""Post step of the access bench: prints the access figures as NAME = number.
+"""Post step of the access bench: prints the access and sense-timing figures as NAME = number.
 
     python3 benches/measure_access.py [FOLDER]     (FOLDER defaults to $SIGNOFF_DIR, else .)
 
-Reads, in FOLDER:
-- access_wave.txt, written by ngspice's wrdata after `linearize`, with the vectors of VECTORS in
-  that order (each preceded by its time column, so 2 * len(VECTORS) columns);
-- sigma_offset_mv.txt, one number: the sense amplifier's offset sigma, typed into the deck.
-
-The schedule (READS) is the one of benches/access.sp: CLK rises at 130 ns for the read of word 0
-(Q15 goes to 1, right after a write of 0) and at 170 ns for the read of word 15 (Q15 goes to 0,
-right after a write of 1).
-Any missing file, short or garbled table, or a crossing that is not there raises MeasureError;
-the script then prints the reason and exits 1.
+Reads access_wave.txt in FOLDER, written by ngspice's wrdata after `linearize`, with the vectors
+of VECTORS in that order (each preceded by its time column, so 2 * len(VECTORS) columns). The
+schedule (which edge reads which word, and the value read) is benches/gen_access.py's READS.
+For each read, in its cycle (1 ns before its CLK edge to 0.5 ns before the next edge):
+- t_access: CLK's 50 % rise to the later of Q0's and Q15's last 50 % crossing, each of which
+  must leave Q at the value read and go that way;
+- the split |BL - BLB| of column 0 and of column 15 when SAE first rises through 50 %;
+- the far column's split reaching NEED_MV, and SAE after it (t_need_to_sae);
+- WLEN to the read row's word line, both rising through 50 %; CLK to SAE;
+- the number of rising 50 % crossings of the read row's word line (word-line pulses);
+- SO of both columns when STROBE last falls, which must be the value read;
+- every Q at the end of the cycle against the value read.
+READY must be high 1 ns before each read's edge. Any missing file, short or garbled table, or
+missing crossing raises MeasureError; the script then prints the reason and exits 1.
 """
 import os
 import sys
 
 import numpy as np
 
-VECTORS = ["vdd", "clk", "ready", "vddp", "sae", "bl", "blb"] + [f"q{i}" for i in range(16)]
-FAR_BIT = 15
-# (name, CLK edge search start, end of the cycle's window, value read on every bit)
-READS = [("1", 129e-9, 139.5e-9, 1), ("0", 169e-9, 179.5e-9, 0)]
-DROOP_WINDOW = (90e-9, 190e-9)  # the five accesses
-READY_AT = 89e-9                 # READY must be 1 before the first access edge
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gen_access as S  # noqa: E402
+
+VECTORS = ["vdd", "clk", "ready", "vddp", "sae", "wlen", "strobe", "wl0", "wl15",
+           "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)]
+COLUMNS = (0, 15)   # near and far column
+FAR = 15
+NEED_MV = 90.0      # the plan's need: 30 mV + 4 sigma of offset, about 90 mV (section 3)
+ROWS = {0: "wl0", 15: "wl15"}
+DROOP_EDGES = (4, 12)  # the accesses before the PD pulse
 
 
 class MeasureError(Exception):
@@ -50,18 +58,6 @@ def read_wave(path, names=VECTORS):
     return t, {n: data[:, 2 * i + 1] for i, n in enumerate(names)}
 
 
-def read_sigma(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    try:
-        value = float(open(path).read().split()[0])
-    except (ValueError, IndexError):
-        raise MeasureError(f"{path}: no number")
-    if not (0 < value < 1000):
-        raise MeasureError(f"{path}: sigma {value} mV out of range")
-    return value
-
-
 def crossings(t, v, level):
     """Times where v crosses level (linear interpolation) and their direction (+1 rising, -1 falling)."""
     s = v - level
@@ -70,20 +66,25 @@ def crossings(t, v, level):
     return tc, np.where(s[idx + 1] >= 0, 1, -1)
 
 
-def first_rise(t, v, level, t_from):
+def first_rise(t, v, level, t_from, t_to):
     tc, d = crossings(t, v, level)
-    ok = (tc >= t_from) & (d > 0)
+    ok = (tc >= t_from) & (tc <= t_to) & (d > 0)
     if not ok.any():
-        raise MeasureError(f"no rising crossing of {level:.3f} V after {t_from * 1e9:.2f} ns")
+        raise MeasureError(f"no rising crossing of {level:.3f} V in {t_from * 1e9:.2f}..{t_to * 1e9:.2f} ns")
     return tc[ok][0]
 
 
-def last_cross(t, v, level, t_from, t_to):
+def last_cross(t, v, level, t_from, t_to, direction=0):
     tc, d = crossings(t, v, level)
-    ok = (tc >= t_from) & (tc <= t_to)
+    ok = (tc >= t_from) & (tc <= t_to) & ((d == direction) if direction else True)
     if not ok.any():
         raise MeasureError(f"no crossing of {level:.3f} V in {t_from * 1e9:.2f}..{t_to * 1e9:.2f} ns")
     return tc[ok][-1], d[ok][-1]
+
+
+def count_rises(t, v, level, t_from, t_to):
+    tc, d = crossings(t, v, level)
+    return int(np.sum((tc >= t_from) & (tc <= t_to) & (d > 0)))
 
 
 def value_at(t, v, tx):
@@ -92,51 +93,65 @@ def value_at(t, v, tx):
     return float(np.interp(tx, t, v))
 
 
-def access_time(t, clk, q, level, t_from, t_to, expect):
-    """CLK's first 50 % rise after t_from to Q's last 50 % crossing before t_to, which must leave Q
-    at the expected value (1 or 0) and be an edge in that direction."""
-    tclk = first_rise(t, clk, level, t_from)
+def q_time(t, q, level, tclk, t_to, expect):
+    """Q's last 50 % crossing after tclk, which must leave Q at the expected value and go that way."""
     end = value_at(t, q, t_to)
     if (end > level) != bool(expect):
         raise MeasureError(f"Q ends at {end:.3f} V, expected {expect}")
     tq, d = last_cross(t, q, level, tclk, t_to)
     if (d > 0) != bool(expect):
         raise MeasureError("Q's last crossing goes the wrong way")
-    return tq - tclk
+    return tq
 
 
-def split_at_sae(t, sae, bl, blb, level, t_from):
-    ts = first_rise(t, sae, level, t_from)
-    return abs(value_at(t, bl, ts) - value_at(t, blb, ts))
+def one_read(t, w, level, k, word, bit):
+    t_from = (S.edge(k) - 1.0) * 1e-9
+    t_to = (S.edge(k + 1) - 0.5) * 1e-9
+    if value_at(t, w["ready"], t_from) < level:
+        raise MeasureError(f"READY is low before the read at edge {k}")
+    tclk = first_rise(t, w["clk"], level, t_from, t_to)
+    tq = max(q_time(t, w[f"q{c}"], level, tclk, t_to, bit) for c in COLUMNS)
+    ts = first_rise(t, w["sae"], level, tclk, t_to)
+    twlen = first_rise(t, w["wlen"], level, tclk, t_to)
+    wl = w[ROWS[word]]
+    twl = first_rise(t, wl, level, tclk, t_to)
+    splits = [1e3 * abs(value_at(t, w[f"bl{c}"], ts) - value_at(t, w[f"blb{c}"], ts)) for c in COLUMNS]
+    dv = 1e3 * np.abs(w[f"bl{FAR}"] - w[f"blb{FAR}"])
+    tn = first_rise(t, dv, NEED_MV, twlen, t_to)
+    tstr, _ = last_cross(t, w["strobe"], level, ts, t_to, direction=-1)
+    so_ok = all((value_at(t, w[f"so{c}"], tstr) > level) == bool(bit) for c in COLUMNS)
+    bits = sum((value_at(t, w[f"q{i}"], t_to) > level) == bool(bit) for i in range(16))
+    return {"t_access": 1e9 * (tq - tclk), "split": min(splits), "need_to_sae": 1e9 * (ts - tn),
+            "wlen_to_wl": 1e9 * (twl - twlen), "clk_to_sae": 1e9 * (ts - tclk),
+            "pulses": count_rises(t, wl, level, tclk, t_to), "so_ok": int(so_ok), "bits": bits}
 
 
-def droop(t, vdd, vddp, t_from, t_to):
-    w = (t >= t_from) & (t <= t_to)
-    if not w.any():
-        raise MeasureError("no samples in the droop window")
-    return float(np.max(vdd[w] - vddp[w]))
-
-
-def figures(t, w, sigma_mv):
+def figures(t, w, reads=None, droop_edges=DROOP_EDGES):
+    reads = S.READS if reads is None else reads
     level = 0.5 * float(np.median(w["vdd"]))
-    if value_at(t, w["ready"], READY_AT) < level:
-        raise MeasureError("READY is low before the first access")
     out = {}
-    splits = []
-    correct = 0
-    for name, t_from, t_to, bit in READS:
-        out[f"t_access_{name}_ns"] = 1e9 * access_time(t, w["clk"], w[f"q{FAR_BIT}"], level, t_from, t_to, bit)
-        s = 1e3 * split_at_sae(t, w["sae"], w["bl"], w["blb"], level, t_from)
-        out[f"split_{name}_mv"] = s
-        splits.append(s)
-        for i in range(16):
-            correct += (value_at(t, w[f"q{i}"], t_to) > level) == bool(bit)
-    out["t_access_ns"] = max(out[f"t_access_{n}_ns"] for n, *_ in READS)
-    out["vddp_droop_mv"] = 1e3 * droop(t, w["vdd"], w["vddp"], *DROOP_WINDOW)
-    out["split_mv"] = min(splits)
-    out["sigma_offset_mv"] = sigma_mv
-    out["sense_margin_mv"] = out["split_mv"] - 4 * sigma_mv
-    out["read_bits_correct"] = float(correct)
+    per = []
+    for name, k, word, bit in reads:
+        r = one_read(t, w, level, k, word, bit)
+        per.append(r)
+        out[f"t_access_{name}_ns"] = r["t_access"]
+        out[f"split_{name}_mv"] = r["split"]
+        out[f"t_need_to_sae_{name}_ns"] = r["need_to_sae"]
+        out[f"wlen_to_wl_{name}_ns"] = r["wlen_to_wl"]
+        out[f"clk_to_sae_{name}_ns"] = r["clk_to_sae"]
+    out["t_access_ns"] = max(r["t_access"] for r in per)
+    out["split_mv"] = min(r["split"] for r in per)
+    out["t_need_to_sae_ns"] = min(r["need_to_sae"] for r in per)
+    out["wlen_to_wl_ns"] = max(r["wlen_to_wl"] for r in per)
+    out["clk_to_sae_ns"] = max(r["clk_to_sae"] for r in per)
+    out["wl_pulses_max"] = float(max(r["pulses"] for r in per))
+    out["so_at_strobe_ok"] = float(sum(r["so_ok"] for r in per))
+    out["read_bits_correct"] = float(sum(r["bits"] for r in per))
+    a, b = droop_edges
+    win = (t >= (S.edge(a) - 0.5) * 1e-9) & (t <= (S.edge(b + 1) - 0.5) * 1e-9)
+    if not win.any():
+        raise MeasureError("no samples in the droop window")
+    out["vddp_droop_mv"] = 1e3 * float(np.max(w["vdd"][win] - w["vddp"][win]))
     return out
 
 
@@ -144,8 +159,7 @@ def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
         t, w = read_wave(os.path.join(folder, "access_wave.txt"))
-        sigma = read_sigma(os.path.join(folder, "sigma_offset_mv.txt"))
-        out = figures(t, w, sigma)
+        out = figures(t, w)
     except MeasureError as exc:
         print(f"measure_access: {exc}", file=sys.stderr)
         return 1
