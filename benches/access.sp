@@ -28,8 +28,10 @@ VDRV vdrv 0 {vdd}
 
 * KLU: about three times faster than Sparse on the macro's 4000 PSP devices. rshunt: 1 Tohm from
 * every node to ground (1 pA at 1 V); gmin 1e-10 (0.1 nS, 0.1 nA at 1 V, across each junction). At a
-* 100 ps maximum step the first form of this deck stopped with "timestep too small" on the CLK
-* buffer at rest at fs_hot and tt, 1.08 V, -40 C; with rshunt and gmin it ran through.
+* 100 ps maximum step the five-cycle form of this deck stopped with "timestep too small" on the CLK
+* buffer at rest at fs_hot and tt, 1.08 V, -40 C; with rshunt and gmin it ran through. This deck at
+* ss_cold, -40 C stopped the same way at 100 ps (212 ns in, on the CEN pin's driver; with trapezoidal
+* integration 132 ns in), and ran through at 200 ps (about 10 minutes on one core).
 .option klu rshunt=1e12 gmin=1e-10
 
 .control
@@ -38,9 +40,9 @@ save v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wlen) v(xdut.strobe)
 + v(xdut.wl15) v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol15.bl)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 10p 520.5n 0 100p
+tran 10p 522n 0 200p
 let tend = time[length(time)-1]
-if tend < 520.4e-9
+if tend < 521.9e-9
   echo "ERROR: the transient stopped early"
   quit 3
 end

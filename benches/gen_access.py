@@ -31,7 +31,8 @@ import deckgen as G  # noqa: E402
 
 FIRST_EDGE = 10.0
 N_EDGES = 26
-STOP = FIRST_EDGE + G.PERIOD * (N_EDGES - 1) + 10.5   # CLK falls after the last read, + 0.5 ns
+WINDOW = 11.5  # ns after a read's edge: CLK has fallen, STROBE has closed, Q holds
+STOP = FIRST_EDGE + G.PERIOD * (N_EDGES - 1) + WINDOW + 0.5
 OPS = {4: ("w", 0, 0xFFFF), 5: ("w", 15, 0x0000), 6: ("r", 0), 7: ("w", 0, 0xFFFF), 8: ("r", 15),
        10: ("r", 0), 12: ("r", 15), 20: ("r", 0), 25: ("r", 0)}
 # (name, edge, word, value read on every bit): the reads that the post step measures

@@ -5,7 +5,8 @@
 Reads access_wave.txt in FOLDER, written by ngspice's wrdata after `linearize`, with the vectors
 of VECTORS in that order (each preceded by its time column, so 2 * len(VECTORS) columns). The
 schedule (which edge reads which word, and the value read) is benches/gen_access.py's READS.
-For each read, in its cycle (1 ns before its CLK edge to 0.5 ns before the next edge):
+For each read, in its window (1 ns before its CLK edge to gen_access.WINDOW after it, once CLK has
+fallen and STROBE has closed):
 - t_access: CLK's 50 % rise to the later of Q0's and Q15's last 50 % crossing, each of which
   must leave Q at the value read and go that way;
 - the split |BL - BLB| of column 0 and of column 15 when SAE first rises through 50 %;
@@ -13,7 +14,7 @@ For each read, in its cycle (1 ns before its CLK edge to 0.5 ns before the next 
 - WLEN to the read row's word line, both rising through 50 %; CLK to SAE;
 - the number of rising 50 % crossings of the read row's word line (word-line pulses);
 - SO of both columns when STROBE last falls, which must be the value read;
-- every Q at the end of the cycle against the value read.
+- every Q at the end of the window against the value read.
 READY must be high 1 ns before each read's edge. Any missing file, short or garbled table, or
 missing crossing raises MeasureError; the script then prints the reason and exits 1.
 """
@@ -106,7 +107,7 @@ def q_time(t, q, level, tclk, t_to, expect):
 
 def one_read(t, w, level, k, word, bit):
     t_from = (S.edge(k) - 1.0) * 1e-9
-    t_to = (S.edge(k + 1) - 0.5) * 1e-9
+    t_to = (S.edge(k) + S.WINDOW) * 1e-9
     if value_at(t, w["ready"], t_from) < level:
         raise MeasureError(f"READY is low before the read at edge {k}")
     tclk = first_rise(t, w["clk"], level, t_from, t_to)
@@ -148,7 +149,7 @@ def figures(t, w, reads=None, droop_edges=DROOP_EDGES):
     out["so_at_strobe_ok"] = float(sum(r["so_ok"] for r in per))
     out["read_bits_correct"] = float(sum(r["bits"] for r in per))
     a, b = droop_edges
-    win = (t >= (S.edge(a) - 0.5) * 1e-9) & (t <= (S.edge(b + 1) - 0.5) * 1e-9)
+    win = (t >= (S.edge(a) - 0.5) * 1e-9) & (t <= (S.edge(b) + S.WINDOW) * 1e-9)
     if not win.any():
         raise MeasureError("no samples in the droop window")
     out["vddp_droop_mv"] = 1e3 * float(np.max(w["vdd"][win] - w["vddp"][win]))

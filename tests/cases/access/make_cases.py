@@ -18,7 +18,7 @@ and the droop window of edges 1 and 2. Waveforms are piecewise linear with break
   (t_access 4.0 ns, the near column the later); STROBE falls at 60.0 with SO at 0.
   So read b is the worst in t_access, split, WLEN to WL and CLK to SAE, read a in need-to-SAE.
 - swapped: the two reads' timings exchanged (read a the worst in all but need-to-SAE).
-- VDDP dips 40 mV at 45 ns (inside the accesses, 29.5..69.5 ns) and 100 mV at 5 ns (outside).
+- VDDP dips 40 mV at 45 ns (inside the accesses, 29.5..61.5 ns) and 100 mV at 5 ns (outside).
 - double_pulse: WL0 pulses again (up at 35.0, down at 36.0) in read a.
 - so_early: SO15 falls to 0 at 38.0 ns in read a, before STROBE falls.
 - wrong_value: Q15 stays 0 in read a. ready_low: READY stays low.

@@ -151,3 +151,21 @@ unless another command is given.
 - Cause: not traced; the VDD ramp at the start of the sweep (added because sf_cold's first
   point stalled without it) changes the path of the continuation.
 - Fix: none yet; listed in signoff/pending.
+
+## Access bench over read histories: "timestep too small" at a 100 ps step
+- Symptom: the access bench with six read histories (520 ns, KLU, rshunt 1e12, gmin 1e-10) at
+  ss_cold, 1.08 V, -40 C stopped 212 ns in, 2.5 ns after the edge of the first read after an idle
+  cycle, with "timestep too small" on the internal node of the CEN pin's driver (at rest); the
+  same run with trapezoidal integration stopped 132 ns in on the same node.
+- Cause: not traced (a node at rest, as in the earlier stops on the CLK buffer).
+- Fix: a 200 ps maximum step; the run went through (about 10 minutes on one core).
+
+## Access after an idle cycle: 1.3 ns from SAE to Q at ss_cold -40 C
+- Symptom: the first access bench over read histories (chain started at WLEN, L = 0.6 um) at
+  ss_cold, 1.08 V, -40 C: CLK pin to SAE 1.64 ns after a write, 2.01 ns after an idle cycle, and
+  3.31 to 3.34 ns to Q after an idle cycle, over the 3.0 ns stretch. SAE to SO took 0.39 ns, SO to
+  STROBE 0.29 ns (STROBE waited for a delay cell after SAE), STROBE to Q 0.63 ns.
+- Cause: STROBE was timed to open after the amplifiers resolved, so the output latch's gate path
+  (isolation NAND, inverter, latch, driver) came after SO instead of alongside it.
+- Fix: STROBE opens with SAE (the SO outputs sit at 0 until they resolve, so Q is valid once SO
+  has passed the open latch); a 1 read after a 1 may dip to 0 before t_access.
