@@ -32,7 +32,7 @@ VDRV vdrv 0 {vdd}
 * buffer at rest at fs_hot and tt, 1.08 V, -40 C; with rshunt and gmin it ran through. This deck at
 * ss_cold, -40 C stopped the same way at 100 ps (212 ns in, on the CEN pin's driver; with trapezoidal
 * integration 132 ns in), and ran through at 200 ps (about 10 minutes on one core).
-.option klu rshunt=1e12 gmin=1e-10
+.option klu rshunt=1e12 gmin=1e-10 abstol=1e-10
 
 .control
 set num_threads=1

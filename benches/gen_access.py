@@ -18,8 +18,8 @@ read moves Q on every bit, at the near (0) and the far (15) column alike:
   HP is back on at k=18 and READY at k=19 (a short PD pulse: entry completes, then wakes;
   architecture, section 1)
   k=20 read word 0 (1), the first access after wake-up                      history "wake"
-  RST_N falls 1 ns after CLK falls past k=20 (Q clears to 0 at once) and rises 1 ns after CLK
-  falls past k=21; READY rises after k=24
+  RST_N falls 4 ns after CLK falls past k=20 (Q clears to 0 at once, after the post step has
+  read the wake-up read) and rises 1 ns after CLK falls past k=21; READY rises after k=24
   k=25 read word 0 (1), the first access after RST_N release                history "reset"
 usage: python3 benches/gen_access.py (from the project's root)
 """
@@ -49,7 +49,7 @@ def low(k):
     return edge(k) + G.HIGH + 1.0
 
 
-RST = [(0, 0), (25.0, 1), (low(20), 0), (low(21), 1)]
+RST = [(0, 0), (25.0, 1), (edge(20) + 14.0, 0), (low(21), 1)]
 PD = [(0, 0), (low(12), 1), (low(16), 0)]
 
 

@@ -4,8 +4,11 @@ benches/power_split.sp (both generated, not written by hand).
 
 cupram_split.spice is a copy of the top level (spice/cupram.spice), of the array
 (spice/array.spice) and of the column (spice/column.spice) in which each block's supply pin goes
-to a net of its own, joined to its rail by a 0 V source in the deck; nothing else changes (the
-same devices, wire estimates and nets). power_split.sp drives it with the power bench's first
+to a net of its own, joined to its rail by a 1 mohm resistor; nothing else changes (the same
+devices, wire estimates and nets). A block's current is the drop across its resistor / 1 mohm
+(under 0.1 mV at the peaks of a few tens of mA, under 1 uV on average). 0 V sources in their place
+made KLU take steps of 10 to 70 ps on the macro at rest (920 time points in the first 2.5 ns
+against 19 with resistors or with 0 V sources on Sparse), too slow for a run. power_split.sp drives it with the power bench's first
 part (benches/gen_power.py: reset, then 16 cycles alternating a write and a read at 50 MHz),
 stops after the last active cycle, and prints the average current of each 0 V source over the
 power bench's window (edge 5 - 0.5 ns to edge 21 - 0.5 ns) and the energy of one cycle at that
@@ -115,8 +118,8 @@ def split_netlist():
     missing = [p for p, _ in TOP_MAP + COL_MAP if p not in used]
     if missing:
         raise SystemExit(f"no instance matched {missing}")
-    srcs = [f"{v} {a} {b} 0" for _, v, a, b in SOURCES]
-    out = out[:-1] + ["* 0 V sources: each block's supply current"] + srcs + [".ends cupram_split"]
+    srcs = [f"R{v} {a} {b} 1m" for _, v, a, b in SOURCES]
+    out = out[:-1] + ["* 1 mohm resistors: each block's supply current"] + srcs + [".ends cupram_split"]
     head = ["* cupram_split: the top level with each block's supply through a 0 V source.", f"* {GEN}",
             ".include ../build/seq.spice", ".include ../build/xschem/power_gate.spice",
             ".include ../build/xschem/sae_delay.spice", ".include ../build/xschem/control.spice",
@@ -139,11 +142,16 @@ def deck():
     L = [x.replace(" ready vdd 0 cupram", " ready vdd 0 cupram_split") for x in L]
     L += G.ics(G.storage_nodes())
     L += [".control", "set num_threads=1",
-          "save vvdd#branch " + " ".join(f"xdut.{v.lower()}#branch" for _, v, _, _ in SOURCES),
+          "save vvdd#branch v(vdd) " + " ".join(f"v(xdut.{a.lower()}) v(xdut.{b.lower()})"
+                                     for _, _, a, b in SOURCES if a != "VDD")
+          + " " + " ".join(f"v(xdut.{b.lower()})" for _, _, a, b in SOURCES if a == "VDD"),
           f"tran 0.1n {t1 + 0.5:g}n 0 {P.MARK_NS:g}n",
           "let vsup = -1", f"meas tran vsup avg v(vdd) from={t0:g}n to={t1:g}n",
           "if vsup < 0", '  echo "power_split: VDD measure failed"', "  quit 1", "end"]
-    names = [("vdd", "vvdd#branch", -1)] + [(f, f"xdut.{v.lower()}#branch", 1) for f, v, _, _ in SOURCES]
+    names = [("vdd", "vvdd#branch", -1)] + [(f, f"r_{f}", 1) for f, _, _, _ in SOURCES]
+    for f, _, a, b in SOURCES:
+        va = "v(vdd)" if a == "VDD" else f"v(xdut.{a.lower()})"
+        L += [f"let r_{f} = ({va} - v(xdut.{b.lower()})) * 1e3"]
     for fig, vec, sign in names:
         L += [f"let m_{fig} = 1e9", f"meas tran m_{fig} avg {vec} from={t0:g}n to={t1:g}n",
               f"if abs(m_{fig}) > 1", f'  echo "power_split: measure of {fig} failed"', "  quit 1", "end",

@@ -184,11 +184,11 @@ def control():
               "(that would fire one cycle late with the next cycle's A and D), and CE_R is never gated "
               "by the live ACT (that would cut the access admitted at the entry edge and admit one at "
               "the wake edge). RST_N enters through ACT, which the sequencer clears at once. "
-              "PRE_N = EN and (CLK or CLKW); WLEN = EN and CLK and CLKW and not SAE; WE = WLEN and WR_R; "
+              "PRE_N = EN and (CLK or CLKW); WLEN = EN and CLK and CLKW and SAEB (not SAE); WE = WLEN and WR_R; "
               "DLY = WLEN through sae_delay; SAE is set by RD and DLY (RD = EN and not WR_R) and held by "
               "SAE and CLKD, so it is cleared only in CLK low (CLKD is CLK 0.18 ns later), never by WLEN "
               "or DLY falling: SAE is the read's done bit, which ends the word line; "
-              "STROBE = RD and SAE and CLK, so STROBE closes before SAE clears. " + GEN)
+              "STROBE = RD and (WLEN or SAE) and CLK, so STROBE closes before SAE clears. " + GEN)
     for kind, net in (("ipin", "CLK"), ("ipin", "CE_R"), ("ipin", "WR_R"), ("ipin", "ACT"),
                       ("opin", "PRE_N"), ("opin", "WLEN"), ("opin", "WE"), ("opin", "SAE"),
                       ("opin", "STROBE"), ("iopin", "VDDP"), ("iopin", "VSS")):
@@ -220,10 +220,10 @@ def control():
     s.cell("inv_8", "xp2", 600, 600, {"A": "PREB", "Y": "PRE_N"}, P, G,
            "drives 16 columns' precharge and equaliser gates and the wire (about 150 fF)")
     # word line enable and write enable
-    s.cell("nand4_1", "xw0", 0, 900, {"A": "EN", "B": "CLKI", "C": "CLKW", "D": "SAEN", "Y": "WLENB"}, P, G,
+    s.cell("nand4_1", "xw0", 0, 900, {"A": "EN", "B": "CLKI", "C": "CLKW", "D": "SAEB", "Y": "WLENB"}, P, G,
            "WLEN window: from CLKW (decoder settled) to CLK falling, or to SAE rising in a read "
-           "(the word-line pulse: the bitline splits by about twice what the sense amplifier needs, "
-           "not to 0 V)")
+           "(the word-line pulse: the bitline stops discharging soon after the split is read, not at "
+           "CLK falling); SAEB, the latch's own node, ends it one gate before SAE itself")
     s.cell("inv_2", "xw1", 300, 900, {"A": "WLENB", "Y": "WLEN"}, P, G,
            "drives four predecoder NAND3 inputs and the SAE chain")
     s.cell("nor2_1", "xw2", 600, 900, {"A": "WLENB", "B": "WRN", "Y": "WEI"}, P, G, "WE = WLEN and WR_R")
@@ -237,12 +237,15 @@ def control():
            "SAE set by RD and DLY, held by SAE and CLKD: cleared only in CLK low")
     s.cell("inv_4", "xs1", 300, 1500, {"A": "SAEB", "Y": "SAE"}, P, G,
            "drives 16 sense amplifiers' enables and the wire (about 50 fF)")
-    s.cell("inv_1", "xs4", 0, 1800, {"A": "SAE", "Y": "SAEN"}, P, G, "not SAE: ends WLEN once SAE has fired")
-    s.cell("nand3_1", "xs2", 600, 1500, {"A": "RD", "B": "SAE", "C": "CLKI", "Y": "STRB"}, P, G,
-           "STROBE window: from SAE to CLK falling (before SAE clears at CLKD falling). STROBE opens "
-           "while the amplifiers resolve: SO sits at 0 until then, so Q is valid once SO has passed "
-           "the output latch (a 1 read after a 1 may dip to 0 in between); a delayed STROBE cost "
-           "0.6 ns at ss_cold -40 C")
+    s.cell("nand2_1", "xs5", 300, 1800, {"A": "WLENB", "B": "SAEB", "Y": "OPEN"}, P, G,
+           "OPEN = WLEN or not SAEB: high from WLEN rising until SAE clears; SAEB falls before it "
+           "ends WLEN through xw0, so STROBE has no gap")
+    s.cell("nand3_1", "xs2", 600, 1500, {"A": "RD", "B": "OPEN", "C": "CLKI", "Y": "STRB"}, P, G,
+           "STROBE window: from WLEN rising to CLK falling, closing before SAE clears at CLKD "
+           "falling. The output latches are open before the amplifiers fire: SO sits at 0 until "
+           "it resolves, so Q is valid once SO has passed the open latch (a 1 read after a 1 dips "
+           "to 0 before t_access); a STROBE that waited for SAE put its own path (0.43 ns) and the "
+           "latch's gate path (0.62 ns) after SAE at ss_cold -40 C")
     s.cell("inv_4", "xs3", 900, 1500, {"A": "STRB", "Y": "STROBE"}, P, G,
            "drives 16 output latches' strobe inputs and the wire")
     return s

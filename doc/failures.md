@@ -169,3 +169,19 @@ unless another command is given.
   (isolation NAND, inverter, latch, driver) came after SO instead of alongside it.
 - Fix: STROBE opens with SAE (the SO outputs sit at 0 until they resolve, so Q is valid once SO
   has passed the open latch); a 1 read after a 1 may dip to 0 before t_access.
+
+## Energy split deck: KLU with 0 V sources in the supply pins crawled
+- Symptom: the first energy split deck (benches/power_split.sp, each block's supply through a
+  0 V source) ran 40 minutes at tt without finishing 430 ns (signoff's time-out).
+- Cause: with KLU, the 0 V sources made the transient take steps of 10 to 70 ps on a circuit at
+  rest: 920 time points in the first 2.5 ns, against 27 for the top level without them; with
+  Sparse, or with 1 mohm resistors in their place on KLU, 19 points.
+- Fix: 1 mohm resistors in place of the 0 V sources; a block's current is its resistor's drop
+  / 1 mohm, and the blocks' sum is checked against the VDD pin's source in the same run.
+
+## Access bench: "timestep too small" again at RST_N falling
+- Symptom: the access bench (200 ps maximum step) at ss_cold -40 C, after STROBE was moved to
+  open with WLEN, stopped 424.4 ns in, 0.4 ns after RST_N falls, on the CEN pin driver's internal
+  node, as before at 100 ps.
+- Cause: not traced; the same node each time, at rest, in the bench's own pin driver.
+- Fix tried: abstol 1e-10 (0.1 nA; the currents of interest are microamperes), see the deck.
