@@ -42,31 +42,38 @@ XCVDD VDD VSS cparasitic c=200f
 
 * ---- input registers on VDDP (clock buffered on VDDP; 22 clock pins and the wire)
 XBCK CLKP CLK VDDP VSS sg13g2_buf_4
-XCCLKP CLKP VSS cparasitic c=30f
+XCCLKP CLKP VSS cparasitic c=10f
 XICE CEN_B CEN VDDP VSS sg13g2_inv_1
 XIWE WEN_B WEN VDDP VSS sg13g2_inv_1
+* The 16 data registers are clocked only at an edge that starts a write (CEN = 0, WEN = 0): a kit
+* clock gate (latch open while CLK is low, so the request is set up before the edge as for any
+* register) gives CLKDG. A read or an idle cycle leaves them and their 20 fF of clock wire still;
+* the write drivers use DIN only while WE is high, in a write cycle, when they were clocked.
+XWRQ WREQ CEN_B WEN_B VDDP VSS sg13g2_and2_1
+XCGD CLKDG CLKP WREQ VDDP VSS sg13g2_lgcp_1
+XCCLKDG CLKDG VSS cparasitic c=20f
 XRCE CE_R CLKP CEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
 XRWR WR_R CLKP WEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA0 AR0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA1 AR1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA2 AR2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA3 AR3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD0 DR0 CLKP D0 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD1 DR1 CLKP D1 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD2 DR2 CLKP D2 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD3 DR3 CLKP D3 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD4 DR4 CLKP D4 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD5 DR5 CLKP D5 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD6 DR6 CLKP D6 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD7 DR7 CLKP D7 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD8 DR8 CLKP D8 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD9 DR9 CLKP D9 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD10 DR10 CLKP D10 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD11 DR11 CLKP D11 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD12 DR12 CLKP D12 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD13 DR13 CLKP D13 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD14 DR14 CLKP D14 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD15 DR15 CLKP D15 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD0 DR0 CLKDG D0 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD1 DR1 CLKDG D1 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD2 DR2 CLKDG D2 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD3 DR3 CLKDG D3 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD4 DR4 CLKDG D4 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD5 DR5 CLKDG D5 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD6 DR6 CLKDG D6 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD7 DR7 CLKDG D7 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD8 DR8 CLKDG D8 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD9 DR9 CLKDG D9 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD10 DR10 CLKDG D10 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD11 DR11 CLKDG D11 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD12 DR12 CLKDG D12 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD13 DR13 CLKDG D13 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD14 DR14 CLKDG D14 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD15 DR15 CLKDG D15 VDDP VDDP VSS sg13g2_dfrbpq_1
 * address lines to the predecoders, data lines to the write drivers (about 20 um each)
 XCA0 AR0 VSS cparasitic c=4f
 XCA1 AR1 VSS cparasitic c=4f
@@ -96,7 +103,7 @@ XCPRE PRE_N VSS cparasitic c=5f
 XCWE WE VSS cparasitic c=5f
 XCSAE SAE VSS cparasitic c=5f
 XCWLEN WLEN VSS cparasitic c=5f
-XCSTR STROBE VSS cparasitic c=15f
+XCSTR STROBE VSS cparasitic c=5f
 XDEC AR0 AR1 AR2 AR3 WLEN WLOFF WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13
 + WL14 WL15 VDDP VSS row_decoder
 
@@ -106,20 +113,26 @@ XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 VDDA VDDP VSS array
 
 * ---- output latches (VDD): isolation NAND, latch reset by RST_N, driver for 10 fF
-XOL0 SO0 STROBE ISO_N RST_N Q0 VDD VSS out_latch
-XOL1 SO1 STROBE ISO_N RST_N Q1 VDD VSS out_latch
-XOL2 SO2 STROBE ISO_N RST_N Q2 VDD VSS out_latch
-XOL3 SO3 STROBE ISO_N RST_N Q3 VDD VSS out_latch
-XOL4 SO4 STROBE ISO_N RST_N Q4 VDD VSS out_latch
-XOL5 SO5 STROBE ISO_N RST_N Q5 VDD VSS out_latch
-XOL6 SO6 STROBE ISO_N RST_N Q6 VDD VSS out_latch
-XOL7 SO7 STROBE ISO_N RST_N Q7 VDD VSS out_latch
-XOL8 SO8 STROBE ISO_N RST_N Q8 VDD VSS out_latch
-XOL9 SO9 STROBE ISO_N RST_N Q9 VDD VSS out_latch
-XOL10 SO10 STROBE ISO_N RST_N Q10 VDD VSS out_latch
-XOL11 SO11 STROBE ISO_N RST_N Q11 VDD VSS out_latch
-XOL12 SO12 STROBE ISO_N RST_N Q12 VDD VSS out_latch
-XOL13 SO13 STROBE ISO_N RST_N Q13 VDD VSS out_latch
-XOL14 SO14 STROBE ISO_N RST_N Q14 VDD VSS out_latch
-XOL15 SO15 STROBE ISO_N RST_N Q15 VDD VSS out_latch
+* STROBE crosses into VDD once: one isolation NAND and inverter drive the 16 latches' gates (GLS,
+* 16 gate inputs and the wire along the latches, about 15 fF), where each latch had its own pair
+* (they drew 6 uA of the 26 uA of the 16 latches at tt in a block run of one latch).
+XISOS STBS STROBE ISO_N VDD VSS sg13g2_nand2_2
+XGLS GLS STBS VDD VSS sg13g2_inv_4
+XCGLS GLS VSS cparasitic c=15f
+XOL0 SO0 GLS ISO_N RST_N Q0 VDD VSS out_latch
+XOL1 SO1 GLS ISO_N RST_N Q1 VDD VSS out_latch
+XOL2 SO2 GLS ISO_N RST_N Q2 VDD VSS out_latch
+XOL3 SO3 GLS ISO_N RST_N Q3 VDD VSS out_latch
+XOL4 SO4 GLS ISO_N RST_N Q4 VDD VSS out_latch
+XOL5 SO5 GLS ISO_N RST_N Q5 VDD VSS out_latch
+XOL6 SO6 GLS ISO_N RST_N Q6 VDD VSS out_latch
+XOL7 SO7 GLS ISO_N RST_N Q7 VDD VSS out_latch
+XOL8 SO8 GLS ISO_N RST_N Q8 VDD VSS out_latch
+XOL9 SO9 GLS ISO_N RST_N Q9 VDD VSS out_latch
+XOL10 SO10 GLS ISO_N RST_N Q10 VDD VSS out_latch
+XOL11 SO11 GLS ISO_N RST_N Q11 VDD VSS out_latch
+XOL12 SO12 GLS ISO_N RST_N Q12 VDD VSS out_latch
+XOL13 SO13 GLS ISO_N RST_N Q13 VDD VSS out_latch
+XOL14 SO14 GLS ISO_N RST_N Q14 VDD VSS out_latch
+XOL15 SO15 GLS ISO_N RST_N Q15 VDD VSS out_latch
 .ends cupram

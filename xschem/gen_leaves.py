@@ -186,7 +186,7 @@ def control():
               "the wake edge). RST_N enters through ACT, which the sequencer clears at once. "
               "PRE_N = EN and (CLK or CLKW); WLEN = EN and CLK and CLKW and SAEB (not SAE); WE = WLEN and WR_R; "
               "DLY = WLEN through sae_delay; SAE is set by RD and DLY (RD = EN and not WR_R) and held by "
-              "SAE and CLKD, so it is cleared only in CLK low (CLKD is CLK 0.18 ns later), never by WLEN "
+              "SAE and CLKW, so it is cleared only in CLK low (CLKW is CLK 0.18 ns later), never by WLEN "
               "or DLY falling: SAE is the read's done bit, which ends the word line; "
               "STROBE = RD and (WLEN or SAE) and CLK, so STROBE closes before SAE clears. " + GEN)
     for kind, net in (("ipin", "CLK"), ("ipin", "CE_R"), ("ipin", "WR_R"), ("ipin", "ACT"),
@@ -200,10 +200,9 @@ def control():
            "internal clock: the register, delay cells and five gates")
     s.cell("dlygate4sd2_1", "xc2", 400, 0, {"A": "CLKI", "X": "CLKW"}, P, G,
            "about 0.18 ns at tt: WLEN rises after the address registers (clock-to-Q 0.19 ns) "
-           "and the predecoders settle")
-    s.cell("dlygate4sd2_1", "xc3", 600, 0, {"A": "CLKI", "X": "CLKD"}, P, G,
-           "about 0.18 ns: SAE falls after STROBE has closed the output latches (the sense "
-           "amplifier's SO returns to 0 once SAE falls)")
+           "and the predecoders settle; also holds SAE until after STROBE has closed (a second "
+           "delay cell for that, the same cell from the same clock, cost its switching energy "
+           "every cycle)")
     # admission
     s.cell("dfrbp_1", "xr0", 0, 300, {"CLK": "CLKI", "D": "ACT", "RESET_B": P, "Q": "ACT_R", "Q_N": "ACT_RN"},
            P, G, "ACT registered at the launching edge; reset tied off")
@@ -233,15 +232,15 @@ def control():
     s.leaf("sae_delay", "xd0", 0, 1200, {"IN": "WLEN", "OUT": "DLY", "VDDP": P, "VSS": G},
            "WLEN to SAE: the chain that sets when the sense amplifiers fire, started from the "
            "word-line path")
-    s.cell("a22oi_1", "xs0", 0, 1500, {"A1": "DLY", "A2": "RD", "B1": "SAE", "B2": "CLKD", "Y": "SAEB"}, P, G,
-           "SAE set by RD and DLY, held by SAE and CLKD: cleared only in CLK low")
+    s.cell("a22oi_1", "xs0", 0, 1500, {"A1": "DLY", "A2": "RD", "B1": "SAE", "B2": "CLKW", "Y": "SAEB"}, P, G,
+           "SAE set by RD and DLY, held by SAE and CLKW: cleared only in CLK low, after STROBE")
     s.cell("inv_4", "xs1", 300, 1500, {"A": "SAEB", "Y": "SAE"}, P, G,
            "drives 16 sense amplifiers' enables and the wire (about 50 fF)")
     s.cell("nand2_1", "xs5", 300, 1800, {"A": "WLENB", "B": "SAEB", "Y": "OPEN"}, P, G,
            "OPEN = WLEN or not SAEB: high from WLEN rising until SAE clears; SAEB falls before it "
            "ends WLEN through xw0, so STROBE has no gap")
     s.cell("nand3_1", "xs2", 600, 1500, {"A": "RD", "B": "OPEN", "C": "CLKI", "Y": "STRB"}, P, G,
-           "STROBE window: from WLEN rising to CLK falling, closing before SAE clears at CLKD "
+           "STROBE window: from WLEN rising to CLK falling, closing before SAE clears at CLKW "
            "falling. The output latches are open before the amplifiers fire: SO sits at 0 until "
            "it resolves, so Q is valid once SO has passed the open latch (a 1 read after a 1 dips "
            "to 0 before t_access); a STROBE that waited for SAE put its own path (0.43 ns) and the "
