@@ -7,7 +7,7 @@ E {}
 T {cupram output latch, VDD domain. XISO1 is the isolation NAND of SO: ISO_N = 0 turns its lower NMOS off, so a floating VDDP on SO
 draws no crowbar current. STROBE here is the latch gate already isolated: the top level passes the control block's STROBE through one
 isolation NAND and inverter for all 16 latches (ISO_N = 0 holds every latch closed), where each latch had its own pair before.
-XLAT is loaded while STROBE is high and held otherwise; RST_N = 0 clears it at once (Q = 0). XDRV drives Q into 10 fF.
+XLAT is loaded while STROBE is high and held otherwise; RST_N = 0 clears it at once (Q = 0); it drives Q (10 fF).
 Kit standard cells, all on VDD.} -300 -520 0 0 0.3 0.3 {}
 C {ipin.sym} -280 -420 0 0 {name=p1 lab=SO}
 C {ipin.sym} -280 -390 0 0 {name=p2 lab=STROBE}
@@ -26,12 +26,8 @@ T {XINV1 inv_1: restores the sense of SO for the latch input} 240 40 0 0 0.2 0.2
 C {lab_pin.sym} 260 0 0 0 {name=l107 lab=SOB}
 C {lab_pin.sym} 340 0 0 0 {name=l108 lab=DL}
 C {sg13g2_stdcells/sg13g2_dlhrq_1.sym} 600 100 0 0 {name=XLAT VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {XLAT dlhrq_1: kit latch, transparent while GATE (STROBE, isolated) is high, asynchronous clear while RESET_B = 0} 540 140 0 0 0.2 0.2 {}
+T {XLAT dlhrq_1: kit latch, transparent while GATE (STROBE, isolated) is high, asynchronous clear while RESET_B = 0; its buffered output drives Q (10 fF) itself: a buf_2 after it cost two stages on the read path and 5 uA at tt} 540 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 510 100 0 0 {name=l111 lab=DL}
 C {lab_pin.sym} 510 80 0 0 {name=l112 lab=STROBE}
 C {lab_pin.sym} 510 120 0 0 {name=l113 lab=RST_N}
-C {lab_pin.sym} 690 80 0 0 {name=l114 lab=QL}
-C {sg13g2_stdcells/sg13g2_buf_2.sym} 900 80 0 0 {name=XDRV VDD=VDD VSS=VSS prefix=sg13g2_ }
-T {XDRV buf_2: output driver: 10 fF and the wire at about 30 ps} 840 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} 860 80 0 0 {name=l115 lab=QL}
-C {lab_pin.sym} 940 80 0 0 {name=l116 lab=Q}
+C {lab_pin.sym} 690 80 0 0 {name=l114 lab=Q}
