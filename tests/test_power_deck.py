@@ -61,3 +61,29 @@ def test_reset_write_cuts_a_write_edge():
     text = deck("reset_write")
     assert 130.5 in pwl_breaks(text, "VRST_N1")   # 0.5 ns after the write edge at 130 ns
     assert len(re.findall(r"^\* expect:", text, re.M)) == 16
+
+
+def test_split_deck_is_the_generators_output():
+    import gen_power_split
+    with open(os.path.join(BENCHES, "cupram_split.spice")) as f:
+        assert gen_power_split.split_netlist() == f.read()
+    assert gen_power_split.deck() == deck("power_split")
+
+
+def test_split_deck_windows_and_blocks():
+    import gen_power_split
+    text = deck("power_split")
+    # the power bench's active window: 16 whole cycles from 0.5 ns before edge 5 (110 ns)
+    assert "meas tran m_vdd avg vvdd#branch from=109.5n to=429.5n" in text
+    net = gen_power_split.split_netlist()
+    # every block's supply goes through its own 1 mohm resistor, and nothing else is renamed
+    for _, v, a, b in gen_power_split.SOURCES:
+        assert re.search(rf"^R{v} {a} {b} 1m$", net, re.M), v
+    assert re.search(r"^XSA BL BLB SAE SO VDDP_SA VSS sense_amp$", net, re.M)
+    assert re.search(r"^XOL15 SO15 GLS ISO_N RST_N Q15 VDD_OUTL VSS out_latch$", net, re.M)
+
+
+def test_access_stimulus_is_the_generators_output():
+    import gen_access
+    with open(os.path.join(BENCHES, "access_stim.spice")) as f:
+        assert gen_access.stimulus() == f.read()

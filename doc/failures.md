@@ -185,3 +185,17 @@ unless another command is given.
   node, as before at 100 ps.
 - Cause: not traced; the same node each time, at rest, in the bench's own pin driver.
 - Fix tried: abstol 1e-10 (0.1 nA; the currents of interest are microamperes), see the deck.
+
+## Active current 157 uA at tt: where it went
+- Symptom: the power bench read 157.5 uA at tt against 120 (plan's budget 90 uA, at most 100 on
+  the schematic).
+- Cause, from the energy split (benches/power_split.sp at tt, first circuit: 157.2 uA, the
+  blocks adding up to the VDD pin within 0.01 %): input registers and clock 37.4 uA, control
+  32.0, output latches 29.4, precharge (bitlines) 20.7, sense amplifiers 19.6, sequencer 7.4,
+  write drivers 6.1, decoder 4.0, cells 0.4. The sense amplifiers' output inverters and the
+  output latches' isolation NANDs sat near mid-rail while their latch nodes followed a bitline
+  that a write pulled to 0 or a read discharged; every register took the clock every cycle.
+- Fix (each step measured with the same deck): the amplifier's output a NOR with not SAE and a
+  word-line pulse ended by SAE (144.1 uA); the data registers clocked only at a write edge, a
+  smaller precharge, one delay cell less (134.6 uA); one STROBE isolation for the 16 latches and
+  no output buffer after the latch (see the report of the power bench). Not yet at 100 uA.
