@@ -50,6 +50,12 @@ XIWE WEN_B WEN VDDP VSS sg13g2_inv_1
 * register) gives CLKDG. A read or an idle cycle leaves them and their 20 fF of clock wire still;
 * the write drivers use DIN only while WE is high, in a write cycle, when they were clocked.
 XWRQ WREQ CEN_B WEN_B VDDP VSS sg13g2_and2_1
+* wires from the pin inverters to the registers and the clock gate (about 10 um each). Without
+* them the access bench at sf_cold -40 C stopped with "timestep too small" 0.4 ns after the first
+* CLK falling edge, as the clock gate's latch opened (reported on the CEN pin driver's node)
+XCCEB CEN_B VSS cparasitic c=2f
+XCWEB WEN_B VSS cparasitic c=2f
+XCWRQ WREQ VSS cparasitic c=2f
 XCGD CLKDG CLKP WREQ VDDP VSS sg13g2_lgcp_1
 XCCLKDG CLKDG VSS cparasitic c=20f
 XRCE CE_R CLKP CEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
