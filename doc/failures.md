@@ -199,3 +199,11 @@ unless another command is given.
   word-line pulse ended by SAE (144.1 uA); the data registers clocked only at a write edge, a
   smaller precharge, one delay cell less (134.6 uA); one STROBE isolation for the 16 latches and
   no output buffer after the latch (see the report of the power bench). Not yet at 100 uA.
+
+## Access bench at sf_cold 125 C: "timestep too small" in the last read
+- Symptom: with the clock gate's wires in place, sf_cold -40 C ran through and sf_cold 125 C
+  stopped 511.9 ns in (1.9 ns after the last read's edge), on the CEN pin driver's node again.
+- Cause: not traced. The reported node sits in the path CEN pin, CEN_B, clock gate request;
+  two forms of clock gate (the kit's and a latch with an AND) stopped at the same point at
+  sf_cold -40 C, a plain buffer in its place did not, and 2 fF of wire on those nets let it run.
+- Fix: none yet; open.

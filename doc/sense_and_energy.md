@@ -1,0 +1,80 @@
+# Sense timing and active current (schematic)
+
+Figures from single runs on the schematic (xschem leaves, SPICE upper levels with estimated
+wire loads), 2026-12-25. Commands are run from the project's root after `make all`.
+
+## Sense timing (architecture, sections 2 and 3; design review DR-13 to DR-16)
+
+The SAE chain (xschem/sae_delay.sch: two long-channel inverters, L = 0.6 um, then two short
+ones) starts at WLEN, so EN's clock-to-Q after an idle cycle delays SAE as it delays the word
+line. SAE is set by the chain and held by its own latch (a22oi: SAE = RD and DLY, or SAE and
+CLKW) until CLK falls; it is the read's done bit: WLEN = EN and CLK and CLKW and SAEB, so the
+word line ends once SAE fires, and DLY falling cannot clear SAE (no ring). STROBE = RD and
+(WLEN or SAE) and CLK opens before the amplifiers fire (SO sits at 0 until it resolves) and closes
+at CLK falling, before SAE clears at CLKW falling. The sense amplifier isolates its inputs first
+(pass gates on SAE) and turns its tail on two inverters later (SAED); its output is a NOR with
+not SAE, so SO is 0 while SAE is low and no output gate conducts on a mid-rail latch node.
+
+Access bench (benches/access.sp, six reads: after a write of 0 and of 1, after an idle cycle
+(1 and 0), first after a wake-up and first after RST_N release; near column 0 and far column
+15), `signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T`:
+
+| corner, temp | t_access worst (read) | CLK to SAE worst | split at SAE, least | far split 90 mV to SAE, least | WLEN to WL, largest |
+|---|---|---|---|---|---|
+| ss_cold, -40 C | 2.923 ns (reset_1) | 1.996 ns | 317 mV | 0.182 ns | 0.539 ns |
+| ss_cold, 125 C | 2.999 ns (reset_1) | 2.118 ns | 464 mV | 0.342 ns | 0.529 ns |
+| sf_cold, -40 C | 2.371 ns | 1.649 ns | 366 mV | 0.198 ns | 0.431 ns |
+
+All 96 bits right, one word-line pulse per read, SO of both columns right when STROBE falls, at
+each. sf_cold at 125 C stopped with "timestep too small" 1.9 ns after the last read's edge (on
+the CEN pin driver's node); the other corners were not run with this circuit. doc/access_read.png
+shows the first read after an idle cycle at sf_cold -40 C (schematic). Reads of 1 are the slow ones (Q waits for SO); reads of 0 take 1.69 to 1.92 ns.
+
+Sizing of the chain (ss_cold, -40 C, where the guard in time is smallest): L = 0.6 um with the
+first control (SAE through a NAND4 window) gave 0.137 to 0.148 ns from the far split reaching
+90 mV to SAE, under the 0.15 ns asked (DR-16); L = 0.65 um gave 0.163 to 0.180 ns, then 0.215
+to 0.228 ns once the control's SAE path changed (latch and done bit); L = 0.6 um with the present
+control gives 0.182 to 0.197 ns. The time rule binds: at about 1.3 V/ns, 0.15 ns past the need
+is already three times the need in volts.
+
+Sigmas for the goal sense_margin (split x (1 - 4 sigma/mean of I_read) - 4 sigma of offset):
+- sense amplifier offset as used (benches/sa_offset.sp: pass gates, a bitline discharging through
+  SAE, 15 other amplifiers' load on SAE), 30 samples at ff_hot, 1.08 V, 125 C: sigma 15.3 mV
+  (nominal offset 0.3 mV); `signoff sim signoff/cupram.toml sa_offset --corner ff_hot --at vdd=1.08 --samples 30`
+- cell read current (benches/read_current.sp), 30 samples, 1.08 V: sigma / mean 0.091 at
+  ss_cold -40 C (20.4 to 29.1 uA), 0.085 sf_cold, 0.077 ss 125 C, 0.076 tt, 0.065 fs_hot,
+  0.062 ff_hot; `signoff sim signoff/cupram.toml read_current --corner C --at vdd=1.08 --samples 30`
+- at ss_cold -40 C: 317 x (1 - 0.364) - 61.1 = 140 mV (at least 30).
+
+Planted fault tests/faults/sa_latch_width.patch (latch input MN2 0.7 um against 1.0 um): on a
+patched copy, `signoff sim signoff/cupram.toml sa_offset --corner C --at vdd=1.08 --samples 0`
+gave a nominal offset of 40.5 (tt), 35.3 (ss_cold), 51.6 (ff_hot), 34.8 (sf_cold) and 49.5 mV
+(fs_hot) against the row's +-5 mV; the clean design gives -0.60, 1.81, 0.32, -0.57 and 0.04 mV.
+
+## Active current (architecture, section 3)
+
+Energy split deck: benches/power_split.sp on benches/cupram_split.spice (both typed out by
+benches/gen_power_split.py from the top level), the power bench's 16 cycles of alternating write
+and read at 50 MHz, tt, 1.2 V, 27 C; each block's supply through a 1 mohm resistor; the blocks
+add up to the VDD pin within 0.01 % in every run. `signoff sim signoff/cupram.toml power_split --corner tt`
+(the first circuit's column from the same deck run by hand on its netlists).
+
+| block (uA at tt) | first circuit | SA NOR, WL pulse | + data clock gate, precharge, one delay cell | + one STROBE isolation, no Q buffer | plan's budget |
+|---|---|---|---|---|---|
+| sequencer (VDD) | 7.4 | 7.4 | 7.5 | 7.5 | with control |
+| output latches and Q (VDD) | 29.4 | 25.9 | 26.0 | 18.7 | with SA |
+| clock, input registers (VDDP) | 37.4 | 37.1 | 30.8 | 30.9 | 29 (0.7 pJ) |
+| control and SAE chain | 32.0 | 28.8 | 25.9 | 24.0 | 10 with the sequencer (0.25 pJ) |
+| decoder and word lines | 4.0 | 4.0 | 4.0 | 4.0 | 8 (0.2 pJ) |
+| precharge: bitlines | 20.7 | 20.4 | 19.8 | 19.7 | 21 with the write drivers (0.5 pJ) |
+| write drivers' logic | 6.1 | 6.0 | 5.9 | 5.9 | |
+| sense amplifiers | 19.6 | 14.0 | 14.1 | 14.2 | 17 with latches and Q (0.4 pJ) |
+| cells (VDDA, behind HA) | 0.42 | 0.45 | 0.48 | 0.47 | |
+| VDD pin | **157.2** | **144.1** | **134.6** | **125.4** | 90 (2.1 pJ) |
+| energy a cycle | 3.77 pJ | 3.46 pJ | 3.23 pJ | 3.01 pJ | 2.1 pJ |
+
+By rail in the last column: VDDP behind the headers 98.7 uA, VDDA behind HA 0.47 uA, VDD logic
+(sequencer and output latches) 26.2 uA. The power bench itself (`signoff sim signoff/cupram.toml
+power --corner tt`) read 157.5 uA on the first circuit, 143.1 uA after the first step and
+125.2 uA on the last (retention 21.7 nA). The limit is 120 uA; the plan asks at most 100 uA on
+the schematic: not met.
