@@ -24,10 +24,14 @@ Access bench (benches/access.sp, six reads: after a write of 0 and of 1, after a
 | ss_cold, -40 C | 2.923 ns (reset_1) | 1.996 ns | 317 mV | 0.182 ns | 0.539 ns |
 | ss_cold, 125 C | 2.999 ns (reset_1) | 2.118 ns | 464 mV | 0.342 ns | 0.529 ns |
 | sf_cold, -40 C | 2.371 ns | 1.649 ns | 366 mV | 0.198 ns | 0.431 ns |
+| tt, -40 C | 2.340 ns | 1.628 ns | 441 mV | 0.204 ns | 0.425 ns |
+| fs_hot models, -40 C (run by hand, see below) | 2.342 ns | 1.616 ns | 521 mV | 0.209 ns | 0.416 ns |
 
 All 96 bits right, one word-line pulse per read, SO of both columns right when STROBE falls, at
-each. sf_cold at 125 C stopped with "timestep too small" 1.9 ns after the last read's edge (on
-the CEN pin driver's node); the other corners were not run with this circuit. doc/access_read.png
+each. The fs_hot row is the sf_cold run's deck with the fs MOS models and best-case R and C
+(`ngspice -b run.sp` by hand, diode models left at typical), not a signoff run. sf_cold at 125 C stopped with "timestep too small" 1.9 ns after the last read's edge (on
+the CEN pin driver's node), as ff_hot -40 C did 10.4 ns in; tt, ff_hot and fs_hot at 125 C were
+not run with this circuit. doc/access_read.png
 shows the first read after an idle cycle at sf_cold -40 C (schematic). Reads of 1 are the slow ones (Q waits for SO); reads of 0 take 1.69 to 1.92 ns.
 
 Sizing of the chain (ss_cold, -40 C, where the guard in time is smallest): L = 0.6 um with the
