@@ -230,3 +230,59 @@ unless another command is given.
   stage (MPO, MNO, MNOE) puts 3 on SO. DIN, the word lines, PRE_N, WE, WLOFF and SAE counted as
   expected.
 - Fix: open; the check's SO count (and the SO devices of its test netlist) go from 2 to 3.
+
+## Access bench over read histories: "timestep too small" at a 100 ps step
+- Symptom: the access bench with six read histories (520 ns, KLU, rshunt 1e12, gmin 1e-10) at
+  ss_cold, 1.08 V, -40 C stopped 212 ns in, 2.5 ns after the edge of the first read after an idle
+  cycle, with "timestep too small" on the internal node of the CEN pin's driver (at rest); the
+  same run with trapezoidal integration stopped 132 ns in on the same node.
+- Cause: not traced (a node at rest, as in the earlier stops on the CLK buffer).
+- Fix: a 200 ps maximum step; the run went through (about 10 minutes on one core).
+
+## Access after an idle cycle: 1.3 ns from SAE to Q at ss_cold -40 C
+- Symptom: the first access bench over read histories (chain started at WLEN, L = 0.6 um) at
+  ss_cold, 1.08 V, -40 C: CLK pin to SAE 1.64 ns after a write, 2.01 ns after an idle cycle, and
+  3.31 to 3.34 ns to Q after an idle cycle, over the 3.0 ns stretch. SAE to SO took 0.39 ns, SO to
+  STROBE 0.29 ns (STROBE waited for a delay cell after SAE), STROBE to Q 0.63 ns.
+- Cause: STROBE was timed to open after the amplifiers resolved, so the output latch's gate path
+  (isolation NAND, inverter, latch, driver) came after SO instead of alongside it.
+- Fix: STROBE opens with SAE (the SO outputs sit at 0 until they resolve, so Q is valid once SO
+  has passed the open latch); a 1 read after a 1 may dip to 0 before t_access.
+
+## Energy split deck: KLU with 0 V sources in the supply pins crawled
+- Symptom: the first energy split deck (benches/power_split.sp, each block's supply through a
+  0 V source) ran 40 minutes at tt without finishing 430 ns (signoff's time-out).
+- Cause: with KLU, the 0 V sources made the transient take steps of 10 to 70 ps on a circuit at
+  rest: 920 time points in the first 2.5 ns, against 27 for the top level without them; with
+  Sparse, or with 1 mohm resistors in their place on KLU, 19 points.
+- Fix: 1 mohm resistors in place of the 0 V sources; a block's current is its resistor's drop
+  / 1 mohm, and the blocks' sum is checked against the VDD pin's source in the same run.
+
+## Access bench: "timestep too small" again at RST_N falling
+- Symptom: the access bench (200 ps maximum step) at ss_cold -40 C, after STROBE was moved to
+  open with WLEN, stopped 424.4 ns in, 0.4 ns after RST_N falls, on the CEN pin driver's internal
+  node, as before at 100 ps.
+- Cause: not traced; the same node each time, at rest, in the bench's own pin driver.
+- Fix tried: abstol 1e-10 (0.1 nA; the currents of interest are microamperes), see the deck.
+
+## Active current 157 uA at tt: where it went
+- Symptom: the power bench read 157.5 uA at tt against 120 (plan's budget 90 uA, at most 100 on
+  the schematic).
+- Cause, from the energy split (benches/power_split.sp at tt, first circuit: 157.2 uA, the
+  blocks adding up to the VDD pin within 0.01 %): input registers and clock 37.4 uA, control
+  32.0, output latches 29.4, precharge (bitlines) 20.7, sense amplifiers 19.6, sequencer 7.4,
+  write drivers 6.1, decoder 4.0, cells 0.4. The sense amplifiers' output inverters and the
+  output latches' isolation NANDs sat near mid-rail while their latch nodes followed a bitline
+  that a write pulled to 0 or a read discharged; every register took the clock every cycle.
+- Fix (each step measured with the same deck): the amplifier's output a NOR with not SAE and a
+  word-line pulse ended by SAE (144.1 uA); the data registers clocked only at a write edge, a
+  smaller precharge, one delay cell less (134.6 uA); one STROBE isolation for the 16 latches and
+  no output buffer after the latch (see the report of the power bench). Not yet at 100 uA.
+
+## Access bench at sf_cold 125 C: "timestep too small" in the last read
+- Symptom: with the clock gate's wires in place, sf_cold -40 C ran through and sf_cold 125 C
+  stopped 511.9 ns in (1.9 ns after the last read's edge), on the CEN pin driver's node again.
+- Cause: not traced. The reported node sits in the path CEN pin, CEN_B, clock gate request;
+  two forms of clock gate (the kit's and a latch with an AND) stopped at the same point at
+  sf_cold -40 C, a plain buffer in its place did not, and 2 fF of wire on those nets let it run.
+- Fix: none yet; open.
