@@ -70,93 +70,93 @@ on the schematic unless a row says extracted.
    * - DR-9
      - a word-line pulse that ends early while WE keeps its CLK-high width: the write driver holds BL at 0 against an open precharge device
      - high
-     - see below
-     - see below
-     - open
+     - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall at CLKW's fall, before PRE_N falls, as in the first circuit, so no early precharge meets an open write driver
+     - energy split (``signoff sim signoff/cupram.toml power_split --corner tt``, schematic): precharge 19.7 uA and write drivers' logic 5.9 uA apart; the bitline current at the overlap is not measured (column_rw does not print it)
+     - fix not needed while writes keep the full pulse; overlap current not measured: open
    * - DR-10
      - reset admits the next edge (plan text); a host that clears its registers writes 0x0000 to word 0
      - high
-     - see below
-     - see below
-     - open
+     - ACT is cleared with the reset synchroniser's asynchronous output, so an edge that READY = 0 preceded admits nothing
+     - own row reset_admit (16 of 16 bits at tt) in CI; the logic bench's check of admission is not built (see the model and logic items in signoff/pending)
+     - met at tt; logic bench open
    * - DR-11
      - CI budget: the first caps need 675 CPU minutes, 84 minutes on 8 cores
      - medium
-     - see below
-     - see below
-     - open
+     - runs x minutes a run by bench, measured from signoff's logs, in the README
+     - CI on a clean clone (see the README's CI table)
+     - not met: over 45 minutes (open item ci_time)
    * - DR-12
      - DIN drawn as a through-line shorts D[15:0] in abutted columns
      - high
-     - see below
-     - see below
-     - open
+     - DIN and SO leave the column at its bottom edge on Metal2, each its own; only WL, PRE_N, WE, WLOFF and SAE run through
+     - ``make dr12``: two columns abutted in Magic and extracted: DIN and SO stay one net a column (4 gates on each DIN, 3 drains on each SO), 16 word lines of 4 gates, PRE_N 6, WE 4, WLOFF 8, SAE 8 gates
+     - closed
    * - DR-13
      - SAE timed from the clock: a read after an idle cycle at ss_cold -40 C starts the latch with 70 mV and reads all 16 bits inverted
      - high
-     - see below
-     - see below
-     - open
+     - sae_delay starts at WLEN, so whatever delays the word line (EN after an idle cycle) delays SAE too
+     - access bench over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up, first after RST_N release), near and far column, 1.08 V: all 96 bits right at ss_cold -40 and 125 C, sf_cold -40 C, tt -40 C (``signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T``, schematic); own row read_histories in CI
+     - fixed; open where the access bench stops (signoff/pending)
    * - DR-14
      - a SAE that follows a shortened WLEN down reopens the pass gates under an open STROBE
      - high
-     - see below
-     - see below
-     - open
+     - SAE is set by the chain and held by its own latch until CLK falls (the read's done bit, which ends WLEN); STROBE = RD and (WLEN or SAE) and CLK closes at CLK falling, before SAE clears
+     - own rows wl_pulse (one word-line pulse a read) and so_at_strobe (SO right at both columns when STROBE falls, six reads) on the access bench: met at the four conditions above
+     - fixed
    * - DR-15
      - the worst access moved to the first read after idle, wake-up or reset
      - medium
-     - see below
-     - see below
-     - open
+     - the access row is the worst over the six histories
+     - access bench: worst t_access 2.923 ns at ss_cold -40 C and 2.999 ns at ss_cold 125 C, both the first read after RST_N release (schematic runs above)
+     - fixed; access stretch met by 1 ps at ss_cold 125 C
    * - DR-16
      - twice the need is about 70 ps of guard at -40 C
      - high
-     - see below
-     - see below
-     - open
+     - chain sized at ss_cold -40 C on the largest WLEN to WL over the six histories (0.539 ns); own row sense_need_to_sae (far split at 90 mV to SAE at least 0.15 ns); goal sense_margin with a 4 sigma weak cell and both sigmas from CI's mismatch runs (sa_offset_sigma, iread_sigma_rel)
+     - chain L 0.6 um: 0.182 ns at ss_cold -40 C, 0.342 ns at 125 C; sigma of offset as used 15.3 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.091 (ss_cold -40 C, 30 samples); sense margin at ss_cold -40 C: 317 x (1 - 0.364) - 61.1 = 140 mV
+     - fixed where the access bench runs
    * - R1
      - active current 157.5 uA at tt against 120 uA
      - high
-     - see below
-     - see below
-     - open
+     - energy split by rail and block (power_split bench: each block's supply through 1 mohm, adding to the VDD pin within 0.01 %); cuts: the sense amplifier's output as a NOR with not SAE, the read word-line pulse ending at SAE, data registers clocked only at a write edge, narrower precharge, one delay cell fewer, one STROBE isolation for 16 latches, no buffer after the output latch
+     - power bench at tt (schematic with estimated loads): 157.5, 143.1, 125.2 uA after the cuts; split 125.4 uA: control and SAE 24.0, clock and registers 30.9, precharge 19.7, output latches and Q 18.7, sense amplifiers 14.2, sequencer 7.5, write drivers 5.9, decoder 4.0, cells 0.47 (Sense timing and active current, section Active current)
+     - not met: 125.2 uA against 120 (signoff/pending)
    * - R2
      - sense timing (DR-13 to DR-16 on the circuit)
      - high
-     - see below
-     - see below
-     - open
+     - as DR-13 to DR-16; the sense amplifier's tail turns on two inverters after its inputs are isolated (decided by reasoning, no comparison run)
+     - as DR-13 to DR-16
+     - fixed where the access bench runs
    * - R3
      - whole-macro transients stop with "timestep too small" at some corners; a loose tolerance gave wrong bits at ff_hot
      - high
-     - see below
-     - see below
-     - open
+     - traced the access stop at ff_hot 125 C to the RST_N input edge (every RST_N-driven gate entering conduction at once; the node named is the first one checked, at rest); rshunt 1e14, chgtol 1e-16 or reltol 1e-4 each ran it through; a function bench in two transients from a held DC point was tried and not adopted
+     - Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16"; no convergence check was run
+     - open (signoff/pending: solver_options and the rows where benches stop)
    * - R4
      - CI took 42 to 55 minutes, over 45
      - medium
-     - see below
-     - see below
-     - open
+     - budget by bench in the README from signoff's logs
+     - CI on a clean clone (README)
+     - not met (open item ci_time)
    * - R5
      - the whole macro's retention VDDA (1060 mV at tt) is above the hold bench's (907 to 950 mV)
      - medium
-     - see below
-     - see below
-     - open
+     - none needed: the hold rows run at 1.08 V, where VDDA's retention point is lowest; the whole macro at tt runs at 1.2 V and VDDA sits a diode drop below VDD
+     - hold deck without mismatch at tt, by hand: 1060.6 mV at 1.2 V without rshunt (the power bench's figure, to 0.1 mV), 1031.8 mV with it; 958.5 and 922.5 mV at 1.08 V
+     - closed: the hold margin is judged at the lower VDDA
    * - R6
      - documents in two folders; whole-macro decks too long to read on a page
      - low
-     - see below
-     - see below
-     - open
+     - documents in doc/; the access bench is a short hand-written deck with a generated stimulus file (benches/gen_access.py); the function and design-review decks are still typed out whole
+     - the reworked function deck with one stimulus writer did not run through (Design failures)
+     - partly done
    * - R7
      - retention current at ff_hot 6.53 uA against the 2 uA stretch row
      - low (stretch)
-     - see below
-     - see below
-     - open
+     - not started (it comes after the rows above)
+     - 
+     - open (stretch row, gates nothing)
 
 Second reading of the plan (S-1 to S-4)
 ---------------------------------------
@@ -236,3 +236,25 @@ so the row holds with a wide margin.
 
 Row: ``sense_margin``: at least 30 mV at every corner at 1.08 V, both -40 and 125 C; the sf
 corner at 125 C is reached through ``at`` on the sf_cold corner.
+
+Crossings of the ranges
+-----------------------
+
+The specification asks each block's shortest bench to run once, outside CI, at crossings of its
+ranges that no sign-off corner holds. ``make crossings`` (sweeps/crossings.toml) ran the bitcell's
+margin benches there, nominal cell (no mismatch), on the schematic bitcell, 2026-12-25:
+
+================  =======  =====  ======  ========  ========  ========  =========
+condition         process  VDD    temp    rnm mV    wm mV     hnm mV    VDDA mV
+================  =======  =====  ======  ========  ========  ========  =========
+ss_cold_bcs       ss       1.08   -40     227.8     310.6     339.4     752.5
+ff_hot_lowv       ff       1.08   125     146.9     425.1     323.2     858.2
+ff_hot_lowv_wcs   ff       1.08   125     146.9     425.1     323.2     858.2
+ff_cold_highv     ff       1.32   -40     215.0     486.6     452.0     1121.2
+tt_wcs            tt       1.2    27      212.2     420.7     436.7     1031.8
+tt_bcs            tt       1.2    27      212.2     420.7     436.7     1031.8
+================  =======  =====  ======  ========  ========  ========  =========
+
+Every margin clears its limit there (30, 100, 50 mV). The passives' setting changes nothing in
+these benches, which hold no kit resistor or capacitor. The column, sense amplifier and access
+benches have not run at the crossings yet (open item ``corner_crossings``).
