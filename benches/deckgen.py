@@ -102,6 +102,13 @@ def header(title, lines, rshunt=None):
         ".param vdd=1.2",
         ".include ../spice/cupram.spice",
         ".option klu" + (f" rshunt={rshunt:g}" if rshunt else ""),
+        "* reltol 1e-4 and abstol 0.1 nA for every whole-macro deck: with the configuration's reltol",
+        "* 1e-3 the function bench on the present circuit stopped with \"timestep too small\" at tt",
+        "* (511.6 ns, as SAE fired in a read), at sf_cold (181.3 ns, 1.3 ns after CLK fell) and at",
+        "* ff_hot (3.05 us), and the reset_write deck at tt (531.6 ns); the same function deck with",
+        "* these two options ran past those points (Design failures, \"Whole-macro decks stop as",
+        "* SAE fires\"). At ff_hot, reltol 1e-3 also accepted a step in which unselected cells flipped.",
+        ".option reltol=1e-4 abstol=1e-10",
         "VVDD vdd 0 {vdd}",
         "VDRV vdrv 0 {vdd}",
     ]

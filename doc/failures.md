@@ -388,3 +388,20 @@ unless another command is given.
   two forms of clock gate (the kit's and a latch with an AND) stopped at the same point at
   sf_cold -40 C, a plain buffer in its place did not, and 2 fF of wire on those nets let it run.
 - Fix: none yet; open.
+
+## Whole-macro decks stop as SAE fires
+- Symptom: CI of 2026-12-25 19:17 UTC (clean clone, extracted column) ended SIGNOFF FAIL: the
+  function bench stopped with "timestep too small" at tt (511.6 ns, 1.58 ns after a read's CLK
+  edge, as SAE fires), sf_cold (181.3 ns, 1.3 ns after CLK fell) and ff_hot (3.05 us); reset_write
+  at tt (531.6 ns, again 1.58 ns after an edge); the access bench at tt, sf_cold and fs_hot -40 C,
+  ff_hot -40 C and sf_cold 125 C. Each reported the CEN pin driver's inner node, at rest. The same
+  function deck on the schematic column with its estimated loads stopped at sf_cold too (141.3 ns,
+  1.3 ns after CLK fell), so the drawn column is not the cause; the control block's SAE latch and
+  the sense amplifier's new enables are what switch at those instants.
+- Cause: not traced to one device; the step control at reltol 1e-3 could not close a step there.
+- Fix: reltol 1e-4 and abstol 0.1 nA in every whole-macro deck (benches/deckgen.py header,
+  benches/access.sp). With them the access bench at tt -40 C on the extracted column ran through
+  (t_access 2.464 ns, `signoff sim signoff/cupram.toml access --corner tt --at vdd=1.08 --at
+  temp=-40`, 17 min on the loaded machine), and the function bench at tt and sf_cold ran past the
+  points where it had stopped. No convergence check (a tenth of the tolerance, a fifth of the
+  step) was run on this setting.
