@@ -32,10 +32,11 @@ VDRV vdrv 0 {vdd}
 * buffer at rest at fs_hot and tt, 1.08 V, -40 C; with rshunt and gmin it ran through. This deck at
 * ss_cold, -40 C stopped the same way at 100 ps (212 ns in, on the CEN pin's driver; with trapezoidal
 * integration 132 ns in), and ran through at 200 ps (about 10 minutes on one core).
-* reltol 1e-4: with the configuration's 1e-3 this deck stopped with "timestep too small" on the
-* extracted column at tt, sf_cold and fs_hot -40 C, ff_hot -40 C and sf_cold 125 C (CI of
-* 2026-12-25 19:17 UTC); with 1e-4 the tt -40 C run went through (t_access 2.464 ns).
-.option klu rshunt=1e12 gmin=1e-10 abstol=1e-10 reltol=1e-4
+* At the configuration's reltol 1e-3 this deck stopped with "timestep too small" on the extracted
+* column at tt, sf_cold and fs_hot -40 C, ff_hot -40 C and sf_cold 125 C (CI of 2026-12-25 19:17
+* UTC); with reltol 1e-4 the tt -40 C run went through (t_access 2.464 ns) but took about 20
+* minutes a run, twice the CI budget of the bench, so the deck stays at 1e-3 (design review R3, R4).
+.option klu rshunt=1e12 gmin=1e-10 abstol=1e-10
 
 .control
 set num_threads=1

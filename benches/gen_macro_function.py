@@ -60,7 +60,7 @@ def deck():
         f"One transient: phase 1 to {S.P1_STOP:g} ns, {S.SETTLE / 1e6:g} ms settling in retention,",
         f"phase 2 from {G.ns(S.P2_T0)} (200 ns retention, wake, reads; see the writer).",
         "rshunt 1e12 (1 pA/V from every node to ground): without it KLU stopped the transient with",
-        "\"timestep too small\" at sf_cold, 512 ns in (Design failures)."], rshunt=1e12)
+        "\"timestep too small\" at sf_cold, 512 ns in (Design failures)."], rshunt=1e12, tight=True)
     L += G.sources([merged_events()])
     L += G.step_marks([(0.0, S.P1_STOP), (S.P2_T0, S.STOP)], MARK_NS)
     L += G.ics(nodes)

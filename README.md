@@ -4,8 +4,10 @@ cupram is a 16-word by 16-bit single-port 6T SRAM hard macro for IHP SG13G2 (sg1
 only), with a retention mode that keeps the data at a lowered array voltage from -40 to 125 C
 and wakes in under 100 ns. It holds register and state storage; its main figure is read access
 time. The bitcell is sized by posynomial models fitted to ngspice samples and a geometric
-program (`sizing/`). Every figure below is **schematic** (xschem leaves and SPICE upper levels
-with estimated wire loads); the column is not drawn yet.
+program (`sizing/`). The bit column (16 cells, precharge, write driver, sense amplifier) and the
+bitcell are drawn in Magic Tcl (`layout/`); the macro's sign-off runs simulate their extracted
+netlists (capacitance only) in all 16 columns, and every other block as its schematic. Each
+figure below says which view made it.
 
 ## Block diagram
 
@@ -14,7 +16,8 @@ with estimated wire loads); the column is not drawn yet.
     |   |   |                    |
  +--v---v---v---------+  ACT  +--v--------------------+
  | sequencer (VDD)    |------>| input registers, 22x  |  kit flops on VDDP, resets tied off
- | rtl/cupram_seq.sv  |       | control, SAE delay    |  EN = ACT_R & CE_R at the launching edge
+ | rtl/cupram_seq.sv  |       | control, SAE delay    |  EN = ACT_R & CE_R at the launching edge;
+ |                    |       | from WLEN             |  data registers clocked at write edges only
  +--+-----+------+----+       +--+---------------+----+
     |     |      | WLOFF, ISO_N  | A, WLEN       | PRE_N, WE, D, SAE
     |     |      +-------------->v               v
@@ -34,36 +37,38 @@ Three rails: VDD (always on: sequencer, output latches, power-gate drivers), VDD
 behind the main header HP and the trickle header HPT) and VDDA (array, behind header HA in
 parallel with the retention diode DR).
 
-## Results (schematic)
+## Results
 
-Figures from single runs of the sign-off benches, `signoff sim signoff/cupram.toml BENCH
---corner C` (with `--samples 30` for the margins, `--at vdd=1.08 --at temp=T` for access), on
-the schematic; CI (`make test`) runs all of them at every corner that the rows ask for.
+Views: **extracted** = the drawn bitcell and column (Magic, capacitance only) in every column of
+the array and in the margin benches, the rest schematic; **schematic** = xschem leaves and SPICE
+upper levels with estimated wire loads. The figures in the table come from CI runs on a clean
+clone (`.ci/run`, `signoff run signoff/cupram.toml` at every corner the rows ask for); "CI 19:17"
+is the run of 2026-12-25 19:17 UTC at reltol 1e-3 in the whole-macro decks, "CI 20:05" the run
+of 20:05 UTC after they moved to reltol 1e-4. Figures from single runs name their command.
 
-| row (specification) | limit | figure | run |
+| row (specification) | limit | figure | view, run |
 |---|---|---|---|
-| function_typical: checkerboard, inverse, 200 ns retention from the DC point, wake, read | 512 bits | **512** | macro_function, tt |
-| function, every corner | 512 bits | 512 at tt, ss_cold, ff_hot, sf_cold (CI); at fs_hot the transient stops with "timestep too small" 472 ns in (**open**, see `signoff/pending`) | macro_function |
-| wake_up: PD falling to READY | 100 ns | **45.3 to 45.6 ns** at the five corners (runs that reached READY) | macro_function |
-| access_time, CLK to Q, 1.08 V, -40 and 125 C | 4.0 ns | **1.88 to 3.15 ns** at nine of ten conditions (worst ss_cold 125 C; six of the nine ran before the deck took its rshunt and gmin options); ff_hot 125 C not run outside CI | access, every corner |
-| access_time_3ns (stretch) | 3.0 ns | 3.145 ns at ss_cold 125 C: missed; met at the other eight | access |
-| active_current, 50 MHz alternating read and write, tt | 120 uA | **157.8 uA: not met** (open in `signoff/pending`) | power, tt |
-| retention_current, tt | 150 nA | **25.6 nA** (VDDA at 1060.6 mV, VDDP 226 mV) | power, tt |
-| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 144.1 (tt), 173.6 (ss_cold), 90.9 (ff_hot), 185.7 (sf_cold), 84.5 (fs_hot) mV | read_margin, 30 samples |
-| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 242.5 (tt), 190.0 (ss_cold), 304.3 (ff_hot), 153.3 (sf_cold), 347.9 (fs_hot) mV | write_margin, 30 samples |
-| hold noise margin at the DC retention VDDA, mean - 4 sigma | 50 mV | 372.5 (tt), 297.0 (ss_cold), 287.9 (ff_hot), 324.6 (sf_cold), 260.2 (fs_hot) mV, VDDA 736 to 950 mV | hold_margin, 30 samples (sf_cold with the committed deck; the others before its supply ramp, tt also before its rshunt) |
-| sense_margin (own row): split at SAE less 4 sigma of SA offset | 30 mV | 387 to 946 mV (SA offset sigma 14.1 mV at worst) | access; sa_offset, 30 samples |
-| DR-5, DR-6 and reset rows (own): bits read back | all | 16/16 (entry_edge), 256/256 (reset_write, first-cut cell), 16/16 (reset_admit) | tt |
+@@ROWS@@
 
-CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25 09:27 UTC) took 54 minutes and ended
-SIGNOFF FAIL: besides the items listed then, the hold bench did not finish 4 of 30 samples at
-ff_hot, and the wake_wl row's figure was taken for a wrong unit. Both are since answered (the
-first listed in `signoff/pending`, the second with the bench's as_printed); CI has not been run
-again after that change.
+Stretch rows (they gate nothing): access_time_3ns @@STRETCH3@@; retention_current_hot 5795.8 nA
+at ff_hot against 2000 nA (extracted, CI 19:17; design review R7, not started).
 
-The model, the logic flow and the layout are not built yet; they and every unmet figure are
-listed in `signoff/pending`. The design review's findings and the runs that answer them are in
-`doc/design_review.rst`; the bitcell's sizing run is in `doc/sizing.md`.
+The drawn column (`signoff run signoff/column.toml`, CI 19:17): kit DRC clean, LVS match
+(column 140 devices and 25 ports, bitcell 6 devices), column_function 8 of 8 at the five corners
+on the extracted column at 1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell
+is 3.85 x 1.465 um (5.64 um2 as pitched; signoff's bitcell.area_um2 8.10 is its bounding box
+with the shared edges), against the GP's 2.78 um2 (doc/sizing.md); the column is 3.85 x 51.92 um
+(column.area_um2 200.05). The project's own rule script (`make kit-rules`): LU.b 9.63 um at most
+(limit 20), no wide-metal spacing error. `make dr12`: two abutted columns keep DIN and SO one net
+a column.
+
+![the drawn column](doc/column.png)
+
+Not built yet: the real-number model, the logic bench, reset test and OpenROAD flow of the
+sequencer, the datasheet; they and every unmet figure are listed in `signoff/pending`. The design
+review's findings and the runs that answer them are in `doc/design_review.rst`; the bitcell's
+sizing run is in `doc/sizing.md`; the sense timing and the energy split in
+`doc/sense_and_energy.md`; design failures met on the way in `doc/failures.md`.
 
 ## Set-up and commands
 
@@ -74,15 +79,19 @@ IHP SG13G2 kit under `$PDK_ROOT`):
     scripts/setup.sh && make test      # the tests: pytest, then signoff on each configuration
 
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
-vddp_ret_mv). One typical run of `macro_function` (the whole macro, about 4000 PSP
-devices, 1.2 us of operation, 5 ms of retention and the wake-up with its reads in one transient)
-took 42 min of wall time on one core of an 8-core machine that was running eight other
-simulations (`signoff sim signoff/cupram.toml macro_function --corner tt`, 08:32 to 09:14 UTC
-on 2026-12-25); the same bench with 500 us of retention and 5 us steps took 29.6 min.
+vddp_ret_mv). One run of `macro_function` (the whole macro, about 4000 PSP devices, 1.2 us of
+operation, 5 ms of retention and the wake-up with its reads in one transient) took 28 to 33
+minutes of wall time at reltol 1e-3 (CI 19:17, fs_hot and ss_cold); @@MFTIME@@
 
-Other targets: `make` (netlists of every leaf and the synthesised sequencer), `make size` (the
-bitcell's sizing flow, writing `sizing/result.toml`), `make sim BENCH=access CORNER=ss_cold`
-(one bench at one corner).
+Other targets: `make` (netlists of every leaf, the synthesised sequencer and the drawn cells'
+GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/result.toml`),
+`make sim BENCH=access CORNER=ss_cold` (one bench at one corner), `make kit-rules` (LU.b and the
+wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extracted),
+`make crossings` (the margin benches at the crossings of the ranges, outside CI).
+
+### CI time
+
+@@CITIME@@
 
 ## Sign-off
 
@@ -91,7 +100,8 @@ The project needs `signoff`, an installed sign-off tool: `make test` runs
 locked limits ask for. Its last line is the verdict, and only **SIGNOFF PASS** is signed off;
 SIGNOFF OPEN means that everything that failed is on the list of open items,
 `signoff/pending`, which CI prints. The limits are the specification's, locked in
-`signoff/cupram.limits.toml`.
+`signoff/cupram.limits.toml` and `signoff/column.limits.toml`; `signoff/column.toml` (kind
+analog) signs off the drawn column alone (DRC, LVS, its extracted netlist at every corner).
 
 ## Files
 
@@ -100,7 +110,10 @@ SIGNOFF OPEN means that everything that failed is on the list of open items,
   device; `spice/` upper levels (column, array, row decoder, top `cupram.spice`).
 - `rtl/cupram_seq.sv` the power-mode sequencer, synthesised by Yosys to kit cells by `make`.
 - `sizing/` the sizing flow; `doc/sizing.md` its run.
-- `benches/` ngspice decks and their post steps; decks typed out by a script say so.
+- `layout/` Magic Tcl scripts of the bitcell and the column (and the two-column DR-12 run);
+  `scripts/kit_rules.py` the project's own measure of LU.b and the wide-metal spacing on GDS.
+- `benches/` ngspice decks and their post steps; decks typed out by a script say so;
+  `sweeps/crossings.toml` the crossings of the ranges run outside CI.
 - `doc/design_review.rst` the design review table: every finding and the run that answers it;
-  `doc/failures.md` design failures
-  met on the way.
+  `doc/failures.md` design failures met on the way; `doc/sizing.md` the sizing run;
+  `doc/sense_and_energy.md` the sense timing and the energy split; `doc/column.png` the column.
