@@ -42,7 +42,7 @@ on the schematic unless a row says extracted.
      - high
      - WLOFF from the VDD domain on an NMOS pull-down in every word-line driver and in the write driver's enable
      - function bench: wl_wake_max_mv, the highest word-line voltage from PD falling to the first read edge, at every corner in CI: 2.41 mV at tt (``signoff sim signoff/cupram.toml macro_function --corner tt``, before rshunt), 3.46 mV at fs_hot, 2.7 mV at ss_cold, 3.8 mV at ff_hot, 2.5 mV at sf_cold (earlier forms of the deck, up to the first read after wake)
-     - own row ``wake_wl`` (at most 100 mV) at tt; the other corners wait for the function bench (``cupram:spec:function`` in pending)
+     - met: wl_wake_max_mv 6.6 (tt), 10.2 (ss_cold), 11.1 (ff_hot), 7.6 (sf_cold), 11.0 mV (fs_hot) on the extracted column (CI of 2026-12-25 20:05 UTC); own row ``wake_wl`` (at most 100 mV) at tt
    * - DR-5
      - power-down entry and READY on the same edge
      - high
@@ -120,7 +120,7 @@ on the schematic unless a row says extracted.
      - high
      - energy split by rail and block (power_split bench: each block's supply through 1 mohm, adding to the VDD pin within 0.01 %); cuts: the sense amplifier's output as a NOR with not SAE, the read word-line pulse ending at SAE, data registers clocked only at a write edge, narrower precharge, one delay cell fewer, one STROBE isolation for 16 latches, no buffer after the output latch
      - power bench at tt (schematic with estimated loads): 157.5, 143.1, 125.2 uA after the cuts; split 125.4 uA: control and SAE 24.0, clock and registers 30.9, precharge 19.7, output latches and Q 18.7, sense amplifiers 14.2, sequencer 7.5, write drivers 5.9, decoder 4.0, cells 0.47 (Sense timing and active current, section Active current)
-     - not met: 125.2 uA against 120 (signoff/pending)
+     - not met: 125.2 uA on the schematic, 134.99 uA on the extracted column (CI of 2026-12-25 19:17 UTC), against 120 (signoff/pending)
    * - R2
      - sense timing (DR-13 to DR-16 on the circuit)
      - high
@@ -131,8 +131,8 @@ on the schematic unless a row says extracted.
      - whole-macro transients stop with "timestep too small" at some corners; a loose tolerance gave wrong bits at ff_hot
      - high
      - traced the access stop at ff_hot 125 C to the RST_N input edge (every RST_N-driven gate entering conduction at once; the node named is the first one checked, at rest); rshunt 1e14, chgtol 1e-16 or reltol 1e-4 each ran it through; a function bench in two transients from a held DC point was tried and not adopted
-     - Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16"; no convergence check was run
-     - open (signoff/pending: solver_options and the rows where benches stop)
+     - the function and design-review decks moved to reltol 1e-4 and abstol 0.1 nA after the CI run of 2026-12-25 19:17 UTC stopped them at tt, sf_cold and ff_hot; in the run of 20:05 UTC the function bench then read 512 of 512 bits at all five corners (extracted column, wake-up 45.25 to 45.56 ns); the access bench stays at 1e-3 (a run at 1e-4 took about 20 minutes) and stops at five of its ten conditions. Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16", "Whole-macro decks stop as SAE fires"; no convergence check was run
+     - function closed at every corner; access and the solver options open (signoff/pending)
    * - R4
      - CI took 42 to 55 minutes, over 45
      - medium

@@ -48,9 +48,24 @@ of 20:05 UTC after they moved to reltol 1e-4. Figures from single runs name thei
 
 | row (specification) | limit | figure | view, run |
 |---|---|---|---|
-@@ROWS@@
+| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 20:05 |
+| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 20:05 |
+| wake_up: PD falling to READY | 100 ns | **45.25 to 45.56 ns** at the five corners | extracted, CI 20:05 |
+| wake_wl (own, DR-4): highest word line during wake, tt | 100 mV | 6.6 mV (6.6 to 11.1 mV at the five corners) | extracted, CI 20:05 |
+| retention_vddp (own): VDDP where the 200 ns of retention start, tt | 600 mV | 148.9 mV (49.6 to 170.6 mV at the five corners) | extracted, CI 20:05 |
+| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | 2.100 (ff_hot 125 C), 2.596 (tt 125 C), 2.627 (fs_hot 125 C), 3.157 (ss_cold -40 C), 3.218 ns (ss_cold 125 C); **open** at tt, sf_cold, fs_hot and ff_hot -40 C and sf_cold 125 C, where the transient stops ("timestep too small", `signoff/pending`) | extracted, CI 19:17 |
+| the same, schematic with estimated loads | 4.0 ns | 2.340 (tt -40 C), 2.371 (sf_cold -40 C), 2.923 (ss_cold -40 C), 2.999 ns (ss_cold 125 C) | schematic, `signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T` |
+| active_current, 50 MHz alternating read and write, tt | 120 uA | **134.99 uA: not met** (125.2 uA on the schematic; first circuit 157.5) | extracted, CI 19:17 |
+| retention_current, tt | 150 nA | **21.5 nA** | extracted, CI 19:17 |
+| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 136.2 (tt), 165.7 (ss_cold), 84.3 (ff_hot), 177.3 (sf_cold), 78.1 (fs_hot) mV; sigma 12.1 to 12.5 mV | extracted cell, 30 samples, CI 19:17 |
+| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 271.3 (tt), 216.1 (ss_cold), 328.2 (ff_hot), 179.9 (sf_cold), 373.1 (fs_hot) mV; sigma 20.7 to 22.2 mV | extracted cell, 30 samples, CI 19:17 |
+| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 361.7 (tt), 298.1 (ss_cold), 283.9 (ff_hot), 262.2 (fs_hot) mV; sf_cold **open**: 2 of 30 samples fail the hold bench's sweep at its start, 330.1 mV over the other 28 | extracted cell, 30 samples, CI 19:17 (sf_cold: CI 20:05) |
+| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 140 mV at ss_cold -40 C (schematic); not computed in CI while the access bench stops at some conditions | schematic, `doc/sense_and_energy.md` |
+| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.078 (ss_cold -40 C) | extracted, 30 samples, CI 19:17 |
+| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 19:17 |
+| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | @@DR@@ | extracted, CI 20:05 |
 
-Stretch rows (they gate nothing): access_time_3ns @@STRETCH3@@; retention_current_hot 5795.8 nA
+Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.157 ns at -40 C, 3.218 ns at 125 C, extracted, CI 19:17; 2.999 ns at 125 C on the schematic), met at the three other conditions where the bench ran; retention_current_hot 5795.8 nA
 at ff_hot against 2000 nA (extracted, CI 19:17; design review R7, not started).
 
 The drawn column (`signoff run signoff/column.toml`, CI 19:17): kit DRC clean, LVS match
@@ -81,7 +96,7 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
 vddp_ret_mv). One run of `macro_function` (the whole macro, about 4000 PSP devices, 1.2 us of
 operation, 5 ms of retention and the wake-up with its reads in one transient) took 28 to 33
-minutes of wall time at reltol 1e-3 (CI 19:17, fs_hot and ss_cold); @@MFTIME@@
+minutes of wall time at reltol 1e-3 (CI 19:17, fs_hot and ss_cold); at reltol 1e-4, which the bench now uses, 45 minutes at ff_hot and fs_hot and about 50 to 55 at tt, ss_cold and sf_cold (CI 20:05, eight runs sharing the 8 cores).
 
 Other targets: `make` (netlists of every leaf, the synthesised sequencer and the drawn cells'
 GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/result.toml`),
@@ -91,7 +106,27 @@ wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extrac
 
 ### CI time
 
-@@CITIME@@
+The plan budgets CI at 45 minutes on 8 cores (design review DR-11). It is **not met**: the run of
+2026-12-25 19:17 UTC (`.ci/run` on a clean clone, empty HOME) took 44 minutes only because many
+whole-macro runs stopped early, and the committed decks run the function and design-review
+benches at reltol 1e-4. Wall time a run, with eight runs sharing the 8 cores (signoff's run
+folders of the two CI runs):
+
+| bench | runs in CI | minutes a run | CPU minutes |
+|---|---|---|---|
+| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | 9 | about 10 |
+| macro_function (reltol 1e-4) | 5 | 45 to 55 | about 250 |
+| access (reltol 1e-3, six read histories) | 10 | about 10 where it runs through (about 20 at reltol 1e-4) | about 70 |
+| power (reltol 1e-3), tt and ff_hot | 2 | not timed (under 30) | under 60 |
+| entry_edge, reset_write, reset_admit (reltol 1e-4) | 3 | @@DRMIN@@ | @@DRCPU@@ |
+| read, write, hold margins (5 corners x 30 samples each) | 450 | 0.05 (read, write) to 1 to 11 (hold) | about 60 |
+| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30), fault rerun | 70 | under 1 | about 20 |
+
+The whole run of the committed state is therefore expected to take about 70 to 80 minutes, set
+by the function bench; it has not been run to its end on this commit (the run of 20:05 UTC had
+the access and power benches at reltol 1e-4, and they were stopped by hand once it was clear
+that they would not fit). The levers are in the plan's section 5 and in `signoff/pending`
+(ci_time).
 
 ## Sign-off
 
