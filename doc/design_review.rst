@@ -131,7 +131,7 @@ on the schematic unless a row says extracted.
      - whole-macro transients stop with "timestep too small" at some corners; a loose tolerance gave wrong bits at ff_hot
      - high
      - traced the access stop at ff_hot 125 C to the RST_N input edge (every RST_N-driven gate entering conduction at once; the node named is the first one checked, at rest); rshunt 1e14, chgtol 1e-16 or reltol 1e-4 each ran it through; a function bench in two transients from a held DC point was tried and not adopted
-     - the function and design-review decks moved to reltol 1e-4 and abstol 0.1 nA after the CI run of 2026-12-25 19:17 UTC stopped them at tt, sf_cold and ff_hot; in the run of 20:05 UTC the function bench then read 512 of 512 bits at all five corners (extracted column, wake-up 45.25 to 45.56 ns); the access bench stays at 1e-3 (a run at 1e-4 took about 20 minutes) and stops at five of its ten conditions. Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16", "Whole-macro decks stop as SAE fires"; no convergence check was run
+     - the function and design-review decks moved to reltol 1e-4 and abstol 0.1 nA after the CI run of 2026-12-25 19:17 UTC stopped them at tt, sf_cold and ff_hot; in the run of 20:05 UTC the function bench then read 512 of 512 bits at all five corners (extracted column, wake-up 45.25 to 45.56 ns); the access bench stays at 1e-3 (a run at 1e-4 took about 20 minutes) and stops at five of its ten conditions (CI of 19:17 UTC). Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16", "Whole-macro decks stop as SAE fires"; no convergence check was run
      - function closed at every corner; access and the solver options open (signoff/pending)
    * - R4
      - CI took 42 to 55 minutes, over 45

@@ -63,7 +63,7 @@ of 20:05 UTC after they moved to reltol 1e-4. Figures from single runs name thei
 | sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 140 mV at ss_cold -40 C (schematic); not computed in CI while the access bench stops at some conditions | schematic, `doc/sense_and_energy.md` |
 | sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.078 (ss_cold -40 C) | extracted, 30 samples, CI 19:17 |
 | sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 19:17 |
-| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | @@DR@@ | extracted, CI 20:05 |
+| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 20:05 |
 
 Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.157 ns at -40 C, 3.218 ns at 125 C, extracted, CI 19:17; 2.999 ns at 125 C on the schematic), met at the three other conditions where the bench ran; retention_current_hot 5795.8 nA
 at ff_hot against 2000 nA (extracted, CI 19:17; design review R7, not started).
@@ -118,7 +118,7 @@ folders of the two CI runs):
 | macro_function (reltol 1e-4) | 5 | 45 to 55 | about 250 |
 | access (reltol 1e-3, six read histories) | 10 | about 10 where it runs through (about 20 at reltol 1e-4) | about 70 |
 | power (reltol 1e-3), tt and ff_hot | 2 | not timed (under 30) | under 60 |
-| entry_edge, reset_write, reset_admit (reltol 1e-4) | 3 | @@DRMIN@@ | @@DRCPU@@ |
+| entry_edge, reset_write, reset_admit (reltol 1e-4) | 3 | 5.5 (entry_edge, reset_admit) to 15 (reset_write) | about 27 |
 | read, write, hold margins (5 corners x 30 samples each) | 450 | 0.05 (read, write) to 1 to 11 (hold) | about 60 |
 | sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30), fault rerun | 70 | under 1 | about 20 |
 
