@@ -18,6 +18,8 @@ cupram access: CLK to valid Q over read histories, split and sense timing at the
 *   so_at_strobe_ok      reads in which SO of both columns holds the value read when STROBE falls
 *   read_bits_correct    bits of Q0..Q15 equal to the word read, six reads (96 when right)
 *   vddp_droop_mv        the largest V(VDD) - V(VDDP) over the accesses before the PD pulse (DR-3)
+*   t_we_wl_to_pre_ns    the smallest time, over the three writes, from the later of the row's word
+*                        line and WE falling to PRE_N falling (DR-9: both fall before precharge)
 * A missing crossing, a wrong value read or a missing file makes the post step fail.
 
 .include ../spice/cupram.spice
@@ -26,17 +28,10 @@ VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 .include access_stim.spice
 
-* KLU: about three times faster than Sparse on the macro's 4000 PSP devices. rshunt: 1 Tohm from
-* every node to ground (1 pA at 1 V); gmin 1e-10 (0.1 nS, 0.1 nA at 1 V, across each junction). At a
-* 100 ps maximum step the five-cycle form of this deck stopped with "timestep too small" on the CLK
-* buffer at rest at fs_hot and tt, 1.08 V, -40 C; with rshunt and gmin it ran through. This deck at
-* ss_cold, -40 C stopped the same way at 100 ps (212 ns in, on the CEN pin's driver; with trapezoidal
-* integration 132 ns in), and ran through at 200 ps (about 10 minutes on one core).
-* At the configuration's reltol 1e-3 this deck stopped with "timestep too small" on the extracted
-* column at tt, sf_cold and fs_hot -40 C, ff_hot -40 C and sf_cold 125 C (CI of 2026-12-25 19:17
-* UTC); with reltol 1e-4 the tt -40 C run went through (t_access 2.464 ns) but took about 20
-* minutes a run, twice the CI budget of the bench, so the deck stays at 1e-3 (design review R3, R4).
-.option klu rshunt=1e12 gmin=1e-10 abstol=1e-10
+* The solver options are the whole-macro decks' one set (benches/macro_options.spice). The 200 ps
+* maximum step: at 100 ps the deck at ss_cold -40 C stopped with "timestep too small" at
+* reltol 1e-3 (212 ns in, on the CEN pin's driver); at 200 ps it ran through.
+.include macro_options.spice
 
 .control
 set num_threads=1
@@ -44,6 +39,7 @@ save v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wlen) v(xdut.strobe)
 + v(xdut.wl15) v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol15.bl)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.we)
 tran 10p 522n 0 200p
 let tend = time[length(time)-1]
 if tend < 521.9e-9
@@ -55,5 +51,6 @@ wrdata access_wave.txt v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wl
 + v(xdut.wl0) v(xdut.wl15) v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol15.bl)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pre_n) v(xdut.we)
 .endc
 .end

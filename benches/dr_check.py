@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Count the bits read back right in a design-review deck's run (benches/gen_dr.py).
+"""Count the bits read back right in a design-review deck's run (benches/entry_edge.sp,
+reset_write.sp, reset_admit.sp; their schedules in benches/gen_dr.py).
 
-usage: dr_check.py DECK [FOLDER]
-DECK lists '* expect: EDGE_NS SAMPLE_NS WORD DATA' lines (the reads) and '* level: SIGNAL T_NS
+usage: dr_check.py STIM [FOLDER]
+STIM, the deck's stimulus file (benches/NAME_stim.spice), lists '* expect: EDGE_NS SAMPLE_NS WORD DATA' lines (the reads) and '* level: SIGNAL T_NS
 0|1' lines (what shows that the deck's case happened, e.g. READY falling on the entry edge).
 FOLDER (default $SIGNOFF_DIR) holds the run's dr.txt. Prints
   correct_bits   bits of the expected reads that Q shows right (a read counts only if READY

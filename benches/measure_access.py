@@ -15,6 +15,9 @@ fallen and STROBE has closed):
 - the number of rising 50 % crossings of the read row's word line (word-line pulses);
 - SO of both columns when STROBE last falls, which must be the value read;
 - every Q at the end of the window against the value read.
+For each write (gen_access.WRITES), in its window: the row's word line's and WE's last falling 50 %
+crossings and PRE_N's first falling 50 % crossing after the edge (precharge on); the write's
+gap is PRE_N's fall less the later of the two (design review DR-9: both fall before PRE_N).
 READY must be high 1 ns before each read's edge. Any missing file, short or garbled table, or
 missing crossing raises MeasureError; the script then prints the reason and exits 1.
 """
@@ -27,7 +30,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_access as S  # noqa: E402
 
 VECTORS = ["vdd", "clk", "ready", "vddp", "sae", "wlen", "strobe", "wl0", "wl15",
-           "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)]
+           "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)] + [
+           "pre_n", "we"]
 COLUMNS = (0, 15)   # near and far column
 FAR = 15
 NEED_MV = 90.0      # the plan's need: 30 mV + 4 sigma of offset, about 90 mV (section 3)
@@ -127,8 +131,22 @@ def one_read(t, w, level, k, word, bit):
             "pulses": count_rises(t, wl, level, tclk, t_to), "so_ok": int(so_ok), "bits": bits}
 
 
-def figures(t, w, reads=None, droop_edges=DROOP_EDGES):
+def one_write(t, w, level, k, word):
+    """PRE_N's fall less the later of the word line's and WE's falls, in the write at edge k."""
+    t_from = S.edge(k) * 1e-9
+    t_to = (S.edge(k) + S.WINDOW) * 1e-9
+    twl, _ = last_cross(t, w[ROWS[word]], level, t_from, t_to, direction=-1)
+    twe, _ = last_cross(t, w["we"], level, t_from, t_to, direction=-1)
+    tc, d = crossings(t, w["pre_n"], level)
+    ok = (tc >= t_from) & (tc <= t_to) & (d < 0)
+    if not ok.any():
+        raise MeasureError(f"PRE_N does not fall in the write at edge {k}")
+    return 1e9 * (tc[ok][0] - max(twl, twe))
+
+
+def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None):
     reads = S.READS if reads is None else reads
+    writes = S.WRITES if writes is None else writes
     level = 0.5 * float(np.median(w["vdd"]))
     out = {}
     per = []
@@ -148,6 +166,13 @@ def figures(t, w, reads=None, droop_edges=DROOP_EDGES):
     out["wl_pulses_max"] = float(max(r["pulses"] for r in per))
     out["so_at_strobe_ok"] = float(sum(r["so_ok"] for r in per))
     out["read_bits_correct"] = float(sum(r["bits"] for r in per))
+    gaps = []
+    for name, k, word in writes:
+        gaps.append(one_write(t, w, level, k, word))
+        out[f"t_we_wl_to_pre_{name}_ns"] = gaps[-1]
+    if not gaps:
+        raise MeasureError("no write in the schedule")
+    out["t_we_wl_to_pre_ns"] = min(gaps)
     a, b = droop_edges
     win = (t >= (S.edge(a) - 0.5) * 1e-9) & (t <= (S.edge(b) + S.WINDOW) * 1e-9)
     if not win.any():

@@ -19,7 +19,7 @@ spec.loader.exec_module(ma)
 
 def run(case):
     t, w = ma.read_wave(os.path.join(CASES, case, "access_wave.txt"))
-    return ma.figures(t, w, reads=C.READS, droop_edges=(1, 2))
+    return ma.figures(t, w, reads=C.READS, droop_edges=(1, 2), writes=C.WRITES)
 
 
 def test_nominal_known_answers():
@@ -39,6 +39,9 @@ def test_nominal_known_answers():
     assert f["so_at_strobe_ok"] == 2
     assert f["read_bits_correct"] == 32
     assert f["vddp_droop_mv"] == pytest.approx(40.0, abs=1e-3)
+    assert f["t_we_wl_to_pre_wa_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert f["t_we_wl_to_pre_wb_ns"] == pytest.approx(0.2, abs=1e-6)
+    assert f["t_we_wl_to_pre_ns"] == pytest.approx(0.2, abs=1e-6)
 
 
 def test_worst_in_the_other_order():
@@ -55,6 +58,17 @@ def test_worst_in_the_other_order():
     assert f["clk_to_sae_ns"] == pytest.approx(3.0, abs=1e-6)
 
 
+def test_write_gap_worst_in_the_other_order():
+    f = run("swapped")
+    assert f["t_we_wl_to_pre_wa_ns"] == pytest.approx(0.2, abs=1e-6)
+    assert f["t_we_wl_to_pre_wb_ns"] == pytest.approx(0.3, abs=1e-6)
+    assert f["t_we_wl_to_pre_ns"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_precharge_before_the_word_line_falls_is_negative():
+    assert run("pre_early")["t_we_wl_to_pre_ns"] == pytest.approx(-0.2, abs=1e-6)
+
+
 def test_a_second_word_line_pulse_counts():
     assert run("double_pulse")["wl_pulses_max"] == 2
 
@@ -63,7 +77,8 @@ def test_so_lost_before_strobe_falls():
     assert run("so_early")["so_at_strobe_ok"] == 1
 
 
-@pytest.mark.parametrize("case", ["wrong_value", "ready_low", "garbled", "short", "absent"])
+@pytest.mark.parametrize("case", ["wrong_value", "ready_low", "garbled", "short", "absent",
+                                  "pre_stuck"])
 def test_bad_input_fails(case):
     with pytest.raises(ma.MeasureError):
         run(case)

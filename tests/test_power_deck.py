@@ -1,6 +1,7 @@
-"""Tests of the generated whole-macro decks (benches/gen_power.py, benches/gen_dr.py): the
-committed decks are the generators' output, the storage pairs are held by .ic (a nodeset is
-lost in gmin stepping), and the windows and edges are where the bench says."""
+"""Tests of the whole-macro decks (benches/gen_power.py; the stimulus files of benches/gen_stim.py):
+the committed power deck is its generator's output, the storage pairs are held by .ic (a nodeset
+is lost in gmin stepping, and a deck without a start state leaves every cell metastable), and
+the windows and edges are where the bench says."""
 import os
 import re
 import sys
@@ -31,10 +32,16 @@ def test_power_windows():
     assert "meas tran va find v(xdut.vdda) at=450560n" in text
 
 
+def stim(name):
+    with open(os.path.join(BENCHES, f"{name}_stim.spice")) as f:
+        return f.read()
+
+
 def test_storage_held_by_ic_not_nodeset():
     pairs = G.storage_nodes()
-    for name in ("power", "entry_edge", "reset_write", "reset_admit"):
-        text = deck(name)
+    for name in ("power", "entry_edge_stim", "reset_write_stim", "reset_admit_stim",
+                 "access_stim", "macro_function_stim"):
+        text = deck(name) if name == "power" else stim(name[:-5])
         assert ".nodeset" not in text, name
         for a, b in pairs:
             assert re.search(rf"^\.ic v\({re.escape(a)}\)=\S+ v\({re.escape(b)}\)=", text, re.M), (name, a)
@@ -46,7 +53,7 @@ def pwl_breaks(text, source):
 
 
 def test_reset_admit_inputs_clear_with_rst_n():
-    text = deck("reset_admit")
+    text = stim("reset_admit")
     # RST_N falls 5 ns before the edge at 150 ns, and CEN and D (0xFFFF before) fall at that
     # instant; WEN and A are 0 from the write of word 0 before
     assert 145.0 in pwl_breaks(text, "VRST_N1")
@@ -58,7 +65,7 @@ def test_reset_admit_inputs_clear_with_rst_n():
 
 
 def test_reset_write_cuts_a_write_edge():
-    text = deck("reset_write")
+    text = stim("reset_write")
     assert 130.5 in pwl_breaks(text, "VRST_N1")   # 0.5 ns after the write edge at 130 ns
     assert len(re.findall(r"^\* expect:", text, re.M)) == 16
 

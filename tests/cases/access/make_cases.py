@@ -18,6 +18,12 @@ and the droop window of edges 1 and 2. Waveforms are piecewise linear with break
   (t_access 4.0 ns, the near column the later); STROBE falls at 60.0 with SO at 0.
   So read b is the worst in t_access, split, WLEN to WL and CLK to SAE, read a in need-to-SAE.
 - swapped: the two reads' timings exchanged (read a the worst in all but need-to-SAE).
+- writes (edge 0 at 10 ns, word 0; edge 3 at 70 ns, word 15): WE falls at 20.2 and WL0 at 20.0,
+  PRE_N at 20.5 (gap 0.3 ns, WE the later); WL15 falls at 80.3 and WE at 80.0, PRE_N at 80.5
+  (gap 0.2 ns, the word line the later), so write b is the worst; swapped: WL0 at 20.3 (gap 0.2,
+  the word line the later) and WE at 80.2 (gap 0.3, WE the later);
+  pre_early: PRE_N falls at 80.1 in write b (-0.2 ns); pre_stuck: PRE_N never falls there.
+  PRE_N rises 0.5 ns after each CLK edge and falls 0.5 ns after CLK falls in the reads.
 - VDDP dips 40 mV at 45 ns (inside the accesses, 29.5..61.5 ns) and 100 mV at 5 ns (outside).
 - double_pulse: WL0 pulses again (up at 35.0, down at 36.0) in read a.
 - so_early: SO15 falls to 0 at 38.0 ns in read a, before STROBE falls.
@@ -30,10 +36,12 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.2
-T = np.arange(0.0, 72.0 + 1e-9, 0.25)  # ns
+T = np.arange(0.0, 85.0 + 1e-9, 0.25)  # ns
 NAMES = ["vdd", "clk", "ready", "vddp", "sae", "wlen", "strobe", "wl0", "wl15",
-         "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)]
+         "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)] + [
+    "pre_n", "we"]
 READS = [("a_1", 1, 0, 1), ("b_0", 2, 15, 0)]
+WRITES = [("wa", 0, 0), ("wb", 3, 15)]
 
 
 def pwl(points):
@@ -49,7 +57,8 @@ def fall(t50, width=0.5):
     return [(t50 - width / 2, VDD), (t50 + width / 2, 0.0)]
 
 
-def base(swapped=False, double_pulse=False, so_early=False, stuck=False, ready_low=False):
+def base(swapped=False, double_pulse=False, so_early=False, stuck=False, ready_low=False,
+         pre_early=False, pre_stuck=False):
     # per read: (wl 50 %, SAE 50 %, far rate V/ns, near rate, Q near, Q far)
     ra = (31.5, 32.5, 0.2, 0.3, 33.0, 33.5)
     rb = (51.75, 53.0, 0.1, 0.3, 54.0, 53.5)
@@ -66,11 +75,22 @@ def base(swapped=False, double_pulse=False, so_early=False, stuck=False, ready_l
     w["wlen"] = pwl([(0, 0)] + rise(31.0) + fall(33.0) + rise(51.0) + fall(53.5))
     w["sae"] = pwl([(0, 0)] + rise(ra[1]) + fall(40.5) + rise(rb[1]) + fall(60.5))
     w["strobe"] = pwl([(0, 0)] + rise(ra[1] + 0.5) + fall(40.0) + rise(rb[1] + 0.5) + fall(60.0))
-    wl0 = [(0, 0)] + rise(ra[0]) + fall(33.5)
+    # writes: (WL fall, WE fall) at edges 0 and 3; PRE_N falls 0.5 ns after CLK falls
+    wa, wb = (20.0, 20.2), (80.3, 80.0)
+    if swapped:
+        wa, wb = (20.3, 20.0), (80.0, 80.2)
+    pre_b = 80.1 if pre_early else 80.5
+    w["we"] = pwl([(0, 0)] + rise(11.0) + fall(wa[1]) + rise(71.0) + fall(wb[1]))
+    pre = [(0, 0)]
+    for r in (10.0, 30.0, 50.0):
+        pre += rise(r + 0.5) + fall(r + 10.5)
+    pre += rise(70.5) + ([] if pre_stuck else fall(pre_b))
+    w["pre_n"] = pwl(pre)
+    wl0 = [(0, 0)] + rise(11.5) + fall(wa[0]) + rise(ra[0]) + fall(33.5)
     if double_pulse:
         wl0 += rise(35.0) + fall(36.0)
     w["wl0"] = pwl(wl0)
-    w["wl15"] = pwl([(0, 0)] + rise(rb[0]) + fall(54.5))
+    w["wl15"] = pwl([(0, 0)] + rise(rb[0]) + fall(54.5) + rise(71.5) + fall(wb[0]))
     # read a: BLB falls (reads 1); read b: BL falls (reads 0); restored in CLK low
     for c, ka in ((15, 2), (0, 3)):
         w[f"blb{c}"] = pwl([(31.5, VDD), (36.5, VDD - 5 * ra[ka]), (40.0, VDD - 5 * ra[ka]), (41.0, VDD)])
@@ -106,6 +126,8 @@ if __name__ == "__main__":
     write_case("so_early", base(so_early=True))
     write_case("wrong_value", base(stuck=True))
     write_case("ready_low", base(ready_low=True))
+    write_case("pre_early", base(pre_early=True))
+    write_case("pre_stuck", base(pre_stuck=True))
     write_case("short", base(), ncols=20)
     d = os.path.join(HERE, "garbled")
     os.makedirs(d, exist_ok=True)

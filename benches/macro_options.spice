@@ -1,0 +1,27 @@
+* cupram: the solver options of every whole-macro deck (benches/macro_function.sp, access.sp,
+* entry_edge.sp, reset_write.sp, reset_admit.sp, power.sp), one set included by each, after the
+* configuration's [spice] options (reltol 1e-3, gear integration); its reltol overrides theirs.
+* klu          KLU in place of Sparse: about three times faster on the macro's 4000 PSP devices
+*              (28 against 60 to 160 ms an iteration, first whole-macro runs).
+* reltol 1e-4  at the default 1e-3 the whole-macro transients stopped with "timestep too small"
+*              (the function bench at tt, sf_cold and ff_hot, the access bench at five of its ten
+*              conditions, CI of 2026-12-25 19:17 UTC; the access bench at tt 1.08 V -40 C again by
+*              hand, 512 ns in), and at ff_hot accepted a step in which unselected cells flipped.
+*              A reltol of 1e-4 with the truncation test kept at 1e-3's level (trtol 70) still
+*              stopped (the function bench at tt, 652 ns in) and gave access times 2.7 % longer
+*              than reltol 1e-4 alone (tt 1.08 V -40 C): the step size, not the Newton test, is
+*              what these decks need (Design failures, "One set of solver options").
+* abstol 1e-10 0.1 nA: the currents these decks resolve are microamperes; with the default
+*              1 pA the function and reset_write decks stopped as SAE fired.
+* No rshunt: the 1 Tohm shunts from every node to ground that the function, access and hold decks
+*              carried at reltol 1e-3 add a leakage the circuit does not have (they lowered the
+*              retention VDDA by about 29 mV at tt in the hold bench). With reltol 1e-4 and every
+*              storage pair started by .ic the access deck at tt 1.08 V -40 C ran through without
+*              them, every figure within 0.01 % of the run with them.
+* Convergence check (access deck at tt 1.08 V -40 C, extracted column, by hand on signoff's run
+* deck, 2026-12-25, both runs with the deck's earlier rshunt and gmin): with a fifth of the
+* maximum step (40 ps against 200 ps) every row's figure
+* moved by under 0.3 % (t_access 2.4638 against 2.4636 ns, split 224.35 against 224.91 mV,
+* need-to-SAE 0.1141 ns both, 96 of 96 bits both); gmin 1e-10 (which the access deck used to
+* carry) moved none by over 0.25 % and is left out.
+.option klu reltol=1e-4 abstol=1e-10

@@ -405,3 +405,41 @@ unless another command is given.
   temp=-40`, 17 min on the loaded machine), and the function bench at tt and sf_cold ran past the
   points where it had stopped. No convergence check (a tenth of the tolerance, a fifth of the
   step) was run on this setting.
+
+## One set of solver options for the whole-macro decks
+- Symptom: the whole-macro decks ran at different settings (function and design-review decks at
+  reltol 1e-4, the access and power benches at 1e-3 with gmin 1e-10), and at 1e-3 the access bench
+  stopped at five of its ten conditions (CI of 2026-12-25 19:17 UTC). Run by hand on signoff's run
+  deck of `access --corner tt --at vdd=1.08 --at temp=-40` (extracted column), 2026-12-25 22:50 to
+  23:15 UTC: at reltol 1e-3 it stopped again 512.1 ns in ("timestep too small", the CEN pin
+  driver's node, 34728 Newton iterations for 4091 points); at reltol 1e-4 it ran through (742 s,
+  7206 points, 32087 iterations) with the figures of the CI run of 20:05 UTC to the last digit
+  (t_access 2.4638 ns, split 224.3 mV, 96 of 96 bits).
+- Tried: reltol 1e-4 with trtol 70, which keeps the truncation test at the level of reltol 1e-3
+  and tightens only the Newton test. The access deck ran through in 459 s, but every timing came
+  out longer than at reltol 1e-4 alone (t_access 2.5294 against 2.4638 ns, +2.7 %; CLK to SAE
+  1.6942 against 1.6473 ns), and the function deck with it stopped at tt 651.6 ns in ("timestep
+  too small", the same node). Not adopted: the step size, not the Newton test, is what these
+  decks need, and an option that moves a figure by 2.7 % is no fix.
+- Fix: one include, benches/macro_options.spice (klu, reltol 1e-4, abstol 0.1 nA, each with its
+  reason and the convergence check's figures), in every whole-macro deck. The access deck's gmin
+  1e-10 moved no figure by over 0.25 % and is dropped; the shunts of 1 Tohm on every node
+  (rshunt), which lowered the retention VDDA by about 29 mV, are dropped once the access deck
+  starts from a set state (the entry below): without them it ran through at tt 1.08 V -40 C with
+  every figure within 0.01 %.
+
+## Access bench: every unwritten cell started at its metastable point
+- Symptom: the access bench at sf_cold 1.08 V 125 C stopped 0.73 ns after the first CLK edge
+  (10.73 ns, "timestep too small", the CEN pin driver's node named) at reltol 1e-4, with gmin
+  1e-10 (CI of 2026-12-25 20:05 UTC) and without it (by hand on signoff's run deck cut to 40 ns,
+  23:21 UTC); at ss_cold -40 C, with the SAE chain at L = 0.7 um, the same deck stopped 7.54 ns in.
+- Traced: every node saved to the stop; the nodes that moved most in the last accepted steps were
+  the storage nodes of all 256 cells, each at 0.49 to 0.54 V on a 1.08 V supply (Q = QB, the
+  cell's metastable point) and falling together, with ISO_N rising. The deck had no start state:
+  the operating point of a symmetric latch without one is its metastable point, and 256 identical
+  cells left it in the same step. The node that ngspice names is only the first in its order
+  that fails the Newton test.
+- Fix: the access stimulus starts every storage pair (cells, sequencer flops, output latches) at
+  Q = 0 through .ic lines held during the operating point only, as the function, power and
+  design-review decks do (benches/deckgen.py ics). The same 40 ns at sf_cold 125 C then ran
+  through (389 points, 92 s).
