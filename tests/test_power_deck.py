@@ -1,7 +1,6 @@
-"""Tests of the whole-macro decks (benches/gen_power.py; the stimulus files of benches/gen_stim.py):
-the committed power deck is its generator's output, the storage pairs are held by .ic (a nodeset
-is lost in gmin stepping, and a deck without a start state leaves every cell metastable), and
-the windows and edges are where the bench says."""
+"""Tests of the whole-macro decks and their stimulus files (benches/gen_stim.py): the storage
+pairs are held by .ic (a nodeset is lost in gmin stepping, and a deck without a start state
+leaves every cell metastable), and the windows and edges are where the bench says."""
 import os
 import re
 import sys
@@ -18,12 +17,10 @@ def deck(name):
         return f.read()
 
 
-def test_power_deck_is_the_generators_output():
-    assert gen_power.deck() == deck("power")
-
-
 def test_power_windows():
     text = deck("power")
+    a0, a1, r0, stop = gen_power.windows()
+    assert f"from={a0:g}n to={a1:g}n" in text and f"from={r0:g}n to={stop:g}n" in text
     # 16 whole cycles of 20 ns, from 0.5 ns before the first access edge (edge 5 at 110 ns);
     # one transient to 560 ns + 500 us, retention averaged over its last 50 us
     assert "meas tran iact avg vvdd#branch from=109.5n to=429.5n" in text
@@ -39,9 +36,8 @@ def stim(name):
 
 def test_storage_held_by_ic_not_nodeset():
     pairs = G.storage_nodes()
-    for name in ("power", "entry_edge_stim", "reset_write_stim", "reset_admit_stim",
-                 "access_stim", "macro_function_stim"):
-        text = deck(name) if name == "power" else stim(name[:-5])
+    for name in ("power", "entry_edge", "reset_write", "reset_admit", "access", "macro_function"):
+        text = stim(name)
         assert ".nodeset" not in text, name
         for a, b in pairs:
             assert re.search(rf"^\.ic v\({re.escape(a)}\)=\S+ v\({re.escape(b)}\)=", text, re.M), (name, a)
