@@ -11,18 +11,23 @@ HEAD = """\
 *    the array (spice/array.spice: 256 cells, precharge, write drivers and sense amplifiers) with
 *    every word line low, WLOFF high from VDD, PRE_N at VDDP (precharge off), WE, SAE and data
 *    low. The cells hold a checkerboard (nodesets below: row r, column c holds Q = 1 when r + c is
-*    even). VDDA's DC retention point is reached by continuation, one DC sweep of TS, each point
-*    starting from the last: for TS from -2 to -1 VDD ramps from 0 to its value (the first point,
-*    every node at 0 V, needs no gmin or source stepping: at sf_cold and ss_cold the operating
-*    point of the full-supply array stalled there); for TS from -1 to 0 the header is on (VDDA
-*    at VDD) and each storage
-*    node is pulled to its written value through a conductance falling from 10 mS to 0 (BF
-*    sources below; nodesets alone are lost where the first operating point needs gmin
-*    stepping, as at ss_cold, and leave cells at their metastable point, which pulls VDDA down
-*    by hundreds of mV); for TS from 0 to 1 the array header's gate SLEEP_A goes to VDD (clamped
-*    there from TS = 1). VDDA at TS = 1.04 is the DC retention point, printed as vret_mv. Every
-*    cell of the array must hold a state over the sweep (|Q - QB| above half of VDDA);
-*    otherwise no butterfly is written and the post step fails.
+*    even). VDDA's DC retention point is reached by continuation, one DC sweep of TS in steps of
+*    0.02, each point starting from the last: for TS from -6 to -1 VDD ramps from 0 to its value
+*    as the square of (TS + 6) / 5 (the first point, every node at 0 V, needs no source stepping:
+*    at sf_cold and ss_cold the operating point of the full-supply array stalled there). The
+*    square makes the steps fine where VDDP, floating, first lifts the sense amplifiers' latches
+*    and the bitlines on them (under 4 mV of VDD a step up to VDD = 0.25 V): with 50 linear steps
+*    of 21.6 mV, two sf_cold samples failed the Newton step at VDD = 0.216 V, where a latch's
+*    node moved 4 V a volt of VDD, and the fallback (gmin and source stepping, then a transient
+*    operating point) stopped with "timestep too small". For TS from -1 to 0 the header is on
+*    (VDDA at VDD) and each storage node is pulled to its written value through a conductance
+*    (10 mS through the ramp) falling to 0 (BF sources below; nodesets alone are lost where the
+*    first operating point needs gmin stepping, as at ss_cold, and leave cells at their
+*    metastable point, which pulls VDDA down by hundreds of mV); for TS from 0 to 1 the array
+*    header's gate SLEEP_A goes to VDD (clamped there from TS = 1). VDDA at TS = 1.04 is the DC
+*    retention point, printed as vret_mv. Every cell of the array must hold a state from TS = -1
+*    to the end (|Q - QB| above half of VDDA); otherwise no butterfly is written and the post
+*    step fails.
 * 2. The cell under test XDUT (WL off, bitlines at its supply) is supplied by EVCA, a copy of
 *    VDDA that draws nothing from it, and its hold butterfly is swept from the one instance in
 *    the same DC sweep, so no point starts from scratch (a second sweep's first operating point
@@ -50,7 +55,7 @@ HEAD = """\
 * 1e13 and 1e14 ohm left ss_cold's first point in gmin stepping (Design failures)
 .option klu rshunt=1e12
 
-BVDD VDD 0 V = {vdd} * min(max(v(ts) + 2, 0), 1)
+@RAMP@
 XPG VDD VDD VDD SA VDDP VDDA power_gate
 VTS TS 0 -2
 BSA SA 0 V = min(max(v(ts), 0), 1) * v(vdd)
@@ -69,30 +74,40 @@ BFQB QB 0 I = max(0, min(1, (v(ts) - 2.1) / 0.1)) * (v(qb) - min(max(v(ts) - 2.2
 set num_threads=1
 """
 
-# points: TS = -2 + 0.02 i; i = 50 is TS = -1 (full supply), i = 152 is TS = 1.04, curve A is
-# i = 155 to 205, curve B 210 to 260
-# (each written with its own slice as the scale: wrdata runs to the plot scale's length)
-TAIL = """\
+# the sweep: TS from T0 to T1 in steps of STEP; point i is TS = T0 + STEP i
+T0, T1, STEP = -6.0, 3.2, 0.02
+
+
+def at(ts):
+    """The sweep's point index at TS = ts."""
+    return round((ts - T0) / STEP)
+
+
+POINTS = at(T1) + 1
+# i = at(-1): full supply, cells released from there; at(1.04): the retention point; curve A is
+# at(1.1) to at(2.1), curve B at(2.2) to at(3.2) (each written with its own slice as the scale:
+# wrdata runs to the plot scale's length)
+TAIL = f"""\
 save v(q) v(qb)
-dc VTS -2 3.2 0.02
-if length(v(vdda)) ne 261
+dc VTS {T0} {T1} {STEP}
+if length(v(vdda)) ne {POINTS}
   echo hold_margin: the sweep did not reach its end
   quit 1
 end
-let vret = v(vdda)[152]
+let vret = v(vdda)[{at(1.04)}]
 let vret_mv = 1000 * vret
 print vret_mv
 let held = 1
 """
 
-BUTTERFLY = """\
+BUTTERFLY = f"""\
 if held = 1
-  let qa = v(q)[155,205]
-  let qba = v(qb)[155,205]
+  let qa = v(q)[{at(1.1)},{at(2.1)}]
+  let qba = v(qb)[{at(1.1)},{at(2.1)}]
   setscale qa
   wrdata butterfly_a.txt qa qba
-  let qb2 = v(q)[210,260]
-  let qbb = v(qb)[210,260]
+  let qb2 = v(q)[{at(2.2)},{at(3.2)}]
+  let qbb = v(qb)[{at(2.2)},{at(3.2)}]
   setscale qb2
   wrdata butterfly_b.txt qb2 qbb
 else
@@ -101,6 +116,12 @@ end
 .endc
 .end
 """
+
+
+def ramp():
+    """VDD from 0 at TS = T0 to its value at TS = -1, as the square of the ramp's fraction u."""
+    u = f"min(max((v(ts) - ({T0})) / {-1 - T0}, 0), 1)"
+    return f"BVDD VDD 0 V = {{vdd}} * {u} * {u}"
 
 
 def cells():
@@ -113,7 +134,8 @@ def saves():
 
 
 def checks():
-    return "".join(f"let held = held * (vecmin(abs(v({q})[50,260] - v({qb})[50,260])) gt 0.5 * vret)\n"
+    lo, hi = at(-1), at(T1)
+    return "".join(f"let held = held * (vecmin(abs(v({q})[{lo},{hi}] - v({qb})[{lo},{hi}])) gt 0.5 * vret)\n"
                    for q, qb in cells())
 
 
@@ -131,7 +153,7 @@ def nodesets():
 
 
 def forces():
-    """The written states forced for TS < 0: I = g (V - V_written), g = 10 mS at TS = -1 (20 mS at -2), 0 from TS = 0."""
+    """The written states forced for TS < 0: I = g (V - V_written), g = 10 mS up to TS = -1, falling to 0 at TS = 0."""
     lines = []
     for c in range(16):
         for r in range(16):
@@ -139,14 +161,15 @@ def forces():
             for node, high in ((f"q{r}", one), (f"qb{r}", not one)):
                 n = f"xarr.xcol{c}.{node}"
                 to = f"v({n}) - v(vdda)" if high else f"v({n})"
-                lines.append(f"BF{c}_{node} {n} 0 I = max(0, -v(ts)) * 1e-2 * ({to})")
+                lines.append(f"BF{c}_{node} {n} 0 I = min(max(-v(ts), 0), 1) * 1e-2 * ({to})")
     return "\n".join(lines) + "\n"
 
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     with open(os.path.join(root, "benches", "hold_margin.sp"), "w") as fh:
-        fh.write(HEAD + nodesets() + forces() + MID + saves() + TAIL + checks() + BUTTERFLY)
+        fh.write(HEAD.replace("@RAMP@", ramp()) + nodesets() + forces() + MID + saves() + TAIL + checks()
+                 + BUTTERFLY)
 
 
 if __name__ == "__main__":
