@@ -51,10 +51,12 @@ macro: all
 sim: all
 	signoff sim signoff/cupram.toml $(BENCH) --corner $(CORNER)
 
-# the crossings of the specification's ranges that no sign-off corner holds (sweeps/crossings.toml)
-CROSSINGS := ss_cold_bcs,ff_hot_lowv,ff_hot_lowv_wcs,ff_cold_highv,tt_wcs,tt_bcs
+# the crossings of the specification's ranges that no sign-off corner holds (sweeps/crossings.toml):
+# the bitcell's margins and the column's bench nominal, the sense amplifier's offset nominal and
+# over 30 samples
+CROSSINGS := ss_cold_bcs,ff_hot_lowv,ff_hot_lowv_wcs,ff_cold_highv,tt_wcs,tt_bcs,ff_hot_wcs,sf_cold_bcs,fs_hot_bcs
 crossings: all
-	signoff sim sweeps/crossings.toml read_margin write_margin hold_margin --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+	signoff sim sweeps/crossings.toml read_margin write_margin hold_margin column_rw sa_offset --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
 
 pytest:
 	$(PYTHON) -m pytest -q tests

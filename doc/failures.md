@@ -405,3 +405,25 @@ unless another command is given.
   temp=-40`, 17 min on the loaded machine), and the function bench at tt and sf_cold ran past the
   points where it had stopped. No convergence check (a tenth of the tolerance, a fifth of the
   step) was run on this setting.
+
+## Hold bench at sf_cold: two samples stopped on the supply ramp
+- Symptom: CI of 2026-12-25 20:05 UTC: `hold_margin` at sf_cold, samples 25 and 27 of 30: the
+  DC sweep's operating point failed gmin and source stepping, fell back to a transient operating
+  point and stopped with "timestep too small" (in the run before they had not ended in 10 min);
+  the other 28 gave hnm mean 367.25 mV, sigma 9.28 mV. Hold samples took 1 to 11 minutes at some
+  corners in CI.
+- Traced, by hand on signoff's run deck of sample 25 (`signoff sim signoff/cupram.toml
+  hold_margin --corner sf_cold --samples 30 -j 2 --out build/signoff/hold_sf`), sweeps cut at
+  growing ends: the sweep reached TS = -1.82 (VDD = 194 mV) without a fallback and failed the
+  Newton step to TS = -1.80 (VDD = 216 mV); the failed point is the one that starts the fallback.
+  The same deck in steps of 0.002 (2.16 mV of VDD) ran through that stretch with no fallback; every
+  node saved showed the sense amplifiers' latch nodes ST and the bitlines on them (columns 9 and
+  15) moving 9 mV for 2.16 mV of VDD there. These nodes float in retention (VDDP off, precharge
+  off, pass gates on, tail off): once VDDP lifts the cross-coupled PMOS the latch turns
+  bistable and its node is steep in VDD, too steep for a 21.6 mV step.
+- Fix: the ramp (sizing/type_hold_margin.py) runs over 250 points from TS = -6 as the square of
+  its fraction, under 4 mV of VDD a step up to 0.25 V; the storage nodes' forcing is 10 mS through
+  it. Same command (output in build/signoff/hold_sf_cold): 30 of 30 samples, 21 to 30 s each
+  (2 at a time); samples 25 and 27 gave 381.3 and 374.0 mV, and the other 28 the CI figures to
+  0.01 mV (mean 367.25, sigma 9.28 mV). With them: mean 367.95, sigma 9.39, mean - 4 sigma
+  330.40 mV.
