@@ -13,13 +13,15 @@ HEAD = """\
 *    low. The cells hold a checkerboard (nodesets below: row r, column c holds Q = 1 when r + c is
 *    even). VDDA's DC retention point is reached by continuation, one DC sweep of TS in steps of
 *    0.02, each point starting from the last: for TS from -6 to -1 VDD ramps from 0 to its value
-*    as the square of (TS + 6) / 5 (the first point, every node at 0 V, needs no source stepping:
-*    at sf_cold and ss_cold the operating point of the full-supply array stalled there). The
-*    square makes the steps fine where VDDP, floating, first lifts the sense amplifiers' latches
-*    and the bitlines on them (under 4 mV of VDD a step up to VDD = 0.25 V): with 50 linear steps
-*    of 21.6 mV, two sf_cold samples failed the Newton step at VDD = 0.216 V, where a latch's
-*    node moved 4 V a volt of VDD, and the fallback (gmin and source stepping, then a transient
-*    operating point) stopped with "timestep too small". For TS from -1 to 0 the header is on
+*    as the square of (TS + 6) / 5 (the first point, every node at 0 V, needs at most a brief
+*    dynamic gmin stepping: at sf_cold and ss_cold the operating point of the full-supply array
+*    stalled there). The square makes the steps fine where VDDP, floating, first lifts the sense
+*    amplifiers' latches and the bitlines on them (4 mV of VDD a step at VDD = 0.22 V, 8.6 mV at
+*    the top): with 50 linear steps of 21.6 mV, two sf_cold samples failed the Newton step at
+*    VDD = 0.216 V, where a latch's node moved 4 V a volt of VDD, and the fallback (gmin and
+*    source stepping, then a transient operating point) stopped with "timestep too small". With
+*    the square, 150 samples (30 at each corner, two at a time) took 17 to 38 s each, with no
+*    fallback after the first point. For TS from -1 to 0 the header is on
 *    (VDDA at VDD) and each storage node is pulled to its written value through a conductance
 *    (10 mS through the ramp) falling to 0 (BF sources below; nodesets alone are lost where the
 *    first operating point needs gmin stepping, as at ss_cold, and leave cells at their
