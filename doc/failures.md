@@ -427,3 +427,8 @@ unless another command is given.
   (2 at a time); samples 25 and 27 gave 381.3 and 374.0 mV, and the other 28 the CI figures to
   0.01 mV (mean 367.25, sigma 9.28 mV). With them: mean 367.95, sigma 9.39, mean - 4 sigma
   330.40 mV.
+- Also run: the same command at tt, ss_cold, ff_hot and fs_hot (30 samples each, two at a
+  time): every sample in 17 to 38 s, none with a fallback after the first point, mean - 4 sigma
+  within 0.05 mV of CI of 19:17 UTC. The slow samples of CI (1 to 11 min) and the stalls of the
+  entries above (tt samples 5, 15 and 17; ff_hot once the ramp was added) were not rerun on the
+  old deck: that they had the same cause is likely, not shown.
