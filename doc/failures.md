@@ -432,3 +432,7 @@ unless another command is given.
   within 0.05 mV of CI of 19:17 UTC. The slow samples of CI (1 to 11 min) and the stalls of the
   entries above (tt samples 5, 15 and 17; ff_hot once the ramp was added) were not rerun on the
   old deck: that they had the same cause is likely, not shown.
+- A second draw (`--seed 2`: seeds 20001 to 20030) at sf_cold and ss_cold also ran 60 of 60
+  samples, 21 to 34 s each, no fallback after the first point. Its figures: sf_cold mean
+  366.99, sigma 13.65, mean - 4 sigma 312.4 mV; ss_cold 327.14, 10.34, 285.8 mV (the fixed draw:
+  330.4 and 298.1 mV): the 30-sample sigma moves by up to 45 % between draws.
