@@ -443,3 +443,34 @@ unless another command is given.
   Q = 0 through .ic lines held during the operating point only, as the function, power and
   design-review decks do (benches/deckgen.py ics). The same 40 ns at sf_cold 125 C then ran
   through (389 points, 92 s).
+
+## Hold bench at sf_cold: two samples stopped on the supply ramp
+- Symptom: CI of 2026-12-25 20:05 UTC: `hold_margin` at sf_cold, samples 25 and 27 of 30: the
+  DC sweep's operating point failed gmin and source stepping, fell back to a transient operating
+  point and stopped with "timestep too small" (in the run before they had not ended in 10 min);
+  the other 28 gave hnm mean 367.25 mV, sigma 9.28 mV. Hold samples took 1 to 11 minutes at some
+  corners in CI.
+- Traced, by hand on signoff's run deck of sample 25 (`signoff sim signoff/cupram.toml
+  hold_margin --corner sf_cold --samples 30 -j 2 --out build/signoff/hold_sf`), sweeps cut at
+  growing ends: the sweep reached TS = -1.82 (VDD = 194 mV) without a fallback and failed the
+  Newton step to TS = -1.80 (VDD = 216 mV); the failed point is the one that starts the fallback.
+  The same deck in steps of 0.002 (2.16 mV of VDD) ran through that stretch with no fallback; every
+  node saved showed the sense amplifiers' latch nodes ST and the bitlines on them (columns 9 and
+  15) moving 9 mV for 2.16 mV of VDD there. These nodes float in retention (VDDP off, precharge
+  off, pass gates on, tail off): once VDDP lifts the cross-coupled PMOS the latch turns
+  bistable and its node is steep in VDD, too steep for a 21.6 mV step.
+- Fix: the ramp (sizing/type_hold_margin.py) runs over 250 points from TS = -6 as the square of
+  its fraction, under 4 mV of VDD a step up to 0.25 V; the storage nodes' forcing is 10 mS through
+  it. Same command (output in build/signoff/hold_sf_cold): 30 of 30 samples, 21 to 30 s each
+  (2 at a time); samples 25 and 27 gave 381.3 and 374.0 mV, and the other 28 the CI figures to
+  0.01 mV (mean 367.25, sigma 9.28 mV). With them: mean 367.95, sigma 9.39, mean - 4 sigma
+  330.40 mV.
+- Also run: the same command at tt, ss_cold, ff_hot and fs_hot (30 samples each, two at a
+  time): every sample in 17 to 38 s, none with a fallback after the first point, mean - 4 sigma
+  within 0.05 mV of CI of 19:17 UTC. The slow samples of CI (1 to 11 min) and the stalls of the
+  entries above (tt samples 5, 15 and 17; ff_hot once the ramp was added) were not rerun on the
+  old deck: that they had the same cause is likely, not shown.
+- A second draw (`--seed 2`: seeds 20001 to 20030) at sf_cold and ss_cold also ran 60 of 60
+  samples, 21 to 34 s each, no fallback after the first point. Its figures: sf_cold mean
+  366.99, sigma 13.65, mean - 4 sigma 312.4 mV; ss_cold 327.14, 10.34, 285.8 mV (the fixed draw:
+  330.4 and 298.1 mV): the 30-sample sigma moves by up to 45 % between draws.
