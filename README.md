@@ -147,8 +147,13 @@ analog) signs off the drawn column alone (DRC, LVS, its extracted netlist at eve
 - `sizing/` the sizing flow; `doc/sizing.md` its run.
 - `layout/` Magic Tcl scripts of the bitcell and the column (and the two-column DR-12 run);
   `scripts/kit_rules.py` the project's own measure of LU.b and the wide-metal spacing on GDS.
-- `benches/` ngspice decks and their post steps; decks typed out by a script say so;
-  `sweeps/crossings.toml` the crossings of the ranges run outside CI.
+- `benches/` ngspice decks and their post steps. The whole-macro decks (`macro_function.sp`,
+  `access.sp`, `power.sp`, `entry_edge.sp`, `reset_write.sp`, `reset_admit.sp`) are short
+  hand-written decks; each includes its stimulus file (`benches/*_stim.spice`, typed out by the
+  one writer `benches/gen_stim.py` from the schedules in `benches/gen_*.py`) and the one set of
+  solver options, `benches/macro_options.spice`, with each option's reason and the convergence
+  check. Other decks typed out by a script say so. `sweeps/crossings.toml` the crossings of the
+  ranges run outside CI.
 - `doc/design_review.rst` the design review table: every finding and the run that answers it;
   `doc/failures.md` design failures met on the way; `doc/sizing.md` the sizing run;
   `doc/sense_and_energy.md` the sense timing and the energy split; `doc/column.png` the column.
