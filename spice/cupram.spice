@@ -41,8 +41,11 @@ XCVDDA VDDA VSS cparasitic c=100f
 XCVDD VDD VSS cparasitic c=200f
 
 * ---- input registers on VDDP (clock buffered on VDDP; 22 clock pins and the wire)
+* CLKP also clocks the control block: one buffer of the CLK pin for both, where the control had an
+* inverter pair of its own (2.2 uA at tt); 6 register clocks, the clock gate and the control's
+* five clock inputs (about 22 um of gate), and the wire on to the control block (5 fF more)
 XBCK CLKP CLK VDDP VSS sg13g2_buf_4
-XCCLKP CLKP VSS cparasitic c=10f
+XCCLKP CLKP VSS cparasitic c=15f
 XICE CEN_B CEN VDDP VSS sg13g2_inv_1
 XIWE WEN_B WEN VDDP VSS sg13g2_inv_1
 * The 16 data registers are clocked only at an edge that starts a write (CEN = 0, WEN = 0): a kit
@@ -103,7 +106,7 @@ XCD14 DR14 VSS cparasitic c=4f
 XCD15 DR15 VSS cparasitic c=4f
 
 * ---- control and row decoder (VDDP)
-XCTL CLK CE_R WR_R ACT PRE_N WLEN WE SAE STROBE VDDP VSS control
+XCTL CLKP CE_R WR_R ACT PRE_N WLEN WE SAE STROBE VDDP VSS control
 * routes from the control block to the array's edge (the array carries 0.5 fF a column)
 XCPRE PRE_N VSS cparasitic c=5f
 XCWE WE VSS cparasitic c=5f
@@ -118,7 +121,7 @@ XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PRE_N
 + DR0 DR1 DR2 DR3 DR4 DR5 DR6 DR7 DR8 DR9 DR10 DR11 DR12 DR13 DR14 DR15 WE WLOFF SAE
 + SO0 SO1 SO2 SO3 SO4 SO5 SO6 SO7 SO8 SO9 SO10 SO11 SO12 SO13 SO14 SO15 VDDA VDDP VSS array
 
-* ---- output latches (VDD): isolation NAND, latch reset by RST_N, driver for 10 fF
+* ---- output latches (VDD): clocked-inverter input on SO, latch reset by RST_N, Q into 10 fF
 * STROBE crosses into VDD once: one isolation NAND and inverter drive the 16 latches' gates (GLS,
 * 16 gate inputs and the wire along the latches, about 15 fF), where each latch had its own pair
 * (they drew 6 uA of the 26 uA of the 16 latches at tt in a block run of one latch).
