@@ -5,7 +5,7 @@
 * (always on); input registers, control, row decoder and the array's periphery are on VDDP;
 * the cells are on VDDA. Every VDDP-to-VDD crossing (SO0..SO15, STROBE) enters an output latch
 * through its isolation NAND (ISO_N). WLOFF and ISO_N are made and buffered on VDD.
-* Input registers: kit sg13g2_dfrbpq_1 on VDDP, reset tied off (a register reset can never
+* Input registers: kit sg13g2_dfrbpq_1 on VDDP (the 16 data registers: latches), reset tied off (a register reset can never
 * read as "write word 0"); CE_R = not CEN and WR_R = not WEN are registered active high.
 * Estimated wire loads (kit cparasitic, about 0.2 fF/um of routing) on the rails and on the
 * long lines that the array's netlist does not already carry.
@@ -40,7 +40,7 @@ XCVDDP VDDP VSS cparasitic c=200f
 XCVDDA VDDA VSS cparasitic c=100f
 XCVDD VDD VSS cparasitic c=200f
 
-* ---- input registers on VDDP (clock buffered on VDDP; 22 clock pins and the wire)
+* ---- input registers on VDDP (clock buffered on VDDP; 6 register clock pins and the wire)
 * CLKP also clocks the control block: one buffer of the CLK pin for both, where the control had an
 * inverter pair of its own (2.2 uA at tt); 6 register clocks, the clock gate and the control's
 * five clock inputs (about 22 um of gate), and the wire on to the control block (5 fF more)
@@ -48,10 +48,14 @@ XBCK CLKP CLK VDDP VSS sg13g2_buf_4
 XCCLKP CLKP VSS cparasitic c=15f
 XICE CEN_B CEN VDDP VSS sg13g2_inv_1
 XIWE WEN_B WEN VDDP VSS sg13g2_inv_1
-* The 16 data registers are clocked only at an edge that starts a write (CEN = 0, WEN = 0): a kit
-* clock gate (latch open while CLK is low, so the request is set up before the edge as for any
-* register) gives CLKDG. A read or an idle cycle leaves them and their 20 fF of clock wire still;
-* the write drivers use DIN only while WE is high, in a write cycle, when they were clocked.
+* The 16 data registers are latches (the output latch's storage cell, xschem/q_latch.sch, its reset
+* tied off), open while DG = not (CLKDG or WE) is high. CLKDG comes from a kit clock gate (latch open
+* while CLK is low, so the request is set up before the edge as for any register) and is high only in
+* the CLK-high phase of a write: the latches close at the write edge, as a register captures, and
+* open again only once CLK is low and WE has fallen, so DIN holds while the write drivers use it. In
+* other cycles DR follows D, which the write drivers ignore while WE is low. Kit registers clocked
+* at write edges drew 15.5 uA at tt (16 of them, about 39 fC each a write, a third in their own
+* clock inverters); these latches take one shared pair of gate lines.
 XWRQ WREQ CEN_B WEN_B VDDP VSS sg13g2_and2_1
 * wires from the pin inverters to the registers and the clock gate (about 10 um each). Without
 * them the access bench at sf_cold -40 C stopped with "timestep too small" 0.4 ns after the first
@@ -60,29 +64,36 @@ XCCEB CEN_B VSS cparasitic c=2f
 XCWEB WEN_B VSS cparasitic c=2f
 XCWRQ WREQ VSS cparasitic c=2f
 XCGD CLKDG CLKP WREQ VDDP VSS sg13g2_lgcp_1
-XCCLKDG CLKDG VSS cparasitic c=20f
+XCCLKDG CLKDG VSS cparasitic c=2f
+* DG: 16 clock NMOS and feedback PMOS (1.16 um each); DGB: 16 clock PMOS and feedback NMOS (1.02 um
+* each); each line runs along the 16 latches (about 20 fF); WE's branch from the control (5 fF)
+XDGN DG CLKDG WE VDDP VSS sg13g2_nor2_2
+XDGB DGB DG VDDP VSS sg13g2_inv_2
+XCDG DG VSS cparasitic c=20f
+XCDGB DGB VSS cparasitic c=20f
+XCWED WE VSS cparasitic c=5f
 XRCE CE_R CLKP CEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
 XRWR WR_R CLKP WEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA0 AR0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA1 AR1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA2 AR2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRA3 AR3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD0 DR0 CLKDG D0 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD1 DR1 CLKDG D1 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD2 DR2 CLKDG D2 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD3 DR3 CLKDG D3 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD4 DR4 CLKDG D4 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD5 DR5 CLKDG D5 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD6 DR6 CLKDG D6 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD7 DR7 CLKDG D7 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD8 DR8 CLKDG D8 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD9 DR9 CLKDG D9 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD10 DR10 CLKDG D10 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD11 DR11 CLKDG D11 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD12 DR12 CLKDG D12 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD13 DR13 CLKDG D13 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD14 DR14 CLKDG D14 VDDP VDDP VSS sg13g2_dfrbpq_1
-XRD15 DR15 CLKDG D15 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRD0 D0 DG DGB VSS DR0 VDDP VSS q_latch
+XRD1 D1 DG DGB VSS DR1 VDDP VSS q_latch
+XRD2 D2 DG DGB VSS DR2 VDDP VSS q_latch
+XRD3 D3 DG DGB VSS DR3 VDDP VSS q_latch
+XRD4 D4 DG DGB VSS DR4 VDDP VSS q_latch
+XRD5 D5 DG DGB VSS DR5 VDDP VSS q_latch
+XRD6 D6 DG DGB VSS DR6 VDDP VSS q_latch
+XRD7 D7 DG DGB VSS DR7 VDDP VSS q_latch
+XRD8 D8 DG DGB VSS DR8 VDDP VSS q_latch
+XRD9 D9 DG DGB VSS DR9 VDDP VSS q_latch
+XRD10 D10 DG DGB VSS DR10 VDDP VSS q_latch
+XRD11 D11 DG DGB VSS DR11 VDDP VSS q_latch
+XRD12 D12 DG DGB VSS DR12 VDDP VSS q_latch
+XRD13 D13 DG DGB VSS DR13 VDDP VSS q_latch
+XRD14 D14 DG DGB VSS DR14 VDDP VSS q_latch
+XRD15 D15 DG DGB VSS DR15 VDDP VSS q_latch
 * address lines to the predecoders, data lines to the write drivers (about 20 um each)
 XCA0 AR0 VSS cparasitic c=4f
 XCA1 AR1 VSS cparasitic c=4f
