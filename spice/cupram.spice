@@ -3,12 +3,10 @@
 *
 * Domains: the sequencer, the power gate's gate drivers and the 16 output latches are on VDD
 * (always on); input registers, control, row decoder and the array's periphery are on VDDP;
-* the cells are on VDDA. Every VDDP-to-VDD crossing is cut in the VDD domain: STROBE by one
-* isolation NAND (ISO_N), each SO by its output latch's clocked input, off while the isolated STROBE
-* is low. WLOFF and ISO_N are made and buffered on VDD.
-* Input registers: latches on VDDP (xschem/q_latch.sch, the output latch's storage cell), reset
-* tied off (a register reset can never read as "write word 0"); CE_R = not CEN and WR_R = not WEN
-* are held active high.
+* the cells are on VDDA. Every VDDP-to-VDD crossing (SO0..SO15, STROBE) enters an output latch
+* through its isolation NAND (ISO_N). WLOFF and ISO_N are made and buffered on VDD.
+* Input registers: kit sg13g2_dfrbpq_1 on VDDP (the 16 data registers: latches), reset tied off (a register reset can never
+* read as "write word 0"); CE_R = not CEN and WR_R = not WEN are registered active high.
 * Estimated wire loads (kit cparasitic, about 0.2 fF/um of routing) on the rails and on the
 * long lines that the array's netlist does not already carry.
 .include ../build/seq.spice
@@ -42,10 +40,10 @@ XCVDDP VDDP VSS cparasitic c=200f
 XCVDDA VDDA VSS cparasitic c=100f
 XCVDD VDD VSS cparasitic c=200f
 
-* ---- input registers on VDDP (clock buffered on VDDP: the clock gate, the control and the wire)
+* ---- input registers on VDDP (clock buffered on VDDP; 6 register clock pins and the wire)
 * CLKP also clocks the control block: one buffer of the CLK pin for both, where the control had an
-* inverter pair of its own (2.2 uA at tt); the clock gate, AG's NOR and the control's five clock
-* inputs (about 12 um of gate), and the wire on to the control block (5 fF more)
+* inverter pair of its own (2.2 uA at tt); 6 register clocks, the clock gate and the control's
+* five clock inputs (about 22 um of gate), and the wire on to the control block (5 fF more)
 XBCK CLKP CLK VDDP VSS sg13g2_buf_4
 XCCLKP CLKP VSS cparasitic c=15f
 XICE CEN_B CEN VDDP VSS sg13g2_inv_1
@@ -74,24 +72,12 @@ XDGB DGB DG VDDP VSS sg13g2_inv_2
 XCDG DG VSS cparasitic c=20f
 XCDGB DGB VSS cparasitic c=20f
 XCWED WE VSS cparasitic c=5f
-* CE_R, WR_R and A: latches of the same cell, open while AG = not (CLKP or PRE_N) is high: they close
-* at CLK rising, as a register captures, and open again only once the access has ended (PRE_N
-* falls after CLK and CLKW are low), so EN, RD, WE and the decoder hold through the access. In an idle
-* cycle PRE_N stays low and they follow the pins in CLK low. RD and WR_R then settle in the CLK-low
-* phase before the edge: a read after a write no longer waits for WR_R's clock-to-Q. Kit registers
-* clocked every cycle drew 7.2 uA at tt (6 of them); AG and AGB carry 6 cells' gates (about 7 um
-* each) and a wire of about 10 fF, PRE_N 5 fF more for its branch to the NOR
-XAGN AG CLKP PRE_N VDDP VSS sg13g2_nor2_1
-XAGB AGB AG VDDP VSS sg13g2_inv_1
-XCAG AG VSS cparasitic c=10f
-XCAGB AGB VSS cparasitic c=10f
-XCPREA PRE_N VSS cparasitic c=5f
-XRCE CEN_B AG AGB VSS CE_R VDDP VSS q_latch
-XRWR WEN_B AG AGB VSS WR_R VDDP VSS q_latch
-XRA0 A0 AG AGB VSS AR0 VDDP VSS q_latch
-XRA1 A1 AG AGB VSS AR1 VDDP VSS q_latch
-XRA2 A2 AG AGB VSS AR2 VDDP VSS q_latch
-XRA3 A3 AG AGB VSS AR3 VDDP VSS q_latch
+XRCE CE_R CLKP CEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
+XRWR WR_R CLKP WEN_B VDDP VDDP VSS sg13g2_dfrbpq_1
+XRA0 AR0 CLKP A0 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRA1 AR1 CLKP A1 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRA2 AR2 CLKP A2 VDDP VDDP VSS sg13g2_dfrbpq_1
+XRA3 AR3 CLKP A3 VDDP VDDP VSS sg13g2_dfrbpq_1
 XRD0 D0 DG DGB VSS DR0 VDDP VSS q_latch
 XRD1 D1 DG DGB VSS DR1 VDDP VSS q_latch
 XRD2 D2 DG DGB VSS DR2 VDDP VSS q_latch
