@@ -405,3 +405,63 @@ unless another command is given.
   temp=-40`, 17 min on the loaded machine), and the function bench at tt and sf_cold ran past the
   points where it had stopped. No convergence check (a tenth of the tolerance, a fifth of the
   step) was run on this setting.
+
+## Active current 135 uA on the extracted column: the control block's and the output latches' share
+- Symptom: the power bench read 134.99 uA at tt on the extracted column (CI of 2026-12-25 19:17
+  UTC) against 120; the energy split deck, whose column carries no wire load any more, read
+  115.1 uA (run by hand, `ngspice -b` on benches/power_split.sp with a 1 mohm resistor on each cell
+  of the control block, of the output latches and of the register groups; that probe deck is not
+  committed).
+- Cause: no node sits mid-rail and no node fights a keeper; the energy is spread over cells that
+  switch every cycle. Control 22.9 uA over 21 cells: PRE_N's inv_8 and the nand2_1 before it
+  5.3 uA (the inv_8's 15 um of input is half PRE_N's load, and it took 0.4 ns edges), the control's
+  own CLK buffer 2.2, SAE's inv_4 2.0 (its load), the SAE chain 2.0 (it ran in writes too), WLEN's
+  inv_2 1.9, the delay cell 1.6, WE's buf_4 1.6. Output latches 18.7 uA: the 16 kit latches 12.9
+  (0.8 uA each, most in their own two gate inverters), their isolation NANDs and inverters 3.0,
+  STROBE's isolation and driver 2.7. Registers 31.0 uA, of which the 16 data registers 15.7 (about
+  39 fC each a write, a third in their own clock inverters) and the 6 address and control registers
+  7.3.
+- Fix: output latch of transistors (xschem/q_latch.sch) and the SAE chain enabled in reads only,
+  the control clocked from the registers' buffer, PRE_N, WE and STROBE drivers sized to their
+  loads; the data registers as those latches, open while neither the write clock nor WE is high.
+  The address and control registers as latches too were tried and taken back (next entries). The
+  split and the power bench after each step are in the design note on sense timing and active
+  current.
+
+## Energy split deck: "timestep too small" at the first read with the transistor output latch
+- Symptom: the split deck run by hand (reltol 1e-3, gear, KLU, no abstol) on the new output latch
+  stopped 131.5 ns in, 1.5 ns after the first read's edge as SO resolves, reported on the CEN pin
+  driver's node (xdrvcen.net1), as the whole-macro decks did before.
+- Cause: not traced.
+- Fix: abstol 0.1 nA in the split deck, as the power bench has; the run went through at reltol
+  1e-3, and so did the power bench.
+
+## STROBE window: 89 ps between RD falling and STROBE's opening at a read-to-write edge
+- Symptom: in the split run at tt (first circuit of this step), at a write edge after a read RD
+  fell 0.59 ns after CLK and OPEN (WLEN or SAE) rose at 0.68 ns: STROBE = RD and OPEN and CLK did
+  not open, by 89 ps. Had RD fallen later (WR_R's clock-to-Q against the delay cell), STROBE would
+  have opened in a write with SO at 0 and Q would have lost the last read.
+- Cause: RD followed WR_R's clock-to-Q after the edge, in a race with the control's own delay.
+- Fix: none in the design. CE_R, WR_R and the address as latches that settle in the CLK-low phase
+  before the edge (open once PRE_N has fallen) would settle RD before CLK rises; that form was
+  taken back (next entry). Open: the margin is not measured at the other corners.
+
+## CE_R, WR_R and address latches: "timestep too small" on the CEN pin driver's node
+- Symptom: with the six access-path registers as latches (xschem/q_latch.sch, open while neither
+  CLKP nor PRE_N is high; 91.5 uA in the split deck by hand, 3.4 uA less) the power bench at tt
+  stopped 291.6 ns in and the access bench at ss_cold -40 C 132.4 ns in (1.6 and 2.4 ns after a
+  read's edge), both on xdrvcen.net1.
+- Cause: not traced; CEN_B, which the CE_R latch's input loads, is the net that the earlier stops
+  on this node pointed to.
+- Fix: back to the kit registers for CE_R, WR_R and A.
+
+## Sense guard on the extracted column: 0.088 ns at ss_cold -40 C
+- Symptom: the access bench at ss_cold, 1.08 V, -40 C on the extracted column gave 0.0878 ns from
+  the far split reaching 90 mV to SAE (own row sense_need_to_sae, at least 0.15 ns) on the
+  committed design before the energy cuts (`signoff sim signoff/cupram.toml access --corner ss_cold
+  --at vdd=1.08 --at temp=-40` on a copy of that commit); the schematic gave 0.182 ns.
+- Cause: WLEN to WL is 0.64 ns on the drawn column's word lines against 0.54 ns with the estimated
+  loads, and the bitlines split more slowly, while the chain from WLEN to SAE is the same.
+- Fix: none yet. The chain's first stage with its enable is 24 ps slower than the inverter it
+  replaced, which gave 0.104 ns (first energy step); L = 0.68 um in the two long stages would add
+  about 0.05 ns, at about 0.06 ns of access time and more read split (bitline energy).
