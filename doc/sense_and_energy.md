@@ -82,3 +82,77 @@ By rail in the last column: VDDP behind the headers 98.7 uA, VDDA behind HA 0.47
 power --corner tt`) read 157.5 uA on the first circuit, 143.1 uA after the first step and
 125.2 uA on the last (retention 21.7 nA). The limit is 120 uA; the plan asks at most 100 uA on
 the schematic: not met.
+
+### Energy split on the present deck, and the cuts of design review R1 (continued)
+
+The split deck now types the column out without estimated wire loads (the drawn column's wiring is
+in the power bench's extracted netlist only), so its figures sit about 20 uA under the power
+bench's. Each column below is one run of benches/power_split.sp by hand (`ngspice -b` from a copy
+with a 1 mohm resistor on each cell of the control block, the output latches and the register
+groups as well; that probe copy is not committed), tt, 1.2 V, 27 C, reltol 1e-3, gear, KLU, schematic
+column; the step 1 run at reltol 1e-4 and abstol 0.1 nA, step 2 at abstol 0.1 nA (see Design
+failures, "Energy split deck: timestep too small at the first read").
+
+| block (uA at tt) | before | step 1 | step 2 | step 3, taken back |
+|---|---|---|---|---|
+| sequencer (VDD) | 7.49 | 7.33 | 7.46 | 7.47 |
+| output latches and Q (VDD) | 18.66 | 10.71 | 10.71 | 10.77 |
+| clock, input registers (VDDP) | 30.99 | 31.82 | 22.69 | 18.71 |
+| control and SAE chain | 22.89 | 17.83 | 18.36 | 18.79 |
+| decoder and word lines | 3.54 | 3.57 | 3.53 | 3.54 |
+| precharge: bitlines | 11.53 | 12.15 | 12.08 | 12.04 |
+| write drivers' logic | 5.81 | 5.88 | 5.96 | 6.02 |
+| sense amplifiers | 13.72 | 13.40 | 13.76 | 13.71 |
+| cells (VDDA, behind HA) | 0.46 | 0.45 | 0.37 | 0.44 |
+| VDD pin | **115.07** | **103.14** | **94.89** | **91.48** |
+| power bench, extracted column | 134.99 (CI 19:17) | 123.68 | 114.59 (reltol 1e-4) | stopped |
+
+Step 1 (output latch, control): the kit latch with its isolation NAND and inverter (0.97 uA a bit)
+became xschem/q_latch.sch inside xschem/out_latch.sch: a clocked inverter on SO (its data devices
+as wide as the nand2_1 input the sense amplifier's dummy matches), a clocked keeper, and Q as a
+NOR of the storage node and reset, two gates from SO to Q where there were six; the local GB is a
+small NAND of STROBE and ISO_N (0.41 uA a bit with Q's 10 fF). In the control: the SAE chain's
+first stage a NAND with RDN, so the chain runs in reads only (1.98 to 1.05 uA); the control
+clocked by the registers' CLKP buffer instead of an inverter pair of its own (2.2 uA, of which
+1.2 came back on CLKP); PRE_N's inv_8 an inv_4 (with the nand2_1 before it, 5.30 to 4.12 uA); WE's
+buf_4 a buf_2, STROBE's inv_4 an inv_2. Step 2 (data registers): the 16 kit registers clocked at
+write edges (15.5 uA) became q_latch cells open while DG = not (CLKDG or WE) is high, so they
+close at the write edge and open only once WE has fallen: 5.35 uA, with 1.62 uA in the clock
+gate (3.75 before, it now drives one NOR) and about 3 uA in the DG and DGB drivers. Step 3 made
+CE_R, WR_R and A latches too (open while neither CLKP nor PRE_N is high): 3.4 uA less in the split,
+but the power bench and the access bench stopped with "timestep too small" on the CEN pin
+driver's node, and it was taken back.
+
+The control block by cell (uA at tt, same runs):
+
+| cell | before | step 2 |
+|---|---|---|
+| CLK buffer (inv_2, inv_4) | 2.22 | on CLKP |
+| delay cell (CLKW) | 1.61 | 1.63 |
+| ACT register | 0.83 | 0.84 |
+| PRE_N: or2, nand2, inverter | 0.79, 1.75, 3.54 (inv_8) | 0.81, 1.03, 3.10 (inv_4) |
+| WLEN: nand4, inv_2 | 1.30, 1.86 | 1.31, 1.79 |
+| WE: nor2, buf | 0.29, 1.55 (buf_4) | 0.26, 1.57 (buf_2, 5 fF more) |
+| SAE chain | 1.98 | 1.08 (reads only) |
+| SAE latch (a22oi), inv_4 | 0.81, 2.04 | 0.80, 2.06 |
+| STROBE: nand2, nand3, inverter | 0.36, 0.62, 0.54 (inv_4) | 0.37, 0.43, 0.44 (inv_2) |
+| EN, RD and their inverters | 0.78 | 0.84 |
+
+What remains is mostly load: PRE_N's 16 precharge gates, SAE's 16 amplifiers, WLEN's predecoder
+and chain, WE's 16 write drivers; the delay cell and the ACT register switch every cycle.
+
+Sense timing after the steps, access bench on the extracted column at ss_cold, 1.08 V, -40 C
+(`signoff sim signoff/cupram.toml access --corner ss_cold --at vdd=1.08 --at temp=-40`):
+
+| | before (a copy of the commit before step 1) | step 1 | step 2 |
+|---|---|---|---|
+| t_access worst | 3.157 ns (wake_1) | 3.016 ns (wake_1) | 3.016 ns (wake_1) |
+| split at SAE, least | 163.0 mV | 180.5 mV | 180.5 mV |
+| far split 90 mV to SAE, least | 0.088 ns | 0.104 ns | 0.104 ns |
+| bits right, WL pulses, SO at STROBE | 96, 1, 6 | 96, 1, 6 | 96, 1, 6 |
+
+The guard of design review DR-16 (at least 0.15 ns, own row sense_need_to_sae) was already missed
+on the extracted column before these steps (Design failures, "Sense guard on the extracted column");
+the chain's new first stage is 24 ps slower than the inverter it replaced (ss_cold -40 C, a block
+run of the two chains), which gives the 16 ps more. Reads of 1 gain about 0.14 ns from the output
+latch's two gates.
