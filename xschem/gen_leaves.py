@@ -319,7 +319,7 @@ def out_latch():
               "clocked input, whose clock devices are off while the latch is closed, so a floating "
               "VDDP on SO draws no crowbar current (the isolation NAND of SO before the kit latch "
               "did the same with two more gates on the read path). The kit latch (dlhrq_1) with its "
-              "NAND and inverter drew 0.97 uA a bit at tt, most of it its own two gate inverters. " + GEN)
+              "NAND and inverter drew 1.0 uA a bit at tt, most of it in its own two gate inverters; this form 0.49 uA. " + GEN)
     for kind, net in (("ipin", "SO"), ("ipin", "STROBE"), ("ipin", "ISO_N"), ("ipin", "RST_N"),
                       ("opin", "Q"), ("iopin", "VDD"), ("iopin", "VSS")):
         s.port(kind, net)

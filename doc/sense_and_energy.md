@@ -107,11 +107,11 @@ failures, "Energy split deck: timestep too small at the first read").
 | VDD pin | **115.07** | **103.14** | **94.89** | **91.48** |
 | power bench, extracted column | 134.99 (CI 19:17) | 123.68 | 114.59 (reltol 1e-4) | stopped |
 
-Step 1 (output latch, control): the kit latch with its isolation NAND and inverter (0.97 uA a bit)
+Step 1 (output latch, control): the kit latch with its isolation NAND and inverter (1.0 uA a bit)
 became xschem/q_latch.sch inside xschem/out_latch.sch: a clocked inverter on SO (its data devices
 as wide as the nand2_1 input the sense amplifier's dummy matches), a clocked keeper, and Q as a
 NOR of the storage node and reset, two gates from SO to Q where there were six; the local GB is a
-small NAND of STROBE and ISO_N (0.41 uA a bit with Q's 10 fF). In the control: the SAE chain's
+small NAND of STROBE and ISO_N (0.49 uA a bit with Q's 10 fF and the NAND). In the control: the SAE chain's
 first stage a NAND with RDN, so the chain runs in reads only (1.98 to 1.05 uA); the control
 clocked by the registers' CLKP buffer instead of an inverter pair of its own (2.2 uA, of which
 1.2 came back on CLKP); PRE_N's inv_8 an inv_4 (with the nand2_1 before it, 5.30 to 4.12 uA); WE's
