@@ -465,3 +465,12 @@ unless another command is given.
 - Fix: none yet. The chain's first stage with its enable is 24 ps slower than the inverter it
   replaced, which gave 0.104 ns (first energy step); L = 0.68 um in the two long stages would add
   about 0.05 ns, at about 0.06 ns of access time and more read split (bitline energy).
+
+## Power bench: "timestep too small" at the first read with the data latches
+- Symptom: the power bench (reltol 1e-3, abstol 0.1 nA, extracted column) on the circuit with the
+  transistor output latch ran through (123.68 uA); once the data registers were latches too it
+  stopped 131.7 ns in, 1.7 ns after the first read's edge, on the CEN pin driver's node; the split
+  deck by hand on the same circuit (schematic column) ran through.
+- Cause: not traced (the same node and instant as the whole-macro decks' earlier stops).
+- Fix: the power bench at reltol 1e-4 and abstol 0.1 nA, as the function bench: it ran through
+  (114.59 uA, about 16 minutes on the loaded machine).
