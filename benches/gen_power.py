@@ -62,7 +62,8 @@ def deck():
         f"One transient: 16 active cycles, PD, then {SETTLE_US:g} us of retention with CLK low.",
         "reltol 1e-4 (with abstol 0.1 nA, as the function bench): at reltol 1e-3 and abstol 0.1 nA",
         "the run on the circuit with latches for data registers stopped with \"timestep too small\"",
-        "131.7 ns in, 1.7 ns after the first read's edge, on the CEN pin driver's node."], tight=True)
+        "131.7 ns in, 1.7 ns after the first read's edge, on the CEN pin driver's node. On the",
+        "circuit before it the figure moved by 0.4 % (123.68 uA at reltol 1e-3, 123.19 at 1e-4)."], tight=True)
     L += G.sources([ev])
     L += G.step_marks([(0.0, P1_STOP)], MARK_NS)
     L += G.ics(nodes)

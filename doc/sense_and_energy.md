@@ -105,7 +105,7 @@ failures, "Energy split deck: timestep too small at the first read").
 | sense amplifiers | 13.72 | 13.40 | 13.76 | 13.71 |
 | cells (VDDA, behind HA) | 0.46 | 0.45 | 0.37 | 0.44 |
 | VDD pin | **115.07** | **103.14** | **94.89** | **91.48** |
-| power bench, extracted column | 134.99 (CI 19:17) | 123.68 | 114.59 (reltol 1e-4) | stopped |
+| power bench, extracted column | 134.99 (CI 19:17) | 123.68 (123.19 at reltol 1e-4) | 114.59 (reltol 1e-4) | stopped |
 
 Step 1 (output latch, control): the kit latch with its isolation NAND and inverter (1.0 uA a bit)
 became xschem/q_latch.sch inside xschem/out_latch.sch: a clocked inverter on SO (its data devices
