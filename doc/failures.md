@@ -433,8 +433,9 @@ unless another command is given.
   stopped 131.5 ns in, 1.5 ns after the first read's edge as SO resolves, reported on the CEN pin
   driver's node (xdrvcen.net1), as the whole-macro decks did before.
 - Cause: not traced.
-- Fix: abstol 0.1 nA in the split deck, as the power bench has; the run went through at reltol
-  1e-3, and so did the power bench.
+- Fix: abstol 0.1 nA in the split deck let the by-hand runs through at reltol 1e-3, but the
+  signoff run of the deck on the circuit with data latches stopped 211.6 ns in on the same node;
+  the deck now runs at reltol 1e-4 and abstol 0.1 nA, as the power bench.
 
 ## STROBE window: 89 ps between RD falling and STROBE's opening at a read-to-write edge
 - Symptom: in the split run at tt (first circuit of this step), at a write edge after a read RD
