@@ -156,3 +156,23 @@ on the extracted column before these steps (Design failures, "Sense guard on the
 the chain's new first stage is 24 ps slower than the inverter it replaced (ss_cold -40 C, a block
 run of the two chains), which gives the 16 ps more. Reads of 1 gain about 0.14 ns from the output
 latch's two gates.
+
+After step 2 (the committed circuit), tt 1.2 V 27 C unless named:
+- power bench, extracted column: 114.59 uA active, 18.0 nA retention
+  (`signoff sim signoff/cupram.toml power --corner tt`, reltol 1e-4); limit 120 uA met, the
+  design target of 110 uA (10 uA under the limit) missed by 4.6 uA;
+- access bench, extracted column, ss_cold 1.08 V -40 C: 3.016 ns, 96 bits, guard 0.104 ns (table
+  above);
+- column_rw (`signoff sim signoff/cupram.toml column_rw sa_offset --corner tt`): 8 of 8;
+  sa_offset nominal -0.41 mV at 1.08 V, sigma 15.77 mV over 30 samples at tt (the sense amplifier
+  and its dummy are unchanged; SO's load is the new latch's input, sized as the nand2_1 input the
+  dummy matches);
+- function bench (`signoff sim signoff/cupram.toml macro_function --corner tt`): 512 of 512 bits,
+  wake-up 45.34 ns, highest word line in wake 6.6 mV.
+
+Next levers, largest first: CE_R, WR_R and A as latches (3.4 uA in the split; taken back for the
+solver stops on the CEN pin driver's node, which are not traced); the sequencer's flops, clocked
+every cycle although its state changes only at mode changes (7.5 uA, rtl/cupram_seq.sv); the sense
+amplifier's enable inverters, which drive 3 um of NOR enables in each of 16 amplifiers on every
+read (part of the amplifiers' 13.7 uA; a change to the drawn column); the delay cell and the ACT
+register, switched every cycle (2.5 uA).
