@@ -176,3 +176,13 @@ every cycle although its state changes only at mode changes (7.5 uA, rtl/cupram_
 amplifier's enable inverters, which drive 3 um of NOR enables in each of 16 amplifiers on every
 read (part of the amplifiers' 13.7 uA; a change to the drawn column); the delay cell and the ACT
 register, switched every cycle (2.5 uA).
+
+The split deck as signoff runs it (`signoff sim signoff/cupram.toml power_split --corner tt`,
+reltol 1e-4) puts the extracted bitcell in every column, with the column's own wiring left out,
+and reads on the circuit after step 2: sequencer 7.33, output latches and Q 10.72, clock and input
+registers 22.55, control and SAE chain 18.25, decoder and word lines 5.27, precharge 19.90, write
+drivers' logic 6.12, sense amplifiers 14.09, cells 0.91 uA; VDD pin 105.13 uA (2.52 pJ a cycle),
+the blocks adding up within 0.009 %. Against the plan's budget: control with the sequencer 25.6
+(about 10), output latches and sense amplifiers 24.8 (17), clock and registers 22.6 (29),
+precharge and write drivers 26.0 (21), decoder 5.3 (8). The by-hand runs above keep the schematic
+bitcell, whose bitlines and word lines carry less, hence their lower precharge and decoder figures.
