@@ -27,7 +27,8 @@ def seq_flops():
 
 
 def storage_nodes():
-    """Node pairs that hold state across retention (VDDA cells, VDD flops and latches)."""
+    """Node pairs that hold state (VDDA cells, the sequencer's flops and the output latches on VDD, the
+    data registers' latches on VDDP), started by .ic so that no latch starts at its metastable point."""
     nodes = []
     for c in range(16):
         for r in range(16):
@@ -37,6 +38,8 @@ def storage_nodes():
         nodes.append((f"xdut.xseq.{x}.net6", f"xdut.xseq.{x}.net4"))
     for i in range(16):
         nodes.append((f"xdut.xol{i}.xlat.qint", f"xdut.xol{i}.xlat.qint_b"))
+    for i in range(16):  # the data registers, latches of the same cell as the output latch
+        nodes.append((f"xdut.xrd{i}.qint", f"xdut.xrd{i}.qint_b"))
     return nodes
 
 

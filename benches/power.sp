@@ -11,7 +11,10 @@ cupram power: active current (alternating write and read, 50 MHz) and retention 
 * 1 mV stops the run: not yet at its DC point). Only the VDD branch current and two rails are
 * stored (storing every storage node made the run several times slower). A failed measure
 * stops the run. Breakpoints every 1 ns where CLK runs (the stimulus file) cap the step there;
-* the 5 us maximum step serves the retention part.
+* the 5 us maximum step serves the retention part. The one set of solver options (reltol 1e-4):
+* at reltol 1e-3 the run on the circuit with latches for data registers stopped 131.7 ns in,
+* 1.7 ns after the first read's edge; on the circuit before it the figure moved by 0.4 % between
+* the two (123.68 uA at 1e-3, 123.19 at 1e-4, extracted column, tt).
 
 .include ../spice/cupram.spice
 .include macro_options.spice
