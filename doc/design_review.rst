@@ -70,9 +70,9 @@ on the schematic unless a row says extracted.
    * - DR-9
      - a word-line pulse that ends early while WE keeps its CLK-high width: the write driver holds BL at 0 against an open precharge device
      - high
-     - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall at CLKW's fall, before PRE_N falls, as in the first circuit, so no early precharge meets an open write driver
-     - energy split (``signoff sim signoff/cupram.toml power_split --corner tt``, schematic): precharge 19.7 uA and write drivers' logic 5.9 uA apart; the bitline current at the overlap is not measured (column_rw does not print it)
-     - fix not needed while writes keep the full pulse; overlap current not measured: open
+     - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall before PRE_N falls
+     - own row write_precharge_order on the access bench (the smallest time from the later of the word line and WE falling to PRE_N falling, three writes, every corner, 1.08 V, -40 and 125 C): CI of 2026-12-26 01:30 UTC: -0.0077 ns at ss_cold -40 C and -0.0062 ns at sf_cold -40 C (PRE_N falls first by a few ps), 0.0018 to 0.0170 ns at the other eight conditions; 0.032 to 0.039 ns before the PRE_N driver went from inv_8 to inv_4 (run of 00:12 UTC); the power split shows precharge (19.90 uA) and the write drivers' logic (6.12 uA) apart
+     - not met at two conditions (signoff/pending): PRE_N's fall is to come from a later phase than the word line's and WE's
    * - DR-10
      - reset admits the next edge (plan text); a host that clears its registers writes 0x0000 to word 0
      - high
@@ -82,8 +82,8 @@ on the schematic unless a row says extracted.
    * - DR-11
      - CI budget: the first caps need 675 CPU minutes, 84 minutes on 8 cores
      - medium
-     - runs x minutes a run by bench, measured from signoff's logs, in the README
-     - CI on a clean clone (see the README's CI table)
+     - runs x minutes a run by bench, measured from signoff's logs, in the README; breakpoints only after CLK edges and long steps in the function bench's settling (18 % fewer time points); the hold bench at 17 to 38 s a sample
+     - CI on a clean clone, 2026-12-26 01:30 UTC: 80 minutes, about 555 CPU minutes, of which the function bench 250 (five runs of 48 to 53 minutes at reltol 1e-4) and the access bench 151 (README, CI time)
      - not met: over 45 minutes (open item ci_time)
    * - DR-12
      - DIN drawn as a through-line shorts D[15:0] in abutted columns
@@ -95,49 +95,49 @@ on the schematic unless a row says extracted.
      - SAE timed from the clock: a read after an idle cycle at ss_cold -40 C starts the latch with 70 mV and reads all 16 bits inverted
      - high
      - sae_delay starts at WLEN, so whatever delays the word line (EN after an idle cycle) delays SAE too
-     - access bench over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up, first after RST_N release), near and far column, 1.08 V: all 96 bits right at ss_cold -40 and 125 C, sf_cold -40 C, tt -40 C (``signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T``, schematic); own row read_histories in CI
-     - fixed; open where the access bench stops (signoff/pending)
+     - access bench over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up, first after RST_N release), near and far column, 1.08 V, own row read_histories: 96 of 96 bits at all ten conditions (five corners, -40 and 125 C, extracted column, CI of 2026-12-26 01:30 UTC)
+     - fixed
    * - DR-14
      - a SAE that follows a shortened WLEN down reopens the pass gates under an open STROBE
      - high
      - SAE is set by the chain and held by its own latch until CLK falls (the read's done bit, which ends WLEN); STROBE = RD and (WLEN or SAE) and CLK closes at CLK falling, before SAE clears
-     - own rows wl_pulse (one word-line pulse a read) and so_at_strobe (SO right at both columns when STROBE falls, six reads) on the access bench: met at the four conditions above
+     - own rows wl_pulse (one word-line pulse a read) and so_at_strobe (SO right at both columns when STROBE falls, six reads) on the access bench: met at all ten conditions (CI of 2026-12-26 01:30 UTC)
      - fixed
    * - DR-15
      - the worst access moved to the first read after idle, wake-up or reset
      - medium
      - the access row is the worst over the six histories
-     - access bench: worst t_access 2.923 ns at ss_cold -40 C and 2.999 ns at ss_cold 125 C, both the first read after RST_N release (schematic runs above)
-     - fixed; access stretch met by 1 ps at ss_cold 125 C
+     - access bench, CI of 2026-12-26 01:30 UTC: worst t_access 3.244 ns at ss_cold 125 C and 3.075 ns at ss_cold -40 C (limit 4.0; stretch 3.0 missed at ss_cold), 1.995 to 2.661 ns at the other corners
+     - fixed; the access stretch is missed at ss_cold (SAE chain at L 0.8 um for DR-16)
    * - DR-16
      - twice the need is about 70 ps of guard at -40 C
      - high
-     - chain sized at ss_cold -40 C on the largest WLEN to WL over the six histories (0.539 ns); own row sense_need_to_sae (far split at 90 mV to SAE at least 0.15 ns); goal sense_margin with a 4 sigma weak cell and both sigmas from CI's mismatch runs (sa_offset_sigma, iread_sigma_rel)
-     - chain L 0.6 um: 0.182 ns at ss_cold -40 C, 0.342 ns at 125 C; sigma of offset as used 15.3 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.091 (ss_cold -40 C, 30 samples); sense margin at ss_cold -40 C: 317 x (1 - 0.364) - 61.1 = 140 mV
-     - fixed where the access bench runs
+     - chain sized at ss_cold 1.08 V -40 C on the extracted column at reltol 1e-4: L 0.6 um left 0.059 ns from the far split at 90 mV to SAE, 0.65 um 0.096 ns, 0.7 um 0.135 ns; 0.8 um taken (0.216 ns); own row sense_need_to_sae (at least 0.15 ns); goal sense_margin with a 4 sigma weak cell and both sigmas from CI's mismatch runs (sa_offset_sigma, iread_sigma_rel)
+     - CI of 2026-12-26 01:30 UTC: need-to-SAE 0.242 ns at least (ss_cold -40 C), split at SAE 314.0 mV at least (ss_cold -40 C); sigma of offset as used 15.45 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.078 (ss_cold -40 C, 30 samples); sense margin 314.0 x (1 - 4 x 0.078) - 4 x 15.45 = 154.3 mV; the offset sigma reached 15.8 mV at two crossings of the ranges (Crossings, below)
+     - met at all ten conditions
    * - R1
      - active current 157.5 uA at tt against 120 uA
      - high
-     - energy split by rail and block (power_split bench: each block's supply through 1 mohm, adding to the VDD pin within 0.01 %); cuts: the sense amplifier's output as a NOR with not SAE, the read word-line pulse ending at SAE, data registers clocked only at a write edge, narrower precharge, one delay cell fewer, one STROBE isolation for 16 latches, no buffer after the output latch
-     - power bench at tt (schematic with estimated loads): 157.5, 143.1, 125.2 uA after the cuts; split 125.4 uA: control and SAE 24.0, clock and registers 30.9, precharge 19.7, output latches and Q 18.7, sense amplifiers 14.2, sequencer 7.5, write drivers 5.9, decoder 4.0, cells 0.47 (Sense timing and active current, section Active current)
-     - not met: 125.2 uA on the schematic, 134.99 uA on the extracted column (CI of 2026-12-25 19:17 UTC), against 120 (signoff/pending)
+     - energy split by rail and block (power_split bench: each block's supply through 1 mohm, adding to the VDD pin within 0.01 %); cuts: the sense amplifier's output as a NOR with not SAE, the read word-line pulse ending at SAE, data registers clocked only at a write edge, narrower precharge, one delay cell fewer, one STROBE isolation, no buffer after the output latch; then a transistor output latch (two gates from SO to Q), the SAE chain enabled in reads only, the control clocked from the registers' CLKP buffer, PRE_N, WE and STROBE drivers sized to their loads, and the 16 data registers as latches of the same cell
+     - power bench at tt, extracted column: 134.99 uA (CI of 2026-12-25 19:17 UTC), 123.68 uA after the latch and driver step, 114.59 uA after the data latches (``signoff sim signoff/cupram.toml power --corner tt``, reltol 1e-4); CI of 2026-12-26 01:30 UTC: 115.66 uA (retention 18.03 nA). Split as signoff runs it after the last step: 105.13 uA, control and SAE 18.25, clock and registers 22.55, precharge 19.90, sense amplifiers 14.09, output latches and Q 10.72, sequencer 7.33, write drivers 6.12, decoder 5.27, cells 0.91 (Sense timing and active current, section Active current). Latches for CE_R, WR_R and A (a further 3.4 uA in the split) were taken back: the power and access benches stopped with them
+     - met: 115.66 uA against 120 uA on the extracted column (the plan's 100 uA before layout not reached on the schematic)
    * - R2
      - sense timing (DR-13 to DR-16 on the circuit)
      - high
-     - as DR-13 to DR-16; the sense amplifier's tail turns on two inverters after its inputs are isolated (decided by reasoning, no comparison run)
+     - as DR-13 to DR-16; the sense amplifier's tail turns on two inverters after its inputs are isolated (decided by reasoning, no comparison run); the SAE chain runs in reads only
      - as DR-13 to DR-16
-     - fixed where the access bench runs
+     - fixed at all ten conditions
    * - R3
      - whole-macro transients stop with "timestep too small" at some corners; a loose tolerance gave wrong bits at ff_hot
      - high
-     - traced the access stop at ff_hot 125 C to the RST_N input edge (every RST_N-driven gate entering conduction at once; the node named is the first one checked, at rest); rshunt 1e14, chgtol 1e-16 or reltol 1e-4 each ran it through; a function bench in two transients from a held DC point was tried and not adopted
-     - the function and design-review decks moved to reltol 1e-4 and abstol 0.1 nA after the CI run of 2026-12-25 19:17 UTC stopped them at tt, sf_cold and ff_hot; in the run of 20:05 UTC the function bench then read 512 of 512 bits at all five corners (extracted column, wake-up 45.25 to 45.56 ns); the access bench stays at 1e-3 (a run at 1e-4 took about 20 minutes) and stops at five of its ten conditions (CI of 19:17 UTC). Design failures: "Access bench at ff_hot 125 C", "Function bench (two transients) at tt", "Whole-macro decks three times slower with chgtol 1e-16", "Whole-macro decks stop as SAE fires"; no convergence check was run
-     - function closed at every corner; access and the solver options open (signoff/pending)
+     - traced: (1) the access bench set no storage node, so all 256 cells started at their metastable point (Q = QB, 0.49 to 0.54 V at 1.08 V) and left it in the same step (every node saved to the stop at sf_cold 125 C, 0.73 ns after the first edge; the node that ngspice names is only the first in its order that fails the Newton test); its stimulus now starts every storage pair, and the data latches in every whole-macro deck, by .ic; (2) one set of solver options for every whole-macro deck, benches/macro_options.spice: KLU, reltol 1e-4, abstol 0.1 nA, each with its reason; gmin 1e-10 and rshunt 1e12 dropped; reltol 1e-4 with trtol 70 (the truncation test at 1e-3's level) tried and not adopted: it stopped the function bench at tt and lengthened every access timing by 2.7 %; (3) the function bench's breakpoints only in the 5 ns after a rising and 3 ns after a falling CLK edge, 100 us maximum step in the settling (22047 points against 27024 at tt)
+     - convergence check on the access deck at tt 1.08 V -40 C (by hand on signoff's run deck): a fifth of the maximum step moved every row's figure by under 0.3 % (t_access 2.4638 against 2.4636 ns, 96 of 96 bits); without gmin under 0.25 %; without rshunt under 0.01 %. At reltol 1e-3 the same deck stopped 512.1 ns in. The new function deck at tt against the run of 2026-12-25 20:05 UTC: 512 bits both, t_wake 45.3478 against 45.3479 ns, vret and vddp_ret to the last digit with the shunts; wl_wake_max 6.72 against 6.65 mV (a peak on sampled points). CI of 2026-12-26 01:30 UTC: the function bench read 512 of 512 bits at all five corners (48 to 53 minutes a run), the access bench ran through at all ten conditions, the power and design-review decks ran through. Not run: the check on the function, power and design-review decks; with the shunts gone, 5 ms of settling leave VDDA and VDDP above their DC point at ss_cold (Design failures)
+     - closed for the runs the rows ask for; the convergence check on the other decks is open (signoff/pending, solver_options)
    * - R4
      - CI took 42 to 55 minutes, over 45
      - medium
-     - budget by bench in the README from signoff's logs
-     - CI on a clean clone (README)
+     - budget by bench in the README from signoff's logs; the levers tried: the function bench in two transients (not adopted), the truncation test at reltol 1e-3's level (not adopted: 2.7 % on the access times and a stop), fewer breakpoints (adopted)
+     - CI on a clean clone, 2026-12-26 01:30 UTC: 80 minutes (README, CI time)
      - not met (open item ci_time)
    * - R5
      - the whole macro's retention VDDA (1060 mV at tt) is above the hold bench's (907 to 950 mV)
@@ -148,14 +148,14 @@ on the schematic unless a row says extracted.
    * - R6
      - documents in two folders; whole-macro decks too long to read on a page
      - low
-     - documents in doc/; the access bench is a short hand-written deck with a generated stimulus file (benches/gen_access.py); the function and design-review decks are still typed out whole
-     - the reworked function deck with one stimulus writer did not run through (Design failures)
-     - partly done
+     - documents in doc/; every whole-macro deck (macro_function, access, power, entry_edge, reset_write, reset_admit) is a short hand-written deck that includes its stimulus file, typed out by one writer (benches/gen_stim.py) from the schedules, and the one set of solver options
+     - tests/test_stim_files.py: the committed stimulus files are the writer's output, each deck's stop and measure times are its schedule's, and each deck includes the options file and sets no option of its own
+     - closed
    * - R7
      - retention current at ff_hot 6.53 uA against the 2 uA stretch row
      - low (stretch)
      - not started (it comes after the rows above)
-     - 
+     - power bench at ff_hot, CI of 2026-12-26 01:30 UTC: 4960.3 nA (extracted)
      - open (stretch row, gates nothing)
 
 Second reading of the plan (S-1 to S-4)
@@ -241,20 +241,16 @@ Crossings of the ranges
 -----------------------
 
 The specification asks each block's shortest bench to run once, outside CI, at crossings of its
-ranges that no sign-off corner holds. ``make crossings`` (sweeps/crossings.toml) ran the bitcell's
-margin benches there, nominal cell (no mismatch), on the schematic bitcell, 2026-12-25:
-
-================  =======  =====  ======  ========  ========  ========  =========
-condition         process  VDD    temp    rnm mV    wm mV     hnm mV    VDDA mV
-================  =======  =====  ======  ========  ========  ========  =========
-ss_cold_bcs       ss       1.08   -40     227.8     310.6     339.4     752.5
-ff_hot_lowv       ff       1.08   125     146.9     425.1     323.2     858.2
-ff_hot_lowv_wcs   ff       1.08   125     146.9     425.1     323.2     858.2
-ff_cold_highv     ff       1.32   -40     215.0     486.6     452.0     1121.2
-tt_wcs            tt       1.2    27      212.2     420.7     436.7     1031.8
-tt_bcs            tt       1.2    27      212.2     420.7     436.7     1031.8
-================  =======  =====  ======  ========  ========  ========  =========
-
-Every margin clears its limit there (30, 100, 50 mV). The passives' setting changes nothing in
-these benches, which hold no kit resistor or capacitor. The column, sense amplifier and access
-benches have not run at the crossings yet (open item ``corner_crossings``).
+ranges that no sign-off corner holds. ``make crossings`` (sweeps/crossings.toml) runs the
+bitcell's margin benches, the column's bench (column_rw) and the sense amplifier's offset bench
+(sa_offset) at nine crossings: slow and cold at 1.08 V, fast and hot at 1.08 V (with either end of
+the passives), fast and cold at 1.32 V, typical with the passives at wcs and at bcs, and the
+sign-off corners ff_hot, sf_cold and fs_hot with their passives flipped. The run of
+2026-12-26 00:10 UTC (extracted bitcell and column) met every row there: rnm 139.6 mV at worst
+(fs_hot_bcs), wm 275.0 mV (sf_cold_bcs), hnm 307.5 mV (fs_hot_bcs), column_rw 8 of 8 bits at all
+nine, nominal offset -0.41 to 1.31 mV; the offset's sigma over 30 samples reached 15.8 mV at
+ss_cold_bcs and fs_hot_bcs, 0.35 mV above the 15.45 mV at ff_hot that the goal sense_margin takes.
+The table with every figure and the command is in the document "Crossings of the ranges",
+section Results.
+The whole-macro benches (function, access, power) have not run at the crossings (open item
+``corner_crossings``).

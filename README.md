@@ -15,9 +15,9 @@ figure below says which view made it.
   CLK RST_N PD            CEN WEN A[3:0] D[15:0]
     |   |   |                    |
  +--v---v---v---------+  ACT  +--v--------------------+
- | sequencer (VDD)    |------>| input registers, 22x  |  kit flops on VDDP, resets tied off
- | rtl/cupram_seq.sv  |       | control, SAE delay    |  EN = ACT_R & CE_R at the launching edge;
- |                    |       | from WLEN             |  data registers clocked at write edges only
+ | sequencer (VDD)    |------>| input registers:      |  6 kit flops (CEN, WEN, A) and 16 data
+ | rtl/cupram_seq.sv  |       | control, SAE delay    |  latches on VDDP; EN = ACT_R & CE_R at the
+ |                    |       | from WLEN             |  launching edge; SAE chain in reads only
  +--+-----+------+----+       +--+---------------+----+
     |     |      | WLOFF, ISO_N  | A, WLEN       | PRE_N, WE, D, SAE
     |     |      +-------------->v               v
@@ -28,7 +28,7 @@ figure below says which view made it.
  | power gate|          +--------------+  +------------------+------------------+
  | HP, HPT   |--VDDP                                         | SO[15:0], STROBE
  | HA, DR    |--VDDA                        +----------------v-----------------+
- +-----------+          ISO_N, RST_N ------>| isolation NAND, output latch (VDD) |--> Q[15:0]
+ +-----------+          ISO_N, RST_N ------>| output latch (VDD), STROBE-gated   |--> Q[15:0]
        |                READY <-- sequencer +------------------------------------+
       VDD
 ```
@@ -41,34 +41,36 @@ parallel with the retention diode DR).
 
 Views: **extracted** = the drawn bitcell and column (Magic, capacitance only) in every column of
 the array and in the margin benches, the rest schematic; **schematic** = xschem leaves and SPICE
-upper levels with estimated wire loads. The figures in the table come from CI runs on a clean
-clone (`.ci/run`, `signoff run signoff/cupram.toml` at every corner the rows ask for); "CI 19:17"
-is the run of 2026-12-25 19:17 UTC at reltol 1e-3 in the whole-macro decks, "CI 20:05" the run
-of 20:05 UTC after they moved to reltol 1e-4. Figures from single runs name their command.
+upper levels with estimated wire loads. The figures in the table come from the CI run on a clean
+clone of 2026-12-26 01:30 UTC ("CI 01:30": `.ci/run`, `signoff run signoff/cupram.toml` at every
+corner the rows ask for, every whole-macro deck at reltol 1e-4). Figures from single runs name
+their command.
 
 | row (specification) | limit | figure | view, run |
 |---|---|---|---|
-| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 20:05 |
-| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 20:05 |
-| wake_up: PD falling to READY | 100 ns | **45.25 to 45.56 ns** at the five corners | extracted, CI 20:05 |
-| wake_wl (own, DR-4): highest word line during wake, tt | 100 mV | 6.6 mV (6.6 to 11.1 mV at the five corners) | extracted, CI 20:05 |
-| retention_vddp (own): VDDP where the 200 ns of retention start, tt | 600 mV | 148.9 mV (49.6 to 170.6 mV at the five corners) | extracted, CI 20:05 |
-| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | 2.100 (ff_hot 125 C), 2.596 (tt 125 C), 2.627 (fs_hot 125 C), 3.157 (ss_cold -40 C), 3.218 ns (ss_cold 125 C); **open** at tt, sf_cold, fs_hot and ff_hot -40 C and sf_cold 125 C, where the transient stops ("timestep too small", `signoff/pending`) | extracted, CI 19:17 |
-| the same, schematic with estimated loads | 4.0 ns | 2.340 (tt -40 C), 2.371 (sf_cold -40 C), 2.923 (ss_cold -40 C), 2.999 ns (ss_cold 125 C) | schematic, `signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T` |
-| active_current, 50 MHz alternating read and write, tt | 120 uA | **134.99 uA: not met** (125.2 uA on the schematic; first circuit 157.5) | extracted, CI 19:17 |
-| retention_current, tt | 150 nA | **21.5 nA** | extracted, CI 19:17 |
-| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 136.2 (tt), 165.7 (ss_cold), 84.3 (ff_hot), 177.3 (sf_cold), 78.1 (fs_hot) mV; sigma 12.1 to 12.5 mV | extracted cell, 30 samples, CI 19:17 |
-| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 271.3 (tt), 216.1 (ss_cold), 328.2 (ff_hot), 179.9 (sf_cold), 373.1 (fs_hot) mV; sigma 20.7 to 22.2 mV | extracted cell, 30 samples, CI 19:17 |
-| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 361.7 (tt), 298.1 (ss_cold), 283.9 (ff_hot), 262.2 (fs_hot) mV; sf_cold **open**: 2 of 30 samples fail the hold bench's sweep at its start, 330.1 mV over the other 28 | extracted cell, 30 samples, CI 19:17 (sf_cold: CI 20:05) |
-| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 140 mV at ss_cold -40 C (schematic); not computed in CI while the access bench stops at some conditions | schematic, `doc/sense_and_energy.md` |
-| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.078 (ss_cold -40 C) | extracted, 30 samples, CI 19:17 |
-| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 19:17 |
-| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 20:05 |
+| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 01:30 |
+| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 01:30 |
+| wake_up: PD falling to READY | 100 ns | **45.25 to 45.55 ns** at the five corners | extracted, CI 01:30 |
+| wake_wl (own, DR-4): highest word line during wake, tt | 100 mV | 5.7 mV (5.6 to 10.9 mV at the five corners) | extracted, CI 01:30 |
+| retention_vddp (own): VDDP where the 200 ns of retention start, tt | 600 mV | 295.1 mV (61.7 to 576.5 mV at the five corners; ss_cold still falling, `signoff/pending` retention_settling) | extracted, CI 01:30 |
+| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | **met**: ff_hot 1.995 / 2.170, fs_hot 2.492 / 2.661, sf_cold 2.487 / 2.639, tt 2.486 / 2.637, ss_cold 3.075 / **3.244 ns** (-40 / 125 C) | extracted, CI 01:30 |
+| active_current, 50 MHz alternating read and write, tt | 120 uA | **115.66 uA** (first circuit 157.5; 134.99 before the energy steps, CI of 2026-12-25 19:17) | extracted, CI 01:30 |
+| retention_current, tt | 150 nA | 18.03 nA | extracted, CI 01:30 |
+| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 136.2 (tt), 165.7 (ss_cold), 84.3 (ff_hot), 177.3 (sf_cold), 78.1 (fs_hot) mV; sigma 12.1 to 12.5 mV | extracted cell, 30 samples, CI 01:30 |
+| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 271.3 (tt), 216.0 (ss_cold), 328.2 (ff_hot), 179.8 (sf_cold), 373.1 (fs_hot) mV; sigma 20.7 to 22.2 mV | extracted cell, 30 samples, CI 01:30 |
+| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 361.6 (tt), 298.1 (ss_cold), 283.9 (ff_hot), 330.4 (sf_cold), 262.2 (fs_hot) mV; sigma 6.4 to 9.4 mV | extracted cell, 30 samples, CI 01:30 |
+| sense rows (own, DR-13 to DR-16), access bench, ten conditions | | split at SAE at least 314.0 mV (limit 90); far split at 90 mV to SAE at least 0.242 ns (limit 0.15); 96 of 96 bits; one word-line pulse a read; SO right at STROBE in 6 of 6 reads | extracted, CI 01:30 |
+| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 154.3 mV (314.0 x (1 - 4 x 0.0780) - 4 x 15.45) | extracted, CI 01:30 |
+| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | **not met**: -0.0077 ns (ss_cold -40 C) and -0.0062 ns (sf_cold -40 C); 0.0018 to 0.0170 ns at the other eight conditions (`signoff/pending`) | extracted, CI 01:30 |
+| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.0780 (ss_cold -40 C) | extracted, 30 samples, CI 01:30 |
+| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 01:30 |
+| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 01:30 |
 
-Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.157 ns at -40 C, 3.218 ns at 125 C, extracted, CI 19:17; 2.999 ns at 125 C on the schematic), met at the three other conditions where the bench ran; retention_current_hot 5795.8 nA
-at ff_hot against 2000 nA (extracted, CI 19:17; design review R7, not started).
+Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.075 ns at -40 C, 3.244 ns
+at 125 C), met at the other eight conditions; retention_current_hot 4960.3 nA at ff_hot against
+2000 nA (design review R7, not started); both extracted, CI 01:30.
 
-The drawn column (`signoff run signoff/column.toml`, CI 19:17): kit DRC clean, LVS match
+The drawn column (`signoff run signoff/column.toml`, CI 01:30): kit DRC clean, LVS match
 (column 140 devices and 25 ports, bitcell 6 devices), column_function 8 of 8 at the five corners
 on the extracted column at 1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell
 is 3.85 x 1.465 um (5.64 um2 as pitched; signoff's bitcell.area_um2 8.10 is its bounding box
@@ -83,7 +85,8 @@ Not built yet: the real-number model, the logic bench, reset test and OpenROAD f
 sequencer, the datasheet; they and every unmet figure are listed in `signoff/pending`. The design
 review's findings and the runs that answer them are in `doc/design_review.rst`; the bitcell's
 sizing run is in `doc/sizing.md`; the sense timing and the energy split in
-`doc/sense_and_energy.md`; design failures met on the way in `doc/failures.md`.
+`doc/sense_and_energy.md`; the crossings of the ranges in `doc/crossings.md`; design failures met
+on the way in `doc/failures.md`.
 
 ## Set-up and commands
 
@@ -95,37 +98,42 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
 vddp_ret_mv). One run of `macro_function` (the whole macro, about 4000 PSP devices, 1.2 us of
-operation, 5 ms of retention and the wake-up with its reads in one transient) took 28 to 33
-minutes of wall time at reltol 1e-3 (CI 19:17, fs_hot and ss_cold); at reltol 1e-4, which the bench now uses, 45 minutes at ff_hot and fs_hot and about 50 to 55 at tt, ss_cold and sf_cold (CI 20:05, eight runs sharing the 8 cores).
+operation, 5 ms of retention and the wake-up with its reads in one transient, at reltol 1e-4)
+took 48 to 53 minutes of wall time a corner in CI 01:30 (eight runs sharing the 8 cores) and
+46 minutes at tt by hand on a loaded machine.
 
 Other targets: `make` (netlists of every leaf, the synthesised sequencer and the drawn cells'
 GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/result.toml`),
 `make sim BENCH=access CORNER=ss_cold` (one bench at one corner), `make kit-rules` (LU.b and the
 wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extracted),
-`make crossings` (the margin benches at the crossings of the ranges, outside CI).
+`make crossings` (the margins, the column's bench and the sense amplifier's offset at nine crossings of the ranges, outside CI; results in `doc/crossings.md`).
 
 ### CI time
 
 The plan budgets CI at 45 minutes on 8 cores (design review DR-11). It is **not met**: the run of
-2026-12-25 19:17 UTC (`.ci/run` on a clean clone, empty HOME) took 44 minutes only because many
-whole-macro runs stopped early, and the committed decks run the function and design-review
-benches at reltol 1e-4. Wall time a run, with eight runs sharing the 8 cores (signoff's run
-folders of the two CI runs):
+2026-12-26 01:30 UTC (`.ci/run` on a clean clone, empty HOME) took 80 minutes (its last line: SIGNOFF FAIL, on pending rows whose rows it met, since removed from
+`signoff/pending`; every row it did not meet is listed there). Every
+whole-macro deck runs at reltol 1e-4, the one set of solver options (`benches/macro_options.spice`:
+at reltol 1e-3 these decks stopped or, with the truncation test kept at 1e-3's level, gave access
+times 2.7 % longer). Wall time a run, with eight runs sharing the 8 cores (signoff's run folders of
+CI 01:30):
 
 | bench | runs in CI | minutes a run | CPU minutes |
 |---|---|---|---|
-| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | 9 | about 10 |
-| macro_function (reltol 1e-4) | 5 | 45 to 55 | about 250 |
-| access (reltol 1e-3, six read histories) | 10 | about 10 where it runs through (about 20 at reltol 1e-4) | about 70 |
-| power (reltol 1e-3), tt and ff_hot | 2 | not timed (under 30) | under 60 |
-| entry_edge, reset_write, reset_admit (reltol 1e-4) | 3 | 5.5 (entry_edge, reset_admit) to 15 (reset_write) | about 27 |
-| read, write, hold margins (5 corners x 30 samples each) | 450 | 0.05 (read, write) to 1 to 11 (hold) | about 60 |
-| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30), fault rerun | 70 | under 1 | about 20 |
+| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | about 9 | about 10 |
+| macro_function | 5 | 47.9 to 52.8 | 250.5 |
+| access (six read histories) | 10 | 11.6 to 18.5 | 151.0 |
+| power, tt and ff_hot | 2 | 14.6 to 15.3 | 29.8 |
+| entry_edge, reset_write, reset_admit | 3 | 5.3 (reset_admit), 6.0 (entry_edge), 13.6 (reset_write) | 24.9 |
+| hold margin (5 corners x 30 samples) | 150 | 0.33 to 0.65 | 73.2 |
+| read and write margins (5 corners x 30 samples each) | 300 | 0.01 to 0.03 | 4.1 |
+| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30) | 65 | under 0.25 | 6.9 |
+| the planted fault's rerun (sa_offset at 5 corners, after its build) | 1 | under 1 | under 2 |
 
-The whole run of the committed state is therefore expected to take about 70 to 80 minutes, set
-by the function bench; it has not been run to its end on this commit (the run of 20:05 UTC had
-the access and power benches at reltol 1e-4, and they were stopped by hand once it was clear
-that they would not fit). The levers are in the plan's section 5 and in `signoff/pending`
+About 555 CPU minutes in all, of which the function bench takes 250: on 8 cores the run cannot
+come under about 70 minutes with the function row at every corner at this tolerance. The levers
+tried are in the design failures ("Rework of the whole-macro decks, tried and not adopted", "One
+set of solver options for the whole-macro decks"); what remains is in `signoff/pending`
 (ci_time).
 
 ## Sign-off

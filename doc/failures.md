@@ -544,3 +544,23 @@ unless another command is given.
 - Cause: not traced (the same node and instant as the whole-macro decks' earlier stops).
 - Fix: the power bench at reltol 1e-4 and abstol 0.1 nA, as the function bench: it ran through
   (114.59 uA, about 16 minutes on the loaded machine).
+
+## Function bench at ss_cold: 5 ms of settling no longer reach the DC retention point
+- Symptom: with the shunts of 1 Tohm on every node gone (the one set of solver options), the
+  function bench at ss_cold (run of 2026-12-26 00:12 UTC, `signoff run -j 5` on a clean clone of
+  the commit that made the change) printed vret_drift_mv = 6.09 and vddp_drift_mv = 14.66 over the
+  last 0.5 ms of its 5 ms of settling: VDDA was 856.5 mV and VDDP 579.0 mV where the 200 ns of
+  retention start, both still falling (with the shunts: 752.7 and 85.3 mV). sf_cold drifted
+  0.07 and 5.9 mV, tt, ff_hot and fs_hot 0. All five corners still read 512 of 512 bits.
+- Cause: the shunts' leakage (1 pA/V on some 15000 nodes) had been pulling the floating rails
+  down; without it the cold corners' own leakage takes longer than 5 ms.
+- Measured: the same bench with 50 ms of settling and a 500 us maximum step there (by hand,
+  `signoff sim signoff/cupram.toml macro_function --corner ss_cold` on a copy with
+  benches/macro_sched.py's SETTLE at 50 ms, 2026-12-26 01:10 UTC, the circuit before the energy
+  steps): 512 of 512 bits, VDDA 848.9 mV with a drift of 0.018 mV over the last 5 ms (its DC
+  point), VDDP 323.2 mV and still falling 6.9 mV in 5 ms; the run took 65 minutes on the loaded
+  machine. So after 5 ms VDDA at ss_cold is 7.5 mV (0.9 %) above its DC point, VDDP 256 mV above
+  the 50 ms figure.
+- Fix: none adopted; the settling stays at 5 ms (the 50 ms run took longer on the machine, and
+  VDDA, which the row names, is within 1 % of its DC point). The hold margin itself is judged by
+  the hold bench at the DC retention point at 1.08 V.
