@@ -5,8 +5,8 @@ wire loads), 2026-12-25. Commands are run from the project's root after `make al
 
 ## Sense timing (architecture, sections 2 and 3; design review DR-13 to DR-16)
 
-The SAE chain (xschem/sae_delay.sch: two long-channel inverters, L = 0.6 um, then two short
-ones) starts at WLEN, so EN's clock-to-Q after an idle cycle delays SAE as it delays the word
+The SAE chain (xschem/sae_delay.sch: two long-channel stages, L = 0.6 um in the runs of this
+section and 0.8 um now, see the next section, then two short ones) starts at WLEN, so EN's clock-to-Q after an idle cycle delays SAE as it delays the word
 line. SAE is set by the chain and held by its own latch (a22oi: SAE = RD and DLY, or SAE and
 CLKW) until CLK falls; it is the read's done bit: WLEN = EN and CLK and CLKW and SAEB, so the
 word line ends once SAE fires, and DLY falling cannot clear SAE (no ring). STROBE = RD and
@@ -40,6 +40,28 @@ first control (SAE through a NAND4 window) gave 0.137 to 0.148 ns from the far s
 to 0.228 ns once the control's SAE path changed (latch and done bit); L = 0.6 um with the present
 control gives 0.182 to 0.197 ns. The time rule binds: at about 1.3 V/ns, 0.15 ns past the need
 is already three times the need in volts.
+
+### On the extracted column at reltol 1e-4 (2026-12-26)
+
+With the whole-macro decks at reltol 1e-4 and every storage pair started by .ic, the access bench
+on the extracted column at ss_cold 1.08 V -40 C (by hand on signoff's run deck, the circuit
+before the energy steps, the chain stages plain inverters) gave, for L = 0.6, 0.65 and 0.7 um:
+far split at 90 mV to SAE 0.059, 0.096 and 0.135 ns; split at SAE 142.6, 176.1 and 211.2 mV;
+t_access 3.076, 3.107 and 3.141 ns; 96 of 96 bits each. The figures at reltol 1e-3 had been
+optimistic (0.182 ns above). L = 0.8 um was taken. The CI run of 2026-12-26 01:30 UTC, with the
+energy steps of the next section in (the chain's first stage a NAND with the read enable):
+
+| corner | t_access -40 / 125 C | split at SAE, least (mV) | far split 90 mV to SAE, least (ns) |
+|---|---|---|---|
+| tt | 2.486 / 2.637 ns | 437.6 / 653.2 | 0.274 / 0.506 |
+| ss_cold | 3.075 / 3.244 ns | 314.0 / 520.3 | 0.242 / 0.503 |
+| ff_hot | 1.995 / 2.170 ns | 567.9 / 752.8 | 0.289 / 0.502 |
+| sf_cold | 2.487 / 2.639 ns | 404.4 / 594.7 | 0.288 / 0.515 |
+| fs_hot | 2.492 / 2.661 ns | 459.4 / 699.4 | 0.258 / 0.497 |
+
+96 of 96 bits, one word-line pulse a read and SO right at STROBE at all ten; sigma of the offset
+as used 15.45 mV (ff_hot 125 C), read current sigma/mean 0.078 (ss_cold -40 C), so the goal
+sense_margin is 314.0 x (1 - 4 x 0.078) - 4 x 15.45 = 154.3 mV.
 
 Sigmas for the goal sense_margin (split x (1 - 4 sigma/mean of I_read) - 4 sigma of offset):
 - sense amplifier offset as used (benches/sa_offset.sp: pass gates, a bitline discharging through
