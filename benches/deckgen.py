@@ -89,11 +89,9 @@ def pwl(ev, scale):
     return " ".join(pts)
 
 
-def header(title, lines, rshunt=None, tight=False):
-    """Title, comment lines, stand-alone models and the macro, on the KLU solver (about three
-    times faster than Sparse on the whole macro). rshunt (ohms): ngspice's shunt from every node
-    to ground, for a deck whose long transient KLU could not carry without it. tight: reltol 1e-4
-    and abstol 0.1 nA, for the decks that stopped at the configuration's reltol 1e-3."""
+def header(title, lines):
+    """Title, comment lines, stand-alone models, the macro and the whole-macro decks' one set of
+    solver options (benches/macro_options.spice), for a deck typed out whole."""
     return [f"* cupram {title}"] + [f"* {x}" for x in lines] + [
         "* Pins are driven by kit buffers (sg13g2_buf_1, CLK sg13g2_buf_4) on their own supply",
         "* VDRV from ideal PWL sources with 0.1 ns edges; each Q is loaded with 10 fF; the macro's",
@@ -105,16 +103,7 @@ def header(title, lines, rshunt=None, tight=False):
         ".include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
         ".param vdd=1.2",
         ".include ../spice/cupram.spice",
-        ".option klu" + (f" rshunt={rshunt:g}" if rshunt else ""),
-    ] + ([
-        "* reltol 1e-4 and abstol 0.1 nA: with the configuration's reltol",
-        "* 1e-3 the function bench on the present circuit stopped with \"timestep too small\" at tt",
-        "* (511.6 ns, as SAE fired in a read), at sf_cold (181.3 ns, 1.3 ns after CLK fell) and at",
-        "* ff_hot (3.05 us), and the reset_write deck at tt (531.6 ns); the same function deck with",
-        "* these two options ran past those points (Design failures, \"Whole-macro decks stop as",
-        "* SAE fires\"). At ff_hot, reltol 1e-3 also accepted a step in which unselected cells flipped.",
-        ".option reltol=1e-4 abstol=1e-10",
-    ] if tight else []) + [
+        ".include macro_options.spice",
         "VVDD vdd 0 {vdd}",
         "VDRV vdrv 0 {vdd}",
     ]

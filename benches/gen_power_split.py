@@ -136,9 +136,9 @@ def deck():
     L = G.header("power_split: the energy of one active cycle by rail and by block.", [
         GEN, "The power bench's first part (benches/gen_power.py) on benches/cupram_split.spice;",
         f"averages over {t0:g} to {t1:g} ns (16 cycles, 8 writes and 8 reads); energy a cycle =",
-        "I x VDD x 20 ns. i_vdd_ua is the macro's VDD pin, as the power bench's i_active_ua."], tight=True)
+        "I x VDD x 20 ns. i_vdd_ua is the macro's VDD pin, as the power bench's i_active_ua."])
     L = [x.replace(".include ../spice/cupram.spice", ".include cupram_split.spice") for x in L]
-    # reltol 1e-4 and abstol 0.1 nA (deckgen's tight header), as the power bench: at reltol 1e-3 a
+    # the one set of solver options (reltol 1e-4, abstol 0.1 nA), as the power bench: at reltol 1e-3 a
     # by-hand run of this deck on the transistor output latch stopped with "timestep too small"
     # 1.5 ns after the first read's edge without abstol, and the signoff run with the data latches
     # 211.6 ns in with it, each on the CEN pin driver's node

@@ -1,5 +1,5 @@
 * cupram: the solver options of every whole-macro deck (benches/macro_function.sp, access.sp,
-* entry_edge.sp, reset_write.sp, reset_admit.sp, power.sp), one set included by each, after the
+* entry_edge.sp, reset_write.sp, reset_admit.sp, power.sp, power_split.sp), one set included by each, after the
 * configuration's [spice] options (reltol 1e-3, gear integration); its reltol overrides theirs.
 * klu          KLU in place of Sparse: about three times faster on the macro's 4000 PSP devices
 *              (28 against 60 to 160 ms an iteration, first whole-macro runs).

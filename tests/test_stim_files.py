@@ -53,7 +53,7 @@ def test_access_deck_stops_at_its_schedule():
 
 def test_every_whole_macro_deck_takes_the_one_set_of_options():
     for name in ["macro_function.sp", "access.sp", "entry_edge.sp", "reset_write.sp",
-                 "reset_admit.sp", "power.sp"]:
+                 "reset_admit.sp", "power.sp", "power_split.sp"]:
         text = deck(name)
         assert ".include macro_options.spice" in text, name
         assert not re.search(r"^\.option", text, re.M | re.I), name
