@@ -564,3 +564,16 @@ unless another command is given.
 - Fix: none adopted; the settling stays at 5 ms (the 50 ms run took longer on the machine, and
   VDDA, which the row names, is within 1 % of its DC point). The hold margin itself is judged by
   the hold bench at the DC retention point at 1.08 V.
+
+## Writes: PRE_N falls a few ps before the word line and WE (design review DR-9)
+- Symptom: the own row write_precharge_order (access bench, three writes, the later of the row's
+  word line and WE falling to PRE_N falling) read -0.0077 ns at ss_cold 1.08 V -40 C and
+  -0.0062 ns at sf_cold -40 C in the CI run of 2026-12-26 01:30 UTC (0.0018 to 0.0170 ns at the
+  other eight conditions): precharge turns on while the write driver still holds a bitline low.
+- Cause: not traced. On the circuit before the energy steps the same measure read 0.032 to
+  0.039 ns at five conditions (run of 00:12 UTC); the steps in between put the control block on
+  the registers' clock buffer CLKP and sized PRE_N's driver from inv_8 to inv_4, WE's from buf_4
+  to buf_2; the word line, WE and PRE_N all fall from the same CLK-low phase, so their order is
+  a race of a few gate delays.
+- Fix: none yet (listed in signoff/pending). The planned one takes PRE_N's fall from a later
+  phase than the word line's and WE's, so that the order does not hang on driver sizes.
