@@ -71,12 +71,17 @@ def crossings(t, v, level):
     return tc, np.where(s[idx + 1] >= 0, 1, -1)
 
 
-def first_rise(t, v, level, t_from, t_to):
+def first_cross(t, v, level, t_from, t_to, direction):
     tc, d = crossings(t, v, level)
-    ok = (tc >= t_from) & (tc <= t_to) & (d > 0)
+    ok = (tc >= t_from) & (tc <= t_to) & (d == direction)
     if not ok.any():
-        raise MeasureError(f"no rising crossing of {level:.3f} V in {t_from * 1e9:.2f}..{t_to * 1e9:.2f} ns")
+        way = "rising" if direction > 0 else "falling"
+        raise MeasureError(f"no {way} crossing of {level:.3f} V in {t_from * 1e9:.2f}..{t_to * 1e9:.2f} ns")
     return tc[ok][0]
+
+
+def first_rise(t, v, level, t_from, t_to):
+    return first_cross(t, v, level, t_from, t_to, 1)
 
 
 def last_cross(t, v, level, t_from, t_to, direction=0):
@@ -137,11 +142,8 @@ def one_write(t, w, level, k, word):
     t_to = (S.edge(k) + S.WINDOW) * 1e-9
     twl, _ = last_cross(t, w[ROWS[word]], level, t_from, t_to, direction=-1)
     twe, _ = last_cross(t, w["we"], level, t_from, t_to, direction=-1)
-    tc, d = crossings(t, w["pre_n"], level)
-    ok = (tc >= t_from) & (tc <= t_to) & (d < 0)
-    if not ok.any():
-        raise MeasureError(f"PRE_N does not fall in the write at edge {k}")
-    return 1e9 * (tc[ok][0] - max(twl, twe))
+    tpre = first_cross(t, w["pre_n"], level, t_from, t_to, -1)
+    return 1e9 * (tpre - max(twl, twe))
 
 
 def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None):
