@@ -70,9 +70,9 @@ on the schematic unless a row says extracted.
    * - DR-9
      - a word-line pulse that ends early while WE keeps its CLK-high width: the write driver holds BL at 0 against an open precharge device
      - high
-     - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall before PRE_N falls
-     - own row write_precharge_order on the access bench (the smallest time from the later of the word line and WE falling to PRE_N falling, three writes, every corner, 1.08 V, -40 and 125 C): CI of 2026-12-26 01:30 UTC: -0.0077 ns at ss_cold -40 C and -0.0062 ns at sf_cold -40 C (PRE_N falls first by a few ps), 0.0018 to 0.0170 ns at the other eight conditions; 0.032 to 0.039 ns before the PRE_N driver went from inv_8 to inv_4 (run of 00:12 UTC); the power split shows precharge (19.90 uA) and the write drivers' logic (6.12 uA) apart
-     - not met at two conditions (signoff/pending): PRE_N's fall is to come from a later phase than the word line's and WE's
+     - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall before PRE_N falls, PRE_N's fall waiting for CLKWD (CLKW two gate delays later)
+     - own row write_precharge_order on the access bench (the smallest time from the later of the word line and WE falling to PRE_N falling, three writes, every corner, 1.08 V, -40 and 125 C): -0.0077 ns at ss_cold -40 C and -0.0062 ns at sf_cold -40 C in the CI run of 2026-12-26 01:30 UTC (PRE_N fell first by a few ps); with CLKWD 0.0655 to 0.0933 ns at ss_cold and sf_cold, -40 and 125 C (`signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold`, 2026-12-26 04:18 UTC, extracted column); the power split shows precharge (19.90 uA) and the write drivers' logic (6.12 uA) apart
+     - met at the two conditions that missed; every condition in CI
    * - DR-10
      - reset admits the next edge (plan text); a host that clears its registers writes 0x0000 to word 0
      - high

@@ -200,7 +200,7 @@ def control():
               "(that would fire one cycle late with the next cycle's A and D), and CE_R is never gated "
               "by the live ACT (that would cut the access admitted at the entry edge and admit one at "
               "the wake edge). RST_N enters through ACT, which the sequencer clears at once. "
-              "PRE_N = EN and (CLK or CLKW); WLEN = EN and CLK and CLKW and SAEB (not SAE); WE = WLEN and WR_R; "
+              "PRE_N = EN and (CLK or CLKWD), CLKWD being CLKW two gates later; WLEN = EN and CLK and CLKW and SAEB (not SAE); WE = WLEN and WR_R; "
               "DLY = WLEN through sae_delay, enabled in reads only (RDN); SAE is set by RD and DLY (RD = EN and not WR_R) and held by "
               "SAE and CLKW, so it is cleared only in CLK low (CLKW is CLK 0.18 ns later), never by WLEN "
               "or DLY falling: SAE is the read's done bit, which ends the word line; "
@@ -227,8 +227,13 @@ def control():
            "RD = EN and not WR_R: an admitted read; settles before DLY can rise (DLY follows WLEN, "
            "which waits for EN)")
     # precharge
-    s.cell("or2_1", "xp0", 0, 600, {"A": "CLK", "B": "CLKW", "X": "CLKO"}, P, G,
-           "CLK stretched by CLKW: PRE_N falls after WL")
+    s.cell("buf_1", "xp3", 0, 750, {"A": "CLKW", "X": "CLKWD"}, P, G,
+           "two gate delays after CLKW, on PRE_N's fall only. The word line falls five gates after "
+           "WLENB (WLEN's inverter, predecoder NAND3 and inverter, row NAND2, NOR driver), PRE_N "
+           "three cells after CLKW (OR2, NAND2, inv_4): without these two, PRE_N fell 6 to 8 ps "
+           "before the word line at ss_cold and sf_cold -40 C; with them 66 to 93 ps after (DR-9)")
+    s.cell("or2_1", "xp0", 0, 600, {"A": "CLK", "B": "CLKWD", "X": "CLKO"}, P, G,
+           "CLK stretched by CLKWD: PRE_N rises with CLK and falls after WL and WE")
     s.cell("nand2_1", "xp1", 300, 600, {"A": "EN", "B": "CLKO", "Y": "PREB"}, P, G, "precharge off only for an admitted access")
     s.cell("inv_4", "xp2", 600, 600, {"A": "PREB", "Y": "PRE_N"}, P, G,
            "drives 16 columns' precharge and equaliser gates (24 um of PMOS, about 40 fF) and the "

@@ -61,7 +61,7 @@ their command.
 | hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 361.6 (tt), 298.1 (ss_cold), 283.9 (ff_hot), 330.4 (sf_cold), 262.2 (fs_hot) mV; sigma 6.4 to 9.4 mV | extracted cell, 30 samples, CI 01:30 |
 | sense rows (own, DR-13 to DR-16), access bench, ten conditions | | split at SAE at least 314.0 mV (limit 90); far split at 90 mV to SAE at least 0.242 ns (limit 0.15); 96 of 96 bits; one word-line pulse a read; SO right at STROBE in 6 of 6 reads | extracted, CI 01:30 |
 | sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 154.3 mV (314.0 x (1 - 4 x 0.0780) - 4 x 15.45) | extracted, CI 01:30 |
-| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | **not met**: -0.0077 ns (ss_cold -40 C) and -0.0062 ns (sf_cold -40 C); 0.0018 to 0.0170 ns at the other eight conditions (`signoff/pending`) | extracted, CI 01:30 |
+| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | met at ss_cold and sf_cold, 1.08 V, -40 and 125 C: 0.0655 to 0.0933 ns (PRE_N's fall two gate delays after CLKW); the other six conditions not yet run on this circuit (0.0018 to 0.0170 ns before the change, CI 01:30) | extracted, `signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold` 04:18 |
 | sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.0780 (ss_cold -40 C) | extracted, 30 samples, CI 01:30 |
 | sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 01:30 |
 | entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 01:30 |

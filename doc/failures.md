@@ -570,10 +570,15 @@ unless another command is given.
   word line and WE falling to PRE_N falling) read -0.0077 ns at ss_cold 1.08 V -40 C and
   -0.0062 ns at sf_cold -40 C in the CI run of 2026-12-26 01:30 UTC (0.0018 to 0.0170 ns at the
   other eight conditions): precharge turns on while the write driver still holds a bitline low.
-- Cause: not traced. On the circuit before the energy steps the same measure read 0.032 to
-  0.039 ns at five conditions (run of 00:12 UTC); the steps in between put the control block on
-  the registers' clock buffer CLKP and sized PRE_N's driver from inv_8 to inv_4, WE's from buf_4
-  to buf_2; the word line, WE and PRE_N all fall from the same CLK-low phase, so their order is
-  a race of a few gate delays.
-- Fix: none yet (listed in signoff/pending). The planned one takes PRE_N's fall from a later
-  phase than the word line's and WE's, so that the order does not hang on driver sizes.
+- Cause: read from that run's waves at ss_cold -40 C: CLK falls at the pin, WE falls 0.60 ns
+  later and the word line 0.86 ns later; WE is not the late one. The word line falls five gates
+  after WLENB rises (WLEN's inverter, the predecoder's NAND3 and inverter, the row NAND2, the NOR
+  driver into about 20 fF), PRE_N three cells after CLKW falls (OR2, NAND2, inv_4 into the 16
+  columns' precharge gates); CLKW's delay cell and those two gate paths scale alike over corners,
+  so the order was a race of a few ps that the smaller PRE_N driver (inv_4 for inv_8, an energy
+  step) tipped at the two slow cold corners.
+- Fix: PRE_N's fall now waits for CLKWD, CLKW through a buf_1 (two gate delays), on the OR2's
+  second input; PRE_N's rise still follows CLK at once. Run by
+  `signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold -j 4` (2026-12-26 04:18 UTC,
+  extracted column): 0.0655 to 0.0933 ns at the four conditions, access times unchanged (3.2435 ns
+  at ss_cold 125 C against 3.244 in CI).
