@@ -7,29 +7,40 @@
 # Sizes are the GP's (sizing/result.toml, the schematic xschem/bitcell.sch):
 #   PU 0.150/0.130, PD 0.185/0.130, PG 0.150/0.145 (W/L in um).
 #
-# Plan (origin at the lower left; the cell is 3.85 um wide, 1.465 um from row edge to row edge):
-#   - N diffusion strips at both side edges (PG above PD), P strips inside them in an n-well
-#     stripe in the middle (VDDA); the two halves are mirror images about x = 1.925.
-#   - Lower edge (y = 0), shared with the mirrored row below: VSS contacts of both PD, VDDA
-#     contacts of both PU and an N+ tie of the n-well (VDDA).
-#   - Upper edge (y = 1.465), shared with the mirrored row above: BL and BLB contacts and a P+
-#     substrate tie (VSS), so every row pair has two substrate ties.
-#   - Poly: PD and PU of one side share one horizontal gate; the word line is one horizontal
-#     poly across both PG. The cross-coupling has to cross the axis once: the right gate (Q)
-#     reaches the left side in poly over the top of the P strips, the left gate (QB) is
-#     reached by QB's Metal1. This crossing, and the word line's contact right of the middle, are
-#     the only parts that are not mirror images.
-#   - Metal2, vertical through the cell: VSS (over each N strip), BL, VDDA (centre), BLB, VSS.
-#   - Metal3, horizontal: WL of the row, VSS at the upper edge (shared with the row above).
-#   - The n-well keeps 0.9 um of p-well inside each side edge (NW.b1 with a well of another net
-#     abutting there), and 0.31 um from every N diffusion (NW.d).
-# Rules that set the pitch (IHP SG13G2 layout rules): Act.b 0.21, Act.c 0.23, Gat.a 0.13,
-# Gat.b 0.18, Gat.c 0.18, Gat.d 0.07 (poly to a widened contact region, so a cut sits 0.14 um
-# from a gate), Cnt.a 0.16, Cnt.c 0.07, Cnt.e 0.14, NW.c/NW.d 0.31, NW.f 0.24, M1 0.16/0.18,
-# M2/M3 0.20/0.21, V1/V2 0.19.
+# Plan (origin at the lower left; the cell is 4.05 um wide, 1.155 um from row edge to row edge):
+#   - N diffusion strips near both side edges (PG above PD), P strips inside them, in one n-well
+#     stripe (VDDA) that runs down the middle of the column through every row; the two halves
+#     are mirror images about x = 2.025 but for the crossing of the cross-coupling.
+#   - Lower edge (y = 0), shared with the mirrored row below: VSS contacts of both PD, and one
+#     active bar, P+ under the VDDA contacts of both PU and N+ between them: an n-well tie abutted
+#     to the PU sources (VDDA). At each side edge, shared with the row below and with the next
+#     column, a P+ substrate tie (VSS) on the PD's VSS Metal1.
+#   - Upper edge (y = 1.155), shared with the mirrored row above: the BL and BLB contacts only.
+#   - Poly: PD and PU of one side share one horizontal gate. The left gate (QB) ends in a contact
+#     pad in the middle, under QB's Metal1; the right gate (Q) rises in the middle to a pad above
+#     the left one, under Q's Metal1. So the cross-coupling crosses in Metal1 between the P strips
+#     (Q at y 0.83-0.99 over QB at 0.49-0.65) and no poly runs over the P strips. This crossing
+#     is the only part that is not mirrored.
+#   - Word line: each pass gate has its own short poly, contacted at the side edge beside it (a
+#     pad shared with the next column, on the same word line) and taken up by a via stack to the
+#     row's Metal3 line: BL and BLB see the same word-line wiring.
+#   - Metal2, vertical through the cell: VSS, BL, VDDA (centre), BLB, VSS. Metal3: the word line,
+#     and VSS at the lower edge.
+# Rules that set the pitch (IHP SG13G2 layout rules), width from the side edge inwards:
+#   the substrate tie's half, 0.205 (the whole tie 0.41 x 0.48 for Act.d 0.122 um2 and pSD.k
+#   0.25 um2), its pSD 0.03 beyond it (pSD.c1) and 0.30 from the PD gate (pSD.j): the PD's
+#   diffusion starts at 0.535 and its contact region at 0.42 (0.30 wide: Cnt.a 0.16 + 2 x Cnt.c
+#   0.07); 0.31 to the n-well and 0.31 on to the P strip (NW.d, NW.c): P strip 1.34-1.64; in the
+#   middle the QB pad 0.09 off the P diffusion (0.07 Gat.d, and 0.02 so that its Metal1 keeps
+#   M1.b 0.18 from Q's), 0.30 wide (Cnt.a + 2 x Cnt.d 0.07), 0.18 to the Q riser (Gat.b), the
+#   riser 0.13 (Gat.a), 0.07 to the right P strip (Gat.d).
+#   Height, edge to edge: half a cut 0.08, 0.14 to the PD gate (Cnt.c 0.07 + Gat.d 0.07 where the
+#   strip widens for the cut), gate 0.13, 0.14, cut 0.16, 0.14, PG gate 0.145, 0.14, half a cut.
+#   Metal2 and Metal3 fit inside this: VSS, BL and the word line's landing at the side edge are
+#   0.21 apart (M2.b), each landing 0.145 um2 (M2.d 0.144).
 
-set ::BC_W 3.85
-set ::BC_H 1.465
+set ::BC_W 4.05
+set ::BC_H 1.155
 
 proc bc_rect {layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
@@ -52,104 +63,103 @@ proc draw_bitcell {} {
     erase *
     set W $::BC_W
     set H $::BC_H
+    set C [expr {$W / 2}]
+    set Ht [expr {$H + 0.145}]
 
-    # ---- n-well stripe (VDDA): P diffusion + 0.31 (NW.c), 0.9 um inside each side edge
-    bc_rect nwell 0.90 -0.46 [expr {$W - 0.90}] 1.03
+    # ---- n-well stripe (VDDA): 0.31 beyond the P diffusion (NW.c) and from the N (NW.d); it
+    #      reaches both row edges, so that the rows' wells make one stripe down the column
+    bc_rect nwell 1.03 -0.46 [expr {$W - 1.03}] $H
 
+    # ---- substrate ties (VSS) at the side edges, shared with the next column and the row below
+    bc_pair psd -0.205 -0.24 0.205 0.24
     # ---- N strips (mirror pair): VSS contact region, PD (W 0.185), Q contact region,
     #      PG (W 0.150), BL contact region
-    bc_pair ndiff 0.155 -0.15 0.455 0.15
-    bc_pair ndiff 0.270  0.15 0.455 0.42
-    bc_pair ndiff 0.155  0.42 0.455 0.72
-    bc_pair ndiff 0.305  0.72 0.455 1.315
-    bc_pair ndiff 0.155 1.315 0.455 1.615
-    # ---- P strips (mirror pair): VDDA contact region, PU (W 0.150), Q contact region
-    bc_pair pdiff 1.21 -0.15 1.51 0.15
-    bc_pair pdiff 1.21  0.15 1.36 0.42
-    bc_pair pdiff 1.21  0.42 1.51 0.72
-    # ---- ties: N+ in the well (VDDA) at the lower edge, P+ substrate (VSS) at the upper edge
-    bc_rect nsd 1.72 -0.15 [expr {$W - 1.72}] 0.15
-    bc_rect psd 1.245 1.315 [expr {$W - 1.245}] 1.615
+    bc_pair ndiff 0.42  -0.15 0.72 0.15
+    bc_pair ndiff 0.535  0.15 0.72 0.42
+    bc_pair ndiff 0.42   0.42 0.72 0.72
+    bc_pair ndiff 0.57   0.72 0.72 [expr {$H - 0.15}]
+    bc_pair ndiff 0.42 [expr {$H - 0.15}] 0.72 [expr {$H + 0.15}]
+    # ---- P strips (mirror pair): VDDA contact region (P+ on to 0.30 from the PU gate), PU
+    #      (W 0.150), Q contact region; the n-well tie (N+) abutted between the two VDDA regions,
+    #      0.30 from the PU gates (pSD.i)
+    bc_pair pdiff 1.34 -0.15 1.79 0.15
+    bc_pair pdiff 1.34  0.15 1.49 0.42
+    bc_pair pdiff 1.34  0.42 1.64 0.72
+    bc_rect nsd 1.79 -0.15 [expr {$W - 1.79}] 0.15
 
     # ---- poly
-    # left gate (net QB): PD1 and PU1 (L 0.13), ends in a contact pad right of the left P strip
-    bc_rect poly 0.09 0.22 1.60 0.35
-    bc_rect poly 1.60 0.22 1.90 0.52
-    # right gate (net Q): PD2 and PU2, a stub up left of the right P strip, across the top of
-    # the P strips and down into the left gap onto the Q strap
-    bc_rect poly 2.08 0.22 [expr {$W - 0.09}] 0.35
-    bc_rect poly 2.08 0.22 2.21 0.92
-    bc_rect poly 0.65 0.79 2.21 0.92
-    bc_rect poly 0.65 0.53 0.95 0.92
-    # word line: PG1 and PG2 (L 0.145), contact pad right of the middle, clear of BLB's line
-    bc_rect poly 0.125 1.10 [expr {$W - 0.125}] 1.245
-    bc_rect poly 2.45 0.945 2.75 1.245
+    # left gate (net QB): PD1 and PU1 (L 0.13), 0.18 beyond the PD (Gat.c), into its pad in the
+    # middle
+    bc_rect poly 0.355 0.22 1.73 0.35
+    bc_rect poly 1.73 0.22 2.03 0.52
+    # right gate (net Q): PD2 and PU2, a riser in the middle up to its pad above the left one
+    bc_rect poly 2.21 0.22 [expr {$W - 0.355}] 0.35
+    bc_rect poly 2.21 0.22 2.34 1.06
+    bc_rect poly 2.04 0.76 2.34 1.06
+    # word line: PG1 and PG2 (L 0.145), each from its pad at the side edge to 0.18 past the strip
+    bc_pair poly -0.15 0.79 0.90 0.935
+    bc_pair poly -0.15 0.7125 0.15 1.0125
 
     # ---- contacts (0.16 um cuts)
-    bc_pair ndc 0.225 -0.08 0.385 0.08
-    bc_pair ndc 0.225  0.49 0.385 0.65
-    bc_pair ndc 0.225 1.385 0.385 1.545
-    bc_pair pdc 1.28 -0.08 1.44 0.08
-    bc_pair pdc 1.28  0.49 1.44 0.65
-    bc_rect nsc [expr {$W/2 - 0.08}] -0.08 [expr {$W/2 + 0.08}] 0.08
-    bc_pair psc 1.32 1.385 1.48 1.545
-    bc_rect pc 1.67 0.29 1.83 0.45
-    bc_rect pc 0.72 0.60 0.88 0.76
-    bc_rect pc 2.52 1.015 2.68 1.175
+    bc_pair psc -0.08 -0.08 0.08 0.08
+    bc_pair ndc 0.49 -0.08 0.65 0.08
+    bc_pair ndc 0.49  0.49 0.65 0.65
+    bc_pair ndc 0.49 [expr {$H - 0.08}] 0.65 [expr {$H + 0.08}]
+    bc_pair pdc 1.41 -0.08 1.57 0.08
+    bc_pair pdc 1.41  0.49 1.57 0.65
+    bc_rect nsc [expr {$C - 0.08}] -0.08 [expr {$C + 0.08}] 0.08
+    bc_rect pc 1.80 0.29 1.96 0.45
+    bc_rect pc 2.11 0.83 2.27 0.99
+    bc_pair pc -0.08 0.7825 0.08 0.9425
 
     # ---- Metal1
-    # VSS pads on the PD sources (mirror pair)
-    bc_pair m1 0.16 -0.105 0.61 0.105
+    # VSS: the substrate tie and the PD source (mirror pair)
+    bc_pair m1 -0.13 -0.11 0.70 0.11
     # VDDA: both PU sources and the n-well tie
-    bc_rect m1 1.23 -0.105 [expr {$W - 1.23}] 0.105
-    # Q: left N and P drains, and the right gate's contact in the left gap
-    bc_rect m1 0.175 0.49 1.44 0.65
-    bc_rect m1 1.28 0.44 1.44 0.70
-    bc_rect m1 0.72 0.49 0.88 0.81
-    # QB: right N and P drains, and the left gate's contact in the middle
-    bc_rect m1 1.62 0.49 [expr {$W - 0.175}] 0.65
-    bc_rect m1 1.62 0.29 1.88 0.65
+    bc_rect m1 1.36 -0.11 [expr {$W - 1.36}] 0.11
+    # Q: left N and P drains, up over the left P drain and across the middle to the right gate's
+    # pad
+    bc_rect m1 0.44 0.44 1.57 0.65
+    bc_rect m1 1.41 0.44 1.57 0.99
+    bc_rect m1 1.41 0.83 2.32 0.99
+    # QB: right N and P drains, on under Q to the left gate's pad
+    bc_rect m1 1.75 0.49 [expr {$W - 0.44}] 0.65
+    bc_rect m1 1.75 0.29 2.01 0.65
     # BL and BLB contacts out to their Metal2 lines (mirror pair)
-    bc_pair m1 0.175 1.36 0.975 1.57
-    # substrate tie: one bar over both of its contacts
-    bc_rect m1 1.255 1.36 [expr {$W - 1.255}] 1.57
-    # word line: from its poly contact to the via stack beside it
-    bc_rect m1 2.30 0.95 2.73 1.175
+    bc_pair m1 0.44 [expr {$H - 0.11}] 0.995 [expr {$H + 0.11}]
+    # word line pads (mirror pair; M1.d 0.09 um2)
+    bc_pair m1 -0.11 0.59 0.11 1.0125
 
     # ---- Via1 (drawn 0.20, cut 0.19)
-    bc_pair via1 0.205 -0.10 0.405 0.10
-    bc_rect via1 [expr {$W/2 - 0.10}] -0.10 [expr {$W/2 + 0.10}] 0.10
-    bc_pair via1 0.73 1.365 0.93 1.565
-    bc_rect via1 1.30 1.365 1.50 1.565
-    bc_rect via1 2.345 0.955 2.545 1.155
+    bc_pair via1 0.335 -0.10 0.535 0.10
+    bc_rect via1 [expr {$C - 0.10}] -0.10 [expr {$C + 0.10}] 0.10
+    bc_pair via1 0.745 [expr {$H - 0.10}] 0.945 [expr {$H + 0.10}]
+    bc_pair via1 -0.10 0.7625 0.10 0.9625
 
     # ---- Metal2, vertical lines through the cell (they overlap the mirrored neighbours' ends)
-    bc_pair m2 0.205 -0.145 0.405 1.61
-    bc_pair m2 0.73  -0.145 0.93  1.61
-    bc_rect m2 [expr {$W/2 - 0.10}] -0.145 [expr {$W/2 + 0.10}] 1.61
-    # pads of the substrate ties and of the word line
-    bc_rect m2 1.255 1.065 1.545 1.565
-    bc_rect m2 2.30 0.655 2.59 1.155
+    bc_pair m2 0.335 -0.145 0.535 $Ht
+    bc_pair m2 0.745 -0.145 0.945 $Ht
+    bc_rect m2 [expr {$C - 0.10}] -0.145 [expr {$C + 0.10}] $Ht
+    # the word line's landings at the side edges
+    bc_pair m2 -0.125 0.47 0.125 1.05
 
-    # ---- Via2
-    bc_pair via2 0.205 1.365 0.405 1.565
-    bc_rect via2 1.30 1.365 1.50 1.565
-    bc_rect via2 2.345 0.955 2.545 1.155
-
-    # ---- Metal3: word line, VSS at the upper edge
-    bc_rect m3 0 0.955 $W 1.155
-    bc_rect m3 0 1.365 $W 1.565
+    # ---- Via2 and Metal3: the word line; VSS at the lower edge (shared with the row below), which
+    #      joins the two halves' VSS lines in metal (else only the substrate would)
+    bc_pair via2 -0.10 0.7625 0.10 0.9625
+    bc_rect m3 -0.15 0.7575 [expr {$W + 0.15}] 0.9675
+    bc_pair via2 0.335 -0.10 0.535 0.10
+    bc_rect m3 -0.15 -0.105 [expr {$W + 0.15}] 0.105
 
     # ---- ports, labelled on metal in the schematic's order: BL BLB WL VDDA VSS Q QB
     set i 1
     foreach {name layer x1 y1 x2 y2} [list \
-        BL   metal2 0.73 0.30 0.93 0.50 \
-        BLB  metal2 [expr {$W - 0.93}] 0.30 [expr {$W - 0.73}] 0.50 \
-        WL   metal3 0.40 0.955 0.60 1.155 \
-        VDDA metal2 [expr {$W/2 - 0.10}] 0.30 [expr {$W/2 + 0.10}] 0.50 \
-        VSS  metal2 0.205 0.30 0.405 0.50 \
-        Q    metal1 0.20 0.49 0.36 0.65 \
-        QB   metal1 [expr {$W - 0.36}] 0.49 [expr {$W - 0.20}] 0.65] {
+        BL   metal2 0.745 0.30 0.945 0.50 \
+        BLB  metal2 [expr {$W - 0.945}] 0.30 [expr {$W - 0.745}] 0.50 \
+        WL   metal3 1.00 0.7625 1.20 0.9625 \
+        VDDA metal2 [expr {$C - 0.10}] 0.30 [expr {$C + 0.10}] 0.50 \
+        VSS  metal2 0.335 0.30 0.535 0.50 \
+        Q    metal1 0.49 0.49 0.65 0.65 \
+        QB   metal1 [expr {$W - 0.65}] 0.49 [expr {$W - 0.49}] 0.65] {
         bc_label $name $layer $x1 $y1 $x2 $y2
         port make $i
         incr i

@@ -7,13 +7,15 @@
 #
 # Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
 # bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
-# Everything fits the bitcell's width (3.85 um; the periphery is drawn 3.79 um wide and placed
-# 0.03 um in), devices folded along the column; the column is 51.92 um tall (sense amplifier
-# 15.70, write driver 8.10 and 0.40 to the array, array 25.12, precharge 2.60).
-#   Metal2, vertical: BL (x 0.83) and BLB (3.02) the full height of the array and on to the
-#     precharge, symmetric about the centre (1.925); VSS (0.305, 3.545) and VDDA (centre)
-#     through the array; DIN and SO at the bottom edge, each the column's own.
-#   Metal3, horizontal: a word line a row, VSS at each bitline edge, and across the periphery
+# Everything fits the bitcell's width (4.05 um; the periphery is drawn 3.79 um wide and placed
+# 0.13 um in), devices folded along the column; the column is 47.40 um tall (sense amplifier
+# 15.70, write driver 8.10 and 0.40 to the array, array 18.48, 2.12 to the precharge (NW.b1),
+# precharge 2.60).
+#   Metal2, vertical: BL (x 0.845) and BLB (3.205) the full height of the array, jogging to the
+#     periphery's 0.93 and 3.12 just outside it, symmetric about the centre (2.025); VSS (0.435,
+#     3.615) and VDDA (centre) through the array; DIN and SO at the bottom edge, each the
+#     column's own.
+#   Metal3, horizontal: a word line a row, and across the periphery
 #     the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
 #     through-lines labelled at both side edges; inside a block, short pieces only (the sense
 #     amplifier's SO and SOD cross there), never touching a side edge.
@@ -22,13 +24,16 @@
 #     the lower periphery's, VSS joining the periphery's rails; inside the sense amplifier SAE
 #     from its through-line up to the input devices and the SAE inverters, and SAED from the
 #     inverters down to the tail's gate.
-#   Wells: the array's n-well stripes (VDDA) stay 0.9 um inside the side edges; the periphery's
-#     n-wells (VDDP) span the column's width (they join the next column's, same net) and stay
-#     at least 1.8 um from the array's (NW.b1) and 0.9 um inside the bottom edge, where the
-#     output latch's well (VDD) abuts.
-#   Substrate ties (VSS): one at each bitline edge of the array (every row pair), one in the write
-#     driver and one at the bottom of the sense amplifier; n-well ties at every VDDA edge and in
-#     each periphery well.
+#   Wells: the array's n-well (VDDA) is one stripe down the middle of the array, 1.03 um inside
+#     each side edge; the periphery's n-wells (VDDP) span the column's width (they join the next
+#     column's, same net) and stay at least 1.8 um from the array's (NW.b1) and 0.9 um inside the
+#     bottom edge, where the output latch's well (VDD) abuts. The array's stripe is nearer the
+#     side edges than NW.b1 allows against a well of another net: the block beside the array's
+#     first and last column keeps the 1.8 um (its side of the gap), not every column.
+#   Substrate ties (VSS): at both side edges of every VDDA/VSS edge of the array (every row pair,
+#     shared with the next column), one in the write driver and one at the bottom of the sense
+#     amplifier; n-well ties abutted to the pull-ups' sources at every VDDA edge and in each
+#     periphery well.
 # The sizes drawn are those of the leaves' schematics as they stand (xschem/precharge.sch,
 # write_driver.sch, sense_amp.sch); a change there needs the matching change here.
 
@@ -690,14 +695,15 @@ proc draw_write_driver {} {
 
 # =====================================================================================
 # The column: sense amplifier at the bottom (0), write driver (15.70), 16 rows (24.20, pitch
-# 1.465, row 15 lowest, mirrored in pairs), precharge on top (49.32). The periphery blocks are
-# drawn 3.79 um wide and placed 0.03 um in, so that they are symmetric about the cell's centre
-# (1.925); their wells and Metal3 through-lines are carried to both side edges here. Periphery
-# wells stay 1.8 um from the array's n-wells.
+# 1.155, row 15 lowest, mirrored in pairs), precharge on top (44.80). The periphery blocks are
+# drawn 3.79 um wide and placed 0.13 um in, so that they are symmetric about the cell's centre
+# (2.025); their wells and Metal3 through-lines are carried to both side edges here. Periphery
+# wells stay 1.8 um from the array's n-well: the precharge's starts 0.31 under its block, so the
+# precharge sits 1.8 + 0.31 = 2.11 um (2.12) over the array's top edge, where the stripe ends.
 set ::Y_WD 15.70
 set ::Y_ARR 24.20
-set ::Y_PRE 49.32
-set ::XP 0.03
+set ::Y_PRE 44.80
+set ::XP [expr {($::BC_W - $CW) / 2}]
 proc place {cell x y {orient ""}} {
     box ${x}um ${y}um ${x}um ${y}um
     if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
@@ -728,15 +734,22 @@ proc draw_column {} {
         R m3 0 [expr {$::Y_WD + $y1}] $W [expr {$::Y_WD + $y2}]
     }
     foreach {y1 y2} {0.95 1.15 2.20 2.40} { R m3 0 [expr {$::Y_PRE + $y1}] $W [expr {$::Y_PRE + $y2}] }
-    # bitlines: Metal2 from the write driver's Metal4 stacks up through the array to the precharge
-    foreach x [list [expr {0.80 + $XP}] [expr {2.99 + $XP}]] {
-        R m2 [expr {$x-0.1}] [expr {$::Y_WD + 6.95}] [expr {$x+0.1}] [expr {$::Y_ARR + 0.1}]
-        R m2 [expr {$x-0.1}] [expr {$ytop - 0.1}] [expr {$x+0.1}] [expr {$::Y_PRE + 0.1}]
+    # bitlines: Metal2 from the write driver's Metal4 stacks (xp) up to the array's lines (xa),
+    # through the array, and on to the precharge; a jog 0.2 um outside each end of the array
+    foreach {xp xa} [list [expr {0.80 + $XP}] 0.845 [expr {2.99 + $XP}] [expr {$W - 0.845}]] {
+        set xl [expr {min($xp, $xa) - 0.1}]
+        set xr [expr {max($xp, $xa) + 0.1}]
+        R m2 [expr {$xp-0.1}] [expr {$::Y_WD + 6.95}] [expr {$xp+0.1}] [expr {$::Y_ARR - 0.25}]
+        R m2 $xl [expr {$::Y_ARR - 0.45}] $xr [expr {$::Y_ARR - 0.25}]
+        R m2 [expr {$xa-0.1}] [expr {$::Y_ARR - 0.45}] [expr {$xa+0.1}] [expr {$::Y_ARR + 0.1}]
+        R m2 [expr {$xa-0.1}] [expr {$ytop - 0.1}] [expr {$xa+0.1}] [expr {$ytop + 0.45}]
+        R m2 $xl [expr {$ytop + 0.25}] $xr [expr {$ytop + 0.45}]
+        R m2 [expr {$xp-0.1}] [expr {$ytop + 0.25}] [expr {$xp+0.1}] [expr {$::Y_PRE + 0.1}]
     }
     # VSS: the array's Metal2 lines down onto the write driver's top VSS rail
-    R m2 0.205 [expr {$::Y_WD + 7.40}] 0.405 [expr {$::Y_ARR + 0.1}]
-    R m2 [expr {$W - 0.405}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.205}] [expr {$::Y_ARR + 0.1}]
-    V2 [expr {$W - 0.305}] [expr {$::Y_WD + 7.45}] v
+    R m2 0.335 [expr {$::Y_WD + 7.40}] 0.535 [expr {$::Y_ARR + 0.1}]
+    R m2 [expr {$W - 0.535}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.335}] [expr {$::Y_ARR + 0.1}]
+    V2 [expr {$W - 0.435}] [expr {$::Y_WD + 7.45}] v
     # VSS: sense amplifier's rails joined to the write driver's on Metal4
     set xv [expr {3.45 + $XP}]
     V3 $xv 4.10
@@ -747,7 +760,7 @@ proc draw_column {} {
     for {set r 0} {$r < 16} {incr r} {
         set k [expr {15 - $r}]
         set y0 [expr {$::Y_ARR + $k * $H}]
-        if {$r % 2} { set yw [expr {$y0 + $H - 1.055}] } else { set yw [expr {$y0 + 1.055}] }
+        if {$r % 2} { set yw [expr {$y0 + $H - 0.8625}] } else { set yw [expr {$y0 + 0.8625}] }
         foreach xa [list 0.02 [expr {$W - 0.22}]] {
             LBL WL$r metal3 $xa [expr {$yw-0.1}] [expr {$xa+0.2}] [expr {$yw+0.1}]
         }

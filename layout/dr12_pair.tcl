@@ -4,7 +4,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dr12_pair.tcl
 # Writes build/layout/dr12/pair.spice (flat, nets named by the columns' own labels, e.g.
 # column_0/sense_amp_0/DIN); scripts/dr12_check.py reads it.
-set W 3.85
+set W 4.05
 file mkdir build/layout/dr12
 cd build/layout/dr12
 addpath ..
