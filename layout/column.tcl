@@ -195,8 +195,8 @@ proc draw_precharge {} {
 # Metal2: SO 0.95 from the bottom edge to S5, over to 3.45 on Metal3 under S3, and 2.84 above
 # it; SOD 2.84 from the NAND to S5, over to 0.35 under S3, and 0.95 above it; ST 1.365, SB 2.425,
 # TAIL 1.895. Metal4: SAE 2.45 (from its Metal3 through-line to MPIT's bar and to S9/S8), SAED
-# 1.365 (from S9/S8 down to MNT's pad), VSS 3.45, VDDP 1.895; BL and BLB reach MPIT and MPIB
-# from above. Local origin: the column's bottom edge.
+# 1.365 (from S9/S8 down to MNT's pad), VSS 3.64 (0.45 clear of BLB), VDDP 1.895; BL and BLB
+# reach MPIT and MPIB from above. Local origin: the column's bottom edge.
 proc sa_strip {dtype ctype y1 y2 cols {ctop 0.07}} {
     # cols: list of {x net}; a net of "-" gets no contact
     set x1 [expr {[lindex $cols 0 0] - 0.15}]
@@ -397,11 +397,11 @@ proc draw_sense_amp {} {
     V2 $C1 14.91 v
     R m2 1.745 14.66 2.045 15.16
     R m3 0 14.81 $CW 15.01
-    # the three VSS rails joined on Metal4 (3.45, under the column's own VSS line)
-    V3 3.45 0.57 v
-    V3 3.45 4.10 v
-    V3 3.45 14.91 v
-    R m4 3.35 0.425 3.55 15.055
+    # the three VSS rails joined on Metal4 (3.64, 0.45 clear of BLB)
+    V3 3.64 0.57 v
+    V3 3.64 4.10 v
+    V3 3.64 14.91 v
+    R m4 3.54 0.425 3.74 15.055
     R psd 0.45 0.30 0.95 0.80
     DCH psc 0.62 0.78 0.49
     R m1 0.57 0.49 $C0 0.65
@@ -484,7 +484,8 @@ proc draw_sense_amp {} {
 # Right block (columns 2.56 and 3.07, gate 2.815): the WE inverter beside N-A and P-A, the DIN
 # inverter beside P-B and N-B. On top the bitline pull-downs, one strip BL | EN | VSS | ENB | BLB
 # (W 1.0) symmetric about the centre. WLOFF and WEB enter at the gate lines' lower ends; ENB
-# rises on Metal4 (2.40), DIN arrives on Metal4 (0.30). Local origin: the block's lower edge.
+# rises on Metal4 (2.40, 0.39 clear of BLB), DIN arrives on Metal4 (0.30). Local origin: the
+# block's lower edge.
 proc wd_col {ctype x y1 y2 {mb 0.07} {mt 0.07}} { DCV $ctype [expr {$x - 0.08}] [expr {$y1 + $mb}] [expr {$y2 - $mt}] }
 proc draw_write_driver {} {
     global CW CX
@@ -552,18 +553,18 @@ proc draw_write_driver {} {
     PC 2.15 6.40 h
 
     # ---- nets
-    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.50) to its gate
+    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.40, 0.39 clear of BLB) to its gate
     V1 $c1 0.70
     R m1 0.77 0.62 1.17 0.85
     V1 $c3 0.70
     R m2 $c1 0.60 2.50 0.80
     V2 2.50 0.70
-    V3 2.50 0.70
+    V3 2.40 0.70
     R m2 2.35 0.45 2.65 0.95
     R m3 2.20 0.58 2.80 0.82
     R m1 [expr {$c3-0.08}] 0.85 [expr {$c3+0.08}] 1.87
-    R m4 2.40 0.555 2.60 6.545
-    V3 2.50 6.40
+    R m4 2.30 0.555 2.50 6.545
+    V3 2.40 6.40
     V2 2.50 6.40
     V1 2.50 6.40
     R m2 2.35 6.10 2.65 6.58
@@ -614,9 +615,10 @@ proc draw_write_driver {} {
     V1 0.30 7.55 v
     V2 0.30 7.55
     R m2 0.05 7.38 0.48 7.72
-    # the VSS rails joined on Metal4 (3.45)
-    foreach y {1.15 5.10 5.90 7.45} { V3 3.45 $y }
-    R m4 3.35 1.005 3.55 7.595
+    # the VSS rails joined on Metal4 (3.64: 0.45 clear of BLB, so that BLB's wiring here is no
+    # more than BL's, whose neighbour DIN runs 0.30 clear)
+    foreach y {1.15 5.10 5.90 7.45} { V3 3.64 $y }
+    R m4 3.54 1.005 3.74 7.595
     # VDDP: P-A and P-B c0 (Metal1 between them), both inverters' P; rails joined by Metal4
     R m1 [expr {$c0-0.08}] 2.67 [expr {$c0+0.08}] 3.69
     V1 $c0 4.29 v
@@ -751,7 +753,7 @@ proc draw_column {} {
     R m2 [expr {$W - 0.535}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.335}] [expr {$::Y_ARR + 0.1}]
     V2 [expr {$W - 0.435}] [expr {$::Y_WD + 7.45}] v
     # VSS: sense amplifier's rails joined to the write driver's on Metal4
-    set xv [expr {3.45 + $XP}]
+    set xv [expr {3.64 + $XP}]
     V3 $xv 4.10
     R m4 [expr {$xv-0.1}] 3.955 [expr {$xv+0.1}] [expr {$::Y_WD + 1.30}]
     # VDDP: Metal4 over the array from the write driver to the precharge
