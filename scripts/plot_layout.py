@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Renders the drawn column's GDS (made by make layout) into doc/column.png with KLayout's Python
 module and the kit's layer colours: the whole column turned on its side (precharge on the left,
-sense amplifier on the right), and under it a close view of rows 13 to 15 and the write driver's
+sense amplifier on the right), and under it a close view of rows 10 to 15 and the write driver's
 pull-downs. Layers shown: Activ, GatPoly, Cont, Metal1 to Metal4 and their vias, NWell, pSD.
 
     python3 scripts/plot_layout.py build/layout/column.gds doc/column.png
@@ -57,8 +57,9 @@ def main(argv):
     try:
         tb = turned.dbbox()
         whole = pixels(tmp, "column_turned", tb.enlarged(0.2, 0.2), 1400, 150)
-        # (y 20.4 to 31.4 of the column, turned: the write driver's pull-downs and rows 15 to 13)
-        close = pixels(tmp, "column_turned", db.DBox(-31.4, -0.1, -20.4, 3.95), 1400, 500)
+        # (y 20.4 to 31.4 of the column, turned: the write driver's pull-downs and rows 15 to 10,
+        # across the whole width with the substrate ties that stand over the side edges)
+        close = pixels(tmp, "column_turned", db.DBox(-31.4, -0.35, -20.4, 4.4), 1400, 500)
     finally:
         tmp.unlink()
     out = lay.PixelBuffer(1400, 650)
