@@ -577,3 +577,30 @@ unless another command is given.
   a race of a few gate delays.
 - Fix: none yet (listed in signoff/pending). The planned one takes PRE_N's fall from a later
   phase than the word line's and WE's, so that the order does not hang on driver sizes.
+
+## Bitcell redraw: substrate tie moved out of the cell, the cell alone no longer matched
+- Symptom: with the P+ substrate tie taken out of the bitcell (meant for a strap row in the
+  column), `signoff extract signoff/column.toml bitcell` failed: "port VSS lacks 4 sg13_lv_nmos
+  body; unmatched nets of the layout: untied_substrate".
+- Cause: the bitcell is matched alone against its schematic, whose NMOS bodies are on VSS; with
+  no tie in the cell its substrate is a net of its own.
+- Fix: the tie stays in the cell, at the side edges (shared with the next column and the row
+  below), which with pSD.j is what sets the cell's width (doc/sizing.md, Drawn area).
+
+## Bitcell redraw: pull-up gates too near the abutted n-well tie (pSD.i)
+- Symptom: Magic's DRC of the redrawn bitcell (`make layout`) flagged "pFET spacing to tap < 0.3
+  (pSD.i)" at both pull-up gates, first by 0.12 um, then by a 0.005 um sliver.
+- Cause: the n-well tie, abutted between the two pull-ups' VDDA contacts, started 0.17 um (then
+  0.295 um) across from the pull-up gates' corner; the pSD around a PFET gate must reach 0.30 um.
+- Fix: the P+ part of the VDDA bar runs on to 1.79 um (0.30 past the gate's edge) and the N+ tie
+  lies between 1.79 and 2.26 um.
+
+## Bitcell redraw: the two halves' VSS joined only through the substrate
+- Symptom: `signoff run signoff/column.toml --only drc,lvs` (2026-12-26 04:30 UTC) passed DRC and
+  the column's LVS but failed the bitcell's: "the device at (3.422, 0.285) reaches the rest of its
+  net only through the well or substrate: join them with metal".
+- Cause: with the tie at each side edge on its own half's VSS Metal1 and Metal2, and VSS no longer
+  on Metal3 at the upper edge, the right pull-down's VSS met the labelled left VSS only through
+  the substrate (the column joined them further down, in the write driver).
+- Fix: a Metal3 VSS line at the lower edge, shared with the row below, on both halves' VSS vias.
+  The same command then passed DRC and LVS for the bitcell and the column.

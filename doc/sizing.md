@@ -71,18 +71,39 @@ each other (0.150/0.170, 0.217/0.130, 0.176/0.152 um) and stopped at the cap of 
 move above 2 %; the result is the fifth GP, on the last kappa.
 
 **Drawn area.** The cell drawn with these sizes (`layout/bitcell.tcl`, `make layout`; kit DRC
-clean and LVS-matched by `signoff run signoff/column.toml --only drc,lvs`) takes 3.85 um x
-1.465 um = 5.64 um^2 in the array (its abutment box: row edge to row edge, column edge to
-column edge), 2.03 times the GP's estimate of 2.78 um^2 for the same sizes, so the estimate
-was 51 % short. signoff's figure bitcell.area_um2 is 8.10 um^2, the standalone cell's bounding
-box, which also counts the halves of the contacts, the tie and the n-well that it shares with
-its mirrored neighbours. Where the estimate's (0.9 + sum W)(1.6 + sum L) falls short: the
-0.9 um of p-well kept inside each side edge (NW.b1 against the word-line drivers' wells), the
-mirrored halves, whose cross-coupling must cross the axis once (a poly detour and a second gate
-contact in a middle region about 0.8 um wide), contact cuts 0.14 um from a gate wherever the
-0.15 um strips widen for a cut (Gat.d), and the n-well tie's minimum area (Act.d, 0.122 um^2),
-which set the middle's width. The estimate's constants were never fitted to a layout; a
-point-symmetric cell, or the array's edge cells taking the 0.9 um margins, would come closer.
+clean and LVS-matched by `signoff run signoff/column.toml --only drc,lvs`, run of 2026-12-26
+04:37 UTC on the extracted layout) takes 4.05 um x 1.155 um = 4.68 um^2 in the array (its
+abutment box: row edge to row edge, column edge to column edge), 1.68 times the GP's estimate
+of 2.78 um^2 for the same sizes: the estimate was 41 % short. signoff's figure
+bitcell.area_um2 is 7.98 um^2, the standalone cell's bounding box, which also counts the halves
+of the contacts and ties that it shares with its neighbours (above, below and in the next
+column) and the n-well's reach below the lower edge. The first drawn cell was 3.85 um x
+1.465 um = 5.64 um^2 (2.03 times the estimate, bitcell.area_um2 8.10); the redraw took 21 %
+off the height and added 5 % to the width.
+
+What sets the drawn cell (IHP SG13G2 layout rules; the plan in `layout/bitcell.tcl`):
+- Height, 1.155 um, is the N strip's minimum: half a VSS cut, 0.14 um to the pull-down gate
+  (Cnt.c 0.07 + Gat.d 0.07 where the 0.185 um strip widens to 0.30 for a cut), L 0.13, 0.14, the
+  Q cut 0.16, 0.14, L 0.145, 0.14, half a BL cut. The first cell was 0.31 um taller because the
+  cross-coupling crossed in poly over the top of the P strips, a band of Gat.d + Gat.a + Gat.b
+  under the word line; it now crosses in Metal1 between the P strips (the right gate rises to a
+  pad above the left gate's), and each pass gate's word-line poly is contacted at the side edge
+  beside it, so no poly crosses the middle above the P strips.
+- Width, 4.05 um, from each side edge in: the substrate tie (VSS), which has to stay in the cell
+  (without it the cell alone fails LVS: its NMOS bodies are an untied substrate), straddles the
+  side edge and is shared with the next column; its pSD (0.47 x 0.54 um, pSD.k 0.25 um^2) keeps
+  0.30 um from the pull-down gate (pSD.j), so the N strip starts at 0.42 and ends at 0.72; 0.31 um
+  to the n-well and 0.31 on to the P strip (NW.d, NW.c); the P strip's contact region 0.30; the
+  middle, 0.77 um, holds the two gate pads of the crossing (Cnt.a + 2 Cnt.d, Gat.b, Gat.a, Gat.d,
+  and M1.b between the two nets' Metal1). The 0.9 um p-well margins of the first cell are gone:
+  the n-well is one stripe down the column, 1.03 um inside each side edge, and the n-well tie is
+  abutted to the pull-ups' sources (0.30 from their gates, pSD.i), so nothing in the middle is
+  there for the tie.
+- The estimate's (0.9 + sum W)(1.6 + sum L) = 1.385 x 2.005 um has its height term larger than
+  the drawn height and its width term a third of the drawn width: the transistors' own W and L
+  are a small part of either dimension, which contacts, gate-to-contact spacing, the wells'
+  0.62 um between N and P, the tie's pSD and the crossing set. Its constants were never fitted
+  to a layout.
 
 Targets (mV) at the optimum (`sizing/result.toml` [targets]):
 
