@@ -15,8 +15,8 @@
 #     periphery's 0.93 and 3.12 just outside it, symmetric about the centre (2.025); VSS (0.435,
 #     3.615) and VDDA (centre) through the array; DIN and SO at the bottom edge, each the
 #     column's own.
-#   Metal3, horizontal: a word line a row, and across the periphery
-#     the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
+#   Metal3, horizontal: a word line a row, VSS at each VDDA/VSS edge of the array, and across
+#     the periphery the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
 #     through-lines labelled at both side edges; inside a block, short pieces only (the sense
 #     amplifier's SO and SOD cross there), never touching a side edge.
 #   Metal4, vertical: BL and BLB through the write driver down to the sense amplifier, DIN up
@@ -29,7 +29,8 @@
 #     column's, same net) and stay at least 1.8 um from the array's (NW.b1) and 0.9 um inside the
 #     bottom edge, where the output latch's well (VDD) abuts. The array's stripe is nearer the
 #     side edges than NW.b1 allows against a well of another net: the block beside the array's
-#     first and last column keeps the 1.8 um (its side of the gap), not every column.
+#     first and last column keeps its wells 0.77 um (1.8 - 1.03) beyond that edge, not every
+#     column.
 #   Substrate ties (VSS): at both side edges of every VDDA/VSS edge of the array (every row pair,
 #     shared with the next column), one in the write driver and one at the bottom of the sense
 #     amplifier; n-well ties abutted to the pull-ups' sources at every VDDA edge and in each
