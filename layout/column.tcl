@@ -554,7 +554,8 @@ proc draw_write_driver {} {
     PC 2.15 6.40 h
 
     # ---- nets
-    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.40, 0.39 clear of BLB) to its gate
+    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.40, 0.39 clear of BLB) to
+    # its gate
     V1 $c1 0.70
     R m1 0.77 0.62 1.17 0.85
     V1 $c3 0.70
