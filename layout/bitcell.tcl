@@ -39,7 +39,7 @@
 #   Metal2 and Metal3 fit inside this: VSS, BL and the word line's landing at the side edge are
 #   0.21 apart (M2.b), each landing 0.145 um2 (M2.d 0.144).
 
-set ::BC_W 4.05
+set ::BC_W 3.94
 set ::BC_H 1.155
 
 proc bc_rect {layer x1 y1 x2 y2} {
@@ -68,65 +68,65 @@ proc draw_bitcell {} {
 
     # ---- n-well stripe (VDDA): 0.31 beyond the P diffusion (NW.c) and from the N (NW.d); it
     #      reaches both row edges, so that the rows' wells make one stripe down the column
-    bc_rect nwell 1.03 -0.46 [expr {$W - 1.03}] $H
+    bc_rect nwell 0.975 -0.46 [expr {$W - 0.975}] $H
 
     # ---- substrate ties (VSS) at the side edges, shared with the next column and the row below
-    bc_pair psd -0.205 -0.24 0.205 0.24
+    bc_pair psd -0.15 -0.32 0.15 0.32
     # ---- N strips (mirror pair): VSS contact region, PD (W 0.185), Q contact region,
     #      PG (W 0.150), BL contact region
-    bc_pair ndiff 0.42  -0.15 0.72 0.15
-    bc_pair ndiff 0.535  0.15 0.72 0.42
-    bc_pair ndiff 0.42   0.42 0.72 0.72
-    bc_pair ndiff 0.57   0.72 0.72 [expr {$H - 0.15}]
-    bc_pair ndiff 0.42 [expr {$H - 0.15}] 0.72 [expr {$H + 0.15}]
+    bc_pair ndiff 0.365 -0.15 0.665 0.15
+    bc_pair ndiff 0.48   0.15 0.665 0.42
+    bc_pair ndiff 0.365  0.42 0.665 0.72
+    bc_pair ndiff 0.515  0.72 0.665 [expr {$H - 0.15}]
+    bc_pair ndiff 0.365 [expr {$H - 0.15}] 0.665 [expr {$H + 0.15}]
     # ---- P strips (mirror pair): VDDA contact region (P+ on to 0.30 from the PU gate), PU
     #      (W 0.150), Q contact region; the n-well tie (N+) abutted between the two VDDA regions,
     #      0.30 from the PU gates (pSD.i)
-    bc_pair pdiff 1.34 -0.15 1.79 0.15
-    bc_pair pdiff 1.34  0.15 1.49 0.42
-    bc_pair pdiff 1.34  0.42 1.64 0.72
-    bc_rect nsd 1.79 -0.15 [expr {$W - 1.79}] 0.15
+    bc_pair pdiff 1.285 -0.15 1.735 0.15
+    bc_pair pdiff 1.285  0.15 1.435 0.42
+    bc_pair pdiff 1.285  0.42 1.585 0.72
+    bc_rect nsd 1.735 -0.15 [expr {$W - 1.735}] 0.15
 
     # ---- poly
     # left gate (net QB): PD1 and PU1 (L 0.13), 0.18 beyond the PD (Gat.c), into its pad in the
     # middle
-    bc_rect poly 0.355 0.22 1.73 0.35
-    bc_rect poly 1.73 0.22 2.03 0.52
+    bc_rect poly 0.30 0.22 1.675 0.35
+    bc_rect poly 1.675 0.22 1.975 0.52
     # right gate (net Q): PD2 and PU2, a riser in the middle up to its pad above the left one
-    bc_rect poly 2.21 0.22 [expr {$W - 0.355}] 0.35
-    bc_rect poly 2.21 0.22 2.34 1.06
-    bc_rect poly 2.04 0.76 2.34 1.06
+    bc_rect poly 2.155 0.22 [expr {$W - 0.30}] 0.35
+    bc_rect poly 2.155 0.22 2.285 1.06
+    bc_rect poly 1.985 0.76 2.285 1.06
     # word line: PG1 and PG2 (L 0.145), each from its pad at the side edge to 0.18 past the strip
-    bc_pair poly -0.15 0.79 0.90 0.935
+    bc_pair poly -0.15 0.79 0.845 0.935
     bc_pair poly -0.15 0.7125 0.15 1.0125
 
     # ---- contacts (0.16 um cuts)
     bc_pair psc -0.08 -0.08 0.08 0.08
-    bc_pair ndc 0.49 -0.08 0.65 0.08
-    bc_pair ndc 0.49  0.49 0.65 0.65
-    bc_pair ndc 0.49 [expr {$H - 0.08}] 0.65 [expr {$H + 0.08}]
-    bc_pair pdc 1.41 -0.08 1.57 0.08
-    bc_pair pdc 1.41  0.49 1.57 0.65
+    bc_pair ndc 0.435 -0.08 0.595 0.08
+    bc_pair ndc 0.435  0.49 0.595 0.65
+    bc_pair ndc 0.435 [expr {$H - 0.08}] 0.595 [expr {$H + 0.08}]
+    bc_pair pdc 1.355 -0.08 1.515 0.08
+    bc_pair pdc 1.355  0.49 1.515 0.65
     bc_rect nsc [expr {$C - 0.08}] -0.08 [expr {$C + 0.08}] 0.08
-    bc_rect pc 1.80 0.29 1.96 0.45
-    bc_rect pc 2.11 0.83 2.27 0.99
+    bc_rect pc 1.745 0.29 1.905 0.45
+    bc_rect pc 2.055 0.83 2.215 0.99
     bc_pair pc -0.08 0.7825 0.08 0.9425
 
     # ---- Metal1
     # VSS: the substrate tie and the PD source (mirror pair)
-    bc_pair m1 -0.13 -0.11 0.70 0.11
+    bc_pair m1 -0.13 -0.11 0.645 0.11
     # VDDA: both PU sources and the n-well tie
-    bc_rect m1 1.36 -0.11 [expr {$W - 1.36}] 0.11
+    bc_rect m1 1.305 -0.11 [expr {$W - 1.305}] 0.11
     # Q: left N and P drains, up over the left P drain and across the middle to the right gate's
     # pad
-    bc_rect m1 0.44 0.44 1.57 0.65
-    bc_rect m1 1.41 0.44 1.57 0.99
-    bc_rect m1 1.41 0.83 2.32 0.99
+    bc_rect m1 0.385 0.44 1.515 0.65
+    bc_rect m1 1.355 0.44 1.515 0.99
+    bc_rect m1 1.355 0.83 2.265 0.99
     # QB: right N and P drains, on under Q to the left gate's pad
-    bc_rect m1 1.75 0.49 [expr {$W - 0.44}] 0.65
-    bc_rect m1 1.75 0.29 2.01 0.65
+    bc_rect m1 1.695 0.49 [expr {$W - 0.385}] 0.65
+    bc_rect m1 1.695 0.29 1.955 0.65
     # BL and BLB contacts out to their Metal2 lines (mirror pair)
-    bc_pair m1 0.44 [expr {$H - 0.11}] 0.995 [expr {$H + 0.11}]
+    bc_pair m1 0.385 [expr {$H - 0.11}] 0.995 [expr {$H + 0.11}]
     # word line pads (mirror pair; M1.d 0.09 um2)
     bc_pair m1 -0.11 0.59 0.11 1.0125
 
@@ -158,8 +158,8 @@ proc draw_bitcell {} {
         WL   metal3 1.00 0.7625 1.20 0.9625 \
         VDDA metal2 [expr {$C - 0.10}] 0.30 [expr {$C + 0.10}] 0.50 \
         VSS  metal2 0.335 0.30 0.535 0.50 \
-        Q    metal1 0.49 0.49 0.65 0.65 \
-        QB   metal1 [expr {$W - 0.65}] 0.49 [expr {$W - 0.49}] 0.65] {
+        Q    metal1 0.435 0.49 0.595 0.65 \
+        QB   metal1 [expr {$W - 0.595}] 0.49 [expr {$W - 0.435}] 0.65] {
         bc_label $name $layer $x1 $y1 $x2 $y2
         port make $i
         incr i

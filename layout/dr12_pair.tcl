@@ -4,9 +4,12 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dr12_pair.tcl
 # Writes build/layout/dr12/pair.spice (flat, nets named by the columns' own labels, e.g.
 # column_0/sense_amp_0/DIN); scripts/dr12_check.py reads it.
-set W 4.05
+# the column's width, the bitcell's (::BC_W in layout/bitcell.tcl)
+set W 3.94
 file mkdir build/layout/dr12
 cd build/layout/dr12
+# a pair saved by an earlier run (of another width) would bring its instances back
+file delete -force pair.mag
 addpath ..
 load pair -silent
 box values 0 0 0 0
