@@ -7,10 +7,10 @@
 # Sizes are the GP's (sizing/result.toml, the schematic xschem/bitcell.sch):
 #   PU 0.150/0.130, PD 0.185/0.130, PG 0.150/0.145 (W/L in um).
 #
-# Plan (origin at the lower left; the cell is 4.05 um wide, 1.155 um from row edge to row edge):
+# Plan (origin at the lower left; the cell is 3.94 um wide, 1.155 um from row edge to row edge):
 #   - N diffusion strips near both side edges (PG above PD), P strips inside them, in one n-well
 #     stripe (VDDA) that runs down the middle of the column through every row; the two halves
-#     are mirror images about x = 2.025 but for the crossing of the cross-coupling.
+#     are mirror images about x = 1.97 but for the crossing of the cross-coupling.
 #   - Lower edge (y = 0), shared with the mirrored row below: VSS contacts of both PD, and one
 #     active bar, P+ under the VDDA contacts of both PU and N+ between them: an n-well tie abutted
 #     to the PU sources (VDDA). At each side edge, shared with the row below and with the next
@@ -27,13 +27,13 @@
 #   - Metal2, vertical through the cell: VSS, BL, VDDA (centre), BLB, VSS. Metal3: the word line,
 #     and VSS at the lower edge.
 # Rules that set the pitch (IHP SG13G2 layout rules), width from the side edge inwards:
-#   the substrate tie's half, 0.205 (the whole tie 0.41 x 0.48 for Act.d 0.122 um2 and pSD.k
-#   0.25 um2), its pSD 0.03 beyond it (pSD.c1) and 0.30 from the PD gate (pSD.j): the PD's
-#   diffusion starts at 0.535 and its contact region at 0.42 (0.30 wide: Cnt.a 0.16 + 2 x Cnt.c
-#   0.07); 0.31 to the n-well and 0.31 on to the P strip (NW.d, NW.c): P strip 1.34-1.64; in the
-#   middle the QB pad 0.09 off the P diffusion (0.07 Gat.d, and 0.02 so that its Metal1 keeps
-#   M1.b 0.18 from Q's), 0.30 wide (Cnt.a + 2 x Cnt.d 0.07), 0.18 to the Q riser (Gat.b), the
-#   riser 0.13 (Gat.a), 0.07 to the right P strip (Gat.d).
+#   the substrate tie's half, 0.15 (the tie 0.30 wide, Cnt.a 0.16 + 2 x Cnt.c 0.07, and 0.64
+#   tall so that its pSD reaches pSD.k 0.25 um2), its pSD 0.03 beyond it (pSD.c1) and 0.30 from
+#   the PD gate (pSD.j): the PD's diffusion starts at 0.48 and its contact region at 0.365 (0.30
+#   wide); 0.31 to the n-well and 0.31 on to the P strip (NW.d, NW.c): P strip 1.285-1.585; in
+#   the middle the QB pad 0.09 off the P diffusion (0.07 Gat.d, and 0.02 so that its Metal1
+#   keeps M1.b 0.18 from Q's), 0.30 wide (Cnt.a + 2 x Cnt.d 0.07), 0.18 to the Q riser (Gat.b),
+#   the riser 0.13 (Gat.a), 0.07 to the right P strip (Gat.d).
 #   Height, edge to edge: half a cut 0.08, 0.14 to the PD gate (Cnt.c 0.07 + Gat.d 0.07 where the
 #   strip widens for the cut), gate 0.13, 0.14, cut 0.16, 0.14, PG gate 0.145, 0.14, half a cut.
 #   Metal2 and Metal3 fit inside this: VSS, BL and the word line's landing at the side edge are

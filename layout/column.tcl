@@ -7,13 +7,13 @@
 #
 # Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
 # bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
-# Everything fits the bitcell's width (4.05 um; the periphery is drawn 3.79 um wide and placed
-# 0.13 um in), devices folded along the column; the column is 47.40 um tall (sense amplifier
+# Everything fits the bitcell's width (3.94 um; the periphery is drawn 3.79 um wide and placed
+# 0.075 um in), devices folded along the column; the column is 47.40 um tall (sense amplifier
 # 15.70, write driver 8.10 and 0.40 to the array, array 18.48, 2.12 to the precharge (NW.b1),
 # precharge 2.60).
-#   Metal2, vertical: BL (x 0.845) and BLB (3.205) the full height of the array, jogging to the
-#     periphery's 0.93 and 3.12 just outside it, symmetric about the centre (2.025); VSS (0.435,
-#     3.615) and VDDA (centre) through the array; DIN and SO at the bottom edge, each the
+#   Metal2, vertical: BL (x 0.845) and BLB (3.095) the full height of the array, jogging to the
+#     periphery's 0.875 and 3.065 just outside it, symmetric about the centre (1.97); VSS (0.435,
+#     3.505) and VDDA (centre) through the array; DIN and SO at the bottom edge, each the
 #     column's own.
 #   Metal3, horizontal: a word line a row, VSS at each VDDA/VSS edge of the array, and across
 #     the periphery the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
@@ -24,12 +24,12 @@
 #     the lower periphery's, VSS joining the periphery's rails; inside the sense amplifier SAE
 #     from its through-line up to the input devices and the SAE inverters, and SAED from the
 #     inverters down to the tail's gate.
-#   Wells: the array's n-well (VDDA) is one stripe down the middle of the array, 1.03 um inside
+#   Wells: the array's n-well (VDDA) is one stripe down the middle of the array, 0.975 um inside
 #     each side edge; the periphery's n-wells (VDDP) span the column's width (they join the next
 #     column's, same net) and stay at least 1.8 um from the array's (NW.b1) and 0.9 um inside the
 #     bottom edge, where the output latch's well (VDD) abuts. The array's stripe is nearer the
 #     side edges than NW.b1 allows against a well of another net: the block beside the array's
-#     first and last column keeps its wells 0.77 um (1.8 - 1.03) beyond that edge, not every
+#     first and last column keeps its wells 0.825 um (1.8 - 0.975) beyond that edge, not every
 #     column.
 #   Substrate ties (VSS): at both side edges of every VDDA/VSS edge of the array (every row pair,
 #     shared with the next column), one in the write driver and one at the bottom of the sense
@@ -700,8 +700,8 @@ proc draw_write_driver {} {
 # =====================================================================================
 # The column: sense amplifier at the bottom (0), write driver (15.70), 16 rows (24.20, pitch
 # 1.155, row 15 lowest, mirrored in pairs), precharge on top (44.80). The periphery blocks are
-# drawn 3.79 um wide and placed 0.13 um in, so that they are symmetric about the cell's centre
-# (2.025); their wells and Metal3 through-lines are carried to both side edges here. Periphery
+# drawn 3.79 um wide and placed 0.075 um in, so that they are symmetric about the cell's centre
+# (1.97); their wells and Metal3 through-lines are carried to both side edges here. Periphery
 # wells stay 1.8 um from the array's n-well: the precharge's starts 0.31 under its block, so the
 # precharge sits 1.8 + 0.31 = 2.11 um (2.12) over the array's top edge, where the stripe ends.
 set ::Y_WD 15.70

@@ -604,3 +604,12 @@ unless another command is given.
   the substrate (the column joined them further down, in the write driver).
 - Fix: a Metal3 VSS line at the lower edge, shared with the row below, on both halves' VSS vias.
   The same command then passed DRC and LVS for the bitcell and the column.
+
+## DR-12 pair: a pair saved by an earlier run came back
+- Symptom: after the column narrowed from 4.05 to 3.94 um, `make dr12` failed: "SAE is not one
+  net reaching 8 gates across the two columns", with instances COLUMN_0 to COLUMN_2 in the pair.
+- Cause: layout/dr12_pair.tcl loads `pair`, and Magic read build/layout/dr12/pair.mag saved by the
+  run before (columns placed 4.05 um apart) before placing the two new ones, as the column
+  script once did with its rows.
+- Fix: the script deletes pair.mag before it loads the cell; the same command then passed, and
+  Magic's DRC of the abutted pair found no error.

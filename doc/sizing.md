@@ -72,14 +72,14 @@ move above 2 %; the result is the fifth GP, on the last kappa.
 
 **Drawn area.** The cell drawn with these sizes (`layout/bitcell.tcl`, `make layout`; kit DRC
 clean and LVS-matched by `signoff run signoff/column.toml --only drc,lvs`, run of 2026-12-26
-04:37 UTC on the extracted layout) takes 4.05 um x 1.155 um = 4.68 um^2 in the array (its
-abutment box: row edge to row edge, column edge to column edge), 1.68 times the GP's estimate
-of 2.78 um^2 for the same sizes: the estimate was 41 % short. signoff's figure
-bitcell.area_um2 is 7.98 um^2, the standalone cell's bounding box, which also counts the halves
-of the contacts and ties that it shares with its neighbours (above, below and in the next
-column) and the n-well's reach below the lower edge. The first drawn cell was 3.85 um x
+04:54 UTC) takes 3.94 um x 1.155 um = 4.55 um^2 in the array (its abutment box: row edge to
+row edge, column edge to column edge), 1.64 times the GP's estimate of 2.78 um^2 for the same
+sizes: the estimate was 39 % short. signoff's figure bitcell.area_um2 is 7.59 um^2, the
+standalone cell's bounding box, which also counts the halves of the contacts and ties that it
+shares with its neighbours (above, below and in the next column) and the n-well's reach below
+the lower edge. The first drawn cell was 3.85 um x
 1.465 um = 5.64 um^2 (2.03 times the estimate, bitcell.area_um2 8.10); the redraw took 21 %
-off the height and added 5 % to the width.
+off the height and added 2 % to the width, 19 % off the area.
 
 What sets the drawn cell (IHP SG13G2 layout rules; the plan in `layout/bitcell.tcl`):
 - Height, 1.155 um, is the N strip's minimum: half a VSS cut, 0.14 um to the pull-down gate
@@ -89,16 +89,17 @@ What sets the drawn cell (IHP SG13G2 layout rules; the plan in `layout/bitcell.t
   under the word line; it now crosses in Metal1 between the P strips (the right gate rises to a
   pad above the left gate's), and each pass gate's word-line poly is contacted at the side edge
   beside it, so no poly crosses the middle above the P strips.
-- Width, 4.05 um, from each side edge in: the substrate tie (VSS), which has to stay in the cell
+- Width, 3.94 um, from each side edge in: the substrate tie (VSS), which has to stay in the cell
   (without it the cell alone fails LVS: its NMOS bodies are an untied substrate), straddles the
-  side edge and is shared with the next column; its pSD (0.47 x 0.54 um, pSD.k 0.25 um^2) keeps
-  0.30 um from the pull-down gate (pSD.j), so the N strip starts at 0.42 and ends at 0.72; 0.31 um
-  to the n-well and 0.31 on to the P strip (NW.d, NW.c); the P strip's contact region 0.30; the
-  middle, 0.77 um, holds the two gate pads of the crossing (Cnt.a + 2 Cnt.d, Gat.b, Gat.a, Gat.d,
-  and M1.b between the two nets' Metal1). The 0.9 um p-well margins of the first cell are gone:
-  the n-well is one stripe down the column, 1.03 um inside each side edge, and the n-well tie is
-  abutted to the pull-ups' sources (0.30 from their gates, pSD.i), so nothing in the middle is
-  there for the tie.
+  side edge and is shared with the next column and the row below; it is 0.30 um wide (the least
+  around a cut) and 0.64 um tall, so that its pSD (0.36 x 0.70 um) meets pSD.k (0.25 um^2), and
+  that pSD keeps 0.30 um from the pull-down gate (pSD.j): the N strip runs from 0.365 to 0.665;
+  0.31 um to the n-well and 0.31 on to the P strip (NW.d, NW.c); the P strip's contact region
+  0.30; the middle, 0.77 um, holds the two gate pads of the crossing (Cnt.a + 2 Cnt.d, Gat.b,
+  Gat.a, Gat.d, and M1.b between the two nets' Metal1). The 0.9 um p-well margins of the first
+  cell are gone: the n-well is one stripe down the column, 0.975 um inside each side edge, and
+  the n-well tie is abutted to the pull-ups' sources (0.30 from their gates, pSD.i), so nothing
+  in the middle is there for the tie.
 - The estimate's (0.9 + sum W)(1.6 + sum L) = 1.385 x 2.005 um has its height term larger than
   the drawn height and its width term a third of the drawn width: the transistors' own W and L
   are a small part of either dimension, which contacts, gate-to-contact spacing, the wells'
