@@ -7,14 +7,16 @@
 #
 # Floorplan (architecture, section 6), top to bottom: precharge and equaliser; rows 0 to 15 of
 # bitcells mirrored in pairs; write driver; sense amplifier; SO and DIN leave at the bottom edge.
-# Everything fits the bitcell's width (3.85 um; the periphery is drawn 3.79 um wide and placed
-# 0.03 um in), devices folded along the column; the column is 51.92 um tall (sense amplifier
-# 15.70, write driver 8.10 and 0.40 to the array, array 25.12, precharge 2.60).
-#   Metal2, vertical: BL (x 0.83) and BLB (3.02) the full height of the array and on to the
-#     precharge, symmetric about the centre (1.925); VSS (0.305, 3.545) and VDDA (centre)
-#     through the array; DIN and SO at the bottom edge, each the column's own.
-#   Metal3, horizontal: a word line a row, VSS at each bitline edge, and across the periphery
-#     the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
+# Everything fits the bitcell's width (3.94 um; the periphery is drawn 3.79 um wide and placed
+# 0.075 um in), devices folded along the column; the column is 47.40 um tall (sense amplifier
+# 15.70, write driver 8.10 and 0.40 to the array, array 18.48, 2.12 to the precharge (NW.b1),
+# precharge 2.60).
+#   Metal2, vertical: BL (x 0.845) and BLB (3.095) the full height of the array, jogging to the
+#     periphery's 0.875 and 3.065 just outside it, symmetric about the centre (1.97); VSS (0.435,
+#     3.505) and VDDA (centre) through the array; DIN and SO at the bottom edge, each the
+#     column's own.
+#   Metal3, horizontal: a word line a row, VSS at each VDDA/VSS edge of the array, and across
+#     the periphery the shared control lines PRE_N, WE, WLOFF, SAE and the VDDP and VSS rails, all
 #     through-lines labelled at both side edges; inside a block, short pieces only (the sense
 #     amplifier's SO and SOD cross there), never touching a side edge.
 #   Metal4, vertical: BL and BLB through the write driver down to the sense amplifier, DIN up
@@ -22,13 +24,17 @@
 #     the lower periphery's, VSS joining the periphery's rails; inside the sense amplifier SAE
 #     from its through-line up to the input devices and the SAE inverters, and SAED from the
 #     inverters down to the tail's gate.
-#   Wells: the array's n-well stripes (VDDA) stay 0.9 um inside the side edges; the periphery's
-#     n-wells (VDDP) span the column's width (they join the next column's, same net) and stay
-#     at least 1.8 um from the array's (NW.b1) and 0.9 um inside the bottom edge, where the
-#     output latch's well (VDD) abuts.
-#   Substrate ties (VSS): one at each bitline edge of the array (every row pair), one in the write
-#     driver and one at the bottom of the sense amplifier; n-well ties at every VDDA edge and in
-#     each periphery well.
+#   Wells: the array's n-well (VDDA) is one stripe down the middle of the array, 0.975 um inside
+#     each side edge; the periphery's n-wells (VDDP) span the column's width (they join the next
+#     column's, same net) and stay at least 1.8 um from the array's (NW.b1) and 0.9 um inside the
+#     bottom edge, where the output latch's well (VDD) abuts. The array's stripe is nearer the
+#     side edges than NW.b1 allows against a well of another net: the block beside the array's
+#     first and last column keeps its wells 0.825 um (1.8 - 0.975) beyond that edge, not every
+#     column.
+#   Substrate ties (VSS): at both side edges of every VDDA/VSS edge of the array (every row pair,
+#     shared with the next column), one in the write driver and one at the bottom of the sense
+#     amplifier; n-well ties abutted to the pull-ups' sources at every VDDA edge and in each
+#     periphery well.
 # The sizes drawn are those of the leaves' schematics as they stand (xschem/precharge.sch,
 # write_driver.sch, sense_amp.sch); a change there needs the matching change here.
 
@@ -190,8 +196,8 @@ proc draw_precharge {} {
 # Metal2: SO 0.95 from the bottom edge to S5, over to 3.45 on Metal3 under S3, and 2.84 above
 # it; SOD 2.84 from the NAND to S5, over to 0.35 under S3, and 0.95 above it; ST 1.365, SB 2.425,
 # TAIL 1.895. Metal4: SAE 2.45 (from its Metal3 through-line to MPIT's bar and to S9/S8), SAED
-# 1.365 (from S9/S8 down to MNT's pad), VSS 3.45, VDDP 1.895; BL and BLB reach MPIT and MPIB
-# from above. Local origin: the column's bottom edge.
+# 1.365 (from S9/S8 down to MNT's pad), VSS 3.64 (0.45 clear of BLB), VDDP 1.895; BL and BLB
+# reach MPIT and MPIB from above. Local origin: the column's bottom edge.
 proc sa_strip {dtype ctype y1 y2 cols {ctop 0.07}} {
     # cols: list of {x net}; a net of "-" gets no contact
     set x1 [expr {[lindex $cols 0 0] - 0.15}]
@@ -392,11 +398,11 @@ proc draw_sense_amp {} {
     V2 $C1 14.91 v
     R m2 1.745 14.66 2.045 15.16
     R m3 0 14.81 $CW 15.01
-    # the three VSS rails joined on Metal4 (3.45, under the column's own VSS line)
-    V3 3.45 0.57 v
-    V3 3.45 4.10 v
-    V3 3.45 14.91 v
-    R m4 3.35 0.425 3.55 15.055
+    # the three VSS rails joined on Metal4 (3.64, 0.45 clear of BLB)
+    V3 3.64 0.57 v
+    V3 3.64 4.10 v
+    V3 3.64 14.91 v
+    R m4 3.54 0.425 3.74 15.055
     R psd 0.45 0.30 0.95 0.80
     DCH psc 0.62 0.78 0.49
     R m1 0.57 0.49 $C0 0.65
@@ -479,7 +485,8 @@ proc draw_sense_amp {} {
 # Right block (columns 2.56 and 3.07, gate 2.815): the WE inverter beside N-A and P-A, the DIN
 # inverter beside P-B and N-B. On top the bitline pull-downs, one strip BL | EN | VSS | ENB | BLB
 # (W 1.0) symmetric about the centre. WLOFF and WEB enter at the gate lines' lower ends; ENB
-# rises on Metal4 (2.40), DIN arrives on Metal4 (0.30). Local origin: the block's lower edge.
+# rises on Metal4 (2.40, 0.39 clear of BLB), DIN arrives on Metal4 (0.30). Local origin: the
+# block's lower edge.
 proc wd_col {ctype x y1 y2 {mb 0.07} {mt 0.07}} { DCV $ctype [expr {$x - 0.08}] [expr {$y1 + $mb}] [expr {$y2 - $mt}] }
 proc draw_write_driver {} {
     global CW CX
@@ -547,18 +554,19 @@ proc draw_write_driver {} {
     PC 2.15 6.40 h
 
     # ---- nets
-    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.50) to its gate
+    # ENB: N-A c1 and c3 on Metal2, P-A c3 on Metal1, up on Metal4 (2.40, 0.39 clear of BLB) to
+    # its gate
     V1 $c1 0.70
     R m1 0.77 0.62 1.17 0.85
     V1 $c3 0.70
     R m2 $c1 0.60 2.50 0.80
     V2 2.50 0.70
-    V3 2.50 0.70
+    V3 2.40 0.70
     R m2 2.35 0.45 2.65 0.95
     R m3 2.20 0.58 2.80 0.82
     R m1 [expr {$c3-0.08}] 0.85 [expr {$c3+0.08}] 1.87
-    R m4 2.40 0.555 2.60 6.545
-    V3 2.50 6.40
+    R m4 2.30 0.555 2.50 6.545
+    V3 2.40 6.40
     V2 2.50 6.40
     V1 2.50 6.40
     R m2 2.35 6.10 2.65 6.58
@@ -609,9 +617,10 @@ proc draw_write_driver {} {
     V1 0.30 7.55 v
     V2 0.30 7.55
     R m2 0.05 7.38 0.48 7.72
-    # the VSS rails joined on Metal4 (3.45)
-    foreach y {1.15 5.10 5.90 7.45} { V3 3.45 $y }
-    R m4 3.35 1.005 3.55 7.595
+    # the VSS rails joined on Metal4 (3.64: 0.45 clear of BLB, so that BLB's wiring here is no
+    # more than BL's, whose neighbour DIN runs 0.30 clear)
+    foreach y {1.15 5.10 5.90 7.45} { V3 3.64 $y }
+    R m4 3.54 1.005 3.74 7.595
     # VDDP: P-A and P-B c0 (Metal1 between them), both inverters' P; rails joined by Metal4
     R m1 [expr {$c0-0.08}] 2.67 [expr {$c0+0.08}] 3.69
     V1 $c0 4.29 v
@@ -690,14 +699,15 @@ proc draw_write_driver {} {
 
 # =====================================================================================
 # The column: sense amplifier at the bottom (0), write driver (15.70), 16 rows (24.20, pitch
-# 1.465, row 15 lowest, mirrored in pairs), precharge on top (49.32). The periphery blocks are
-# drawn 3.79 um wide and placed 0.03 um in, so that they are symmetric about the cell's centre
-# (1.925); their wells and Metal3 through-lines are carried to both side edges here. Periphery
-# wells stay 1.8 um from the array's n-wells.
+# 1.155, row 15 lowest, mirrored in pairs), precharge on top (44.80). The periphery blocks are
+# drawn 3.79 um wide and placed 0.075 um in, so that they are symmetric about the cell's centre
+# (1.97); their wells and Metal3 through-lines are carried to both side edges here. Periphery
+# wells stay 1.8 um from the array's n-well: the precharge's starts 0.31 under its block, so the
+# precharge sits 1.8 + 0.31 = 2.11 um (2.12) over the array's top edge, where the stripe ends.
 set ::Y_WD 15.70
 set ::Y_ARR 24.20
-set ::Y_PRE 49.32
-set ::XP 0.03
+set ::Y_PRE 44.80
+set ::XP [expr {($::BC_W - $CW) / 2}]
 proc place {cell x y {orient ""}} {
     box ${x}um ${y}um ${x}um ${y}um
     if {$orient eq ""} { getcell $cell } else { getcell $cell $orient }
@@ -728,17 +738,24 @@ proc draw_column {} {
         R m3 0 [expr {$::Y_WD + $y1}] $W [expr {$::Y_WD + $y2}]
     }
     foreach {y1 y2} {0.95 1.15 2.20 2.40} { R m3 0 [expr {$::Y_PRE + $y1}] $W [expr {$::Y_PRE + $y2}] }
-    # bitlines: Metal2 from the write driver's Metal4 stacks up through the array to the precharge
-    foreach x [list [expr {0.80 + $XP}] [expr {2.99 + $XP}]] {
-        R m2 [expr {$x-0.1}] [expr {$::Y_WD + 6.95}] [expr {$x+0.1}] [expr {$::Y_ARR + 0.1}]
-        R m2 [expr {$x-0.1}] [expr {$ytop - 0.1}] [expr {$x+0.1}] [expr {$::Y_PRE + 0.1}]
+    # bitlines: Metal2 from the write driver's Metal4 stacks (xp) up to the array's lines (xa),
+    # through the array, and on to the precharge; a jog 0.2 um outside each end of the array
+    foreach {xp xa} [list [expr {0.80 + $XP}] 0.845 [expr {2.99 + $XP}] [expr {$W - 0.845}]] {
+        set xl [expr {min($xp, $xa) - 0.1}]
+        set xr [expr {max($xp, $xa) + 0.1}]
+        R m2 [expr {$xp-0.1}] [expr {$::Y_WD + 6.95}] [expr {$xp+0.1}] [expr {$::Y_ARR - 0.25}]
+        R m2 $xl [expr {$::Y_ARR - 0.45}] $xr [expr {$::Y_ARR - 0.25}]
+        R m2 [expr {$xa-0.1}] [expr {$::Y_ARR - 0.45}] [expr {$xa+0.1}] [expr {$::Y_ARR + 0.1}]
+        R m2 [expr {$xa-0.1}] [expr {$ytop - 0.1}] [expr {$xa+0.1}] [expr {$ytop + 0.45}]
+        R m2 $xl [expr {$ytop + 0.25}] $xr [expr {$ytop + 0.45}]
+        R m2 [expr {$xp-0.1}] [expr {$ytop + 0.25}] [expr {$xp+0.1}] [expr {$::Y_PRE + 0.1}]
     }
     # VSS: the array's Metal2 lines down onto the write driver's top VSS rail
-    R m2 0.205 [expr {$::Y_WD + 7.40}] 0.405 [expr {$::Y_ARR + 0.1}]
-    R m2 [expr {$W - 0.405}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.205}] [expr {$::Y_ARR + 0.1}]
-    V2 [expr {$W - 0.305}] [expr {$::Y_WD + 7.45}] v
+    R m2 0.335 [expr {$::Y_WD + 7.40}] 0.535 [expr {$::Y_ARR + 0.1}]
+    R m2 [expr {$W - 0.535}] [expr {$::Y_WD + 7.30}] [expr {$W - 0.335}] [expr {$::Y_ARR + 0.1}]
+    V2 [expr {$W - 0.435}] [expr {$::Y_WD + 7.45}] v
     # VSS: sense amplifier's rails joined to the write driver's on Metal4
-    set xv [expr {3.45 + $XP}]
+    set xv [expr {3.64 + $XP}]
     V3 $xv 4.10
     R m4 [expr {$xv-0.1}] 3.955 [expr {$xv+0.1}] [expr {$::Y_WD + 1.30}]
     # VDDP: Metal4 over the array from the write driver to the precharge
@@ -747,7 +764,7 @@ proc draw_column {} {
     for {set r 0} {$r < 16} {incr r} {
         set k [expr {15 - $r}]
         set y0 [expr {$::Y_ARR + $k * $H}]
-        if {$r % 2} { set yw [expr {$y0 + $H - 1.055}] } else { set yw [expr {$y0 + 1.055}] }
+        if {$r % 2} { set yw [expr {$y0 + $H - 0.8625}] } else { set yw [expr {$y0 + 0.8625}] }
         foreach xa [list 0.02 [expr {$W - 0.22}]] {
             LBL WL$r metal3 $xa [expr {$yw-0.1}] [expr {$xa+0.2}] [expr {$yw+0.1}]
         }
