@@ -72,10 +72,14 @@ at 125 C), met at the other eight conditions; retention_current_hot 4960.3 nA at
 
 The drawn column (`signoff run signoff/column.toml`, CI 01:30): kit DRC clean, LVS match
 (column 140 devices and 25 ports, bitcell 6 devices), column_function 8 of 8 at the five corners
-on the extracted column at 1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell
-is 3.85 x 1.465 um (5.64 um2 as pitched; signoff's bitcell.area_um2 8.10 is its bounding box
-with the shared edges), against the GP's 2.78 um2 (doc/sizing.md); the column is 3.85 x 51.92 um
-(column.area_um2 200.05). The project's own rule script (`make kit-rules`): LU.b 9.63 um at most
+on the extracted column at 1.08 V, the planted layout fault caught: SIGNOFF PASS (figures of
+the column as it was then). The bitcell has since been redrawn at 3.94 x 1.155 um (4.55 um2 as
+pitched, was 3.85 x 1.465 um, 5.64 um2; signoff's bitcell.area_um2 7.59 is its bounding box
+with the shared edges), against the GP's 2.78 um2 (doc/sizing.md); the column is 3.94 x 47.40 um
+(column.area_um2 203.99), kit DRC clean and LVS-matched (`signoff run signoff/column.toml --only
+drc,lvs`, 2026-12-26 04:54 UTC). BL and BLB carry 12.72 and 12.88 fF of wiring (the sum of the
+coupling capacitors on each net in signoff's extracted column; 12.70 and 14.44 fF by the same sum
+before the redraw). The project's own rule script (`make kit-rules`): LU.b 9.63 um at most
 (limit 20), no wide-metal spacing error. `make dr12`: two abutted columns keep DIN and SO one net
 a column.
 
