@@ -618,3 +618,40 @@ unless another command is given.
   script once did with its rows.
 - Fix: the script deletes pair.mag before it loads the cell; the same command then passed, and
   Magic's DRC of the abutted pair found no error.
+
+## CI over its 45 minutes: where a whole-macro run's time goes, and trapezoidal integration
+- Symptom: CI took 80 minutes (2026-12-26 01:30 UTC, about 555 CPU minutes; the landing's run
+  of the next commit 73 minutes); the function bench alone took 48 to 53 minutes a corner.
+- Measured (the function deck of that CI run at tt, cut to its first 300 and 560 ns, with
+  `rusage everything`, by hand in a scratch folder, 2026-12-26 04:12 to 04:45 UTC, four to eight
+  runs sharing the 8 cores): 4751 time points in 300 ns, of which 1218 rejected by the truncation
+  test, and 17493 Newton iterations; 405 of the 446 s went into loading the matrix (the kit's
+  PSP devices, compiled Verilog-A with no bypass: about 23 ms an iteration for about 4000 of
+  them), 19 s into factoring. Over 560 ns almost every point lies within 6 ns after a CLK edge
+  (the rising edge's access, the falling edge's precharge and the inputs' change); the rest of
+  each 20 ns cycle took about 2 % of the points.
+- Tried, on the 560 ns cut (37726 iterations, 10145 points at the committed options):
+  - the breakpoints that cap the step after each CLK edge removed (maximum step 1 ns instead):
+    36334 iterations, 4 % fewer; the caps are not what costs;
+  - itl4 30 (Newton iterations allowed a point, 10 by default): the same 37726 iterations and
+    10145 points, so no point is rejected for want of Newton iterations;
+  - trtol 20 (the truncation test 2.9 times looser): 27363 iterations, 27 % fewer, but word-line
+    crossings moved by up to 12.8 ps;
+  - maxord 3: not finished after 16 minutes, when the run at the committed options, started
+    with it, had finished in 14; stopped by hand;
+  - trapezoidal integration in place of gear: 28538 iterations, 24 % fewer, every crossing of
+    CLK, Q0 to Q7 and five word lines within 3.5 ps of the committed options. It then ran the
+    design-review decks at tt through (16, 256 and 16 bits, 2026-12-26 04:53 UTC), but stopped
+    the whole function bench at tt 342 us into the settling ("timestep too small", node cen,
+    the CEN pin's driver output at rest), and at a fifth of the step 256 us in (the same
+    driver's internal node). Not adopted.
+- Cause: each run's time is its Newton iterations (about 3.7 a point) times the PSP load; the
+  points are set by the truncation test at reltol 1e-4 around the edges that the required
+  sequence has (64 accesses for the function row, 26 edges for the access bench's histories).
+  None of the levers the simulator offers that keeps the figures within 1 % removes enough: the
+  function row at five corners (about 250 CPU minutes) and the access row at ten conditions
+  (about 150) need more than the 360 CPU minutes that 8 cores give in 45 minutes.
+- Fix: none. The three recorded attempts at the CI time are the breakpoints only after CLK
+  edges (18 % fewer points, adopted), the truncation test loosened to reltol 1e-3's level (trtol
+  70, access times 2.7 % longer, not adopted) and trapezoidal integration (stopped, not adopted);
+  ci_time stays in signoff/pending with the CI run's figure.
