@@ -5,6 +5,7 @@
 #   make test       pytest, then signoff on each configuration
 #   make sim BENCH=access CORNER=tt   one bench at one corner while designing
 #   make crossings  each block's shortest bench at the crossings of the ranges (outside CI)
+#   make crossings-macro  the whole-macro benches (access, function) at some of them (outside CI)
 #   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
 #   make kit-rules  LU.b and the wide-metal spacing measured on the column's GDS
 #   make dr12       two columns abutted and extracted: DIN0 and DIN1 stay apart
@@ -24,7 +25,7 @@ JOBS     ?= $(shell nproc)
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists seq size macro sim test pytest signoff crossings clean
+.PHONY: all netlists seq size macro sim test pytest signoff crossings crossings-macro clean
 all: netlists seq layout
 
 netlists: $(NETLISTS)
@@ -57,6 +58,17 @@ sim: all
 CROSSINGS := ss_cold_bcs,ff_hot_lowv,ff_hot_lowv_wcs,ff_cold_highv,tt_wcs,tt_bcs,ff_hot_wcs,sf_cold_bcs,fs_hot_bcs
 crossings: all
 	signoff sim sweeps/crossings.toml read_margin write_margin hold_margin column_rw sa_offset --corner $(CROSSINGS) -j $(JOBS) --out build/crossings
+
+# the whole-macro benches at the crossings (the same sweep file): access first, at the new supply
+# and temperature combinations and at ss_cold_bcs, then the function bench at the two new fast ones
+# (Crossings of the ranges, "The whole-macro benches", says why these); both commands run, and the
+# target fails if either does
+CROSSINGS_ACCESS   := ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv
+CROSSINGS_FUNCTION := ff_hot_lowv,ff_cold_highv
+crossings-macro: all
+	signoff sim sweeps/crossings.toml access --corner $(CROSSINGS_ACCESS) -j $(JOBS) --out build/crossings_access; a=$$?; \
+	signoff sim sweeps/crossings.toml macro_function --corner $(CROSSINGS_FUNCTION) -j $(JOBS) --out build/crossings_function; f=$$?; \
+	exit $$(( a || f ))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
