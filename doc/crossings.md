@@ -109,4 +109,115 @@ reads at ff_cold_highv (1.32 V) take 122 ps. The sense amplifier's offset ranged
   column's bench about 70 s, the offset 12 s; the whole command 35 min, 270 of its 324 runs the
   offset's samples.
 
-Not run at the crossings: the whole-macro benches (function, access, power).
+Not run at the crossings in that run: the whole-macro benches (function, access, power); the
+next section has the access and function benches at some of them.
+
+## The whole-macro benches
+
+The blocks that only the whole macro exercises (the control block and its SAE chain, the row
+decoder and word-line drivers, the power gate and its wake-up, the output latches, the
+sequencer) have as their shortest benches the access bench (six reads: after a write of 1 and
+of 0, after an idle cycle of 1 and of 0, first after wake-up, first after RST_N release; the
+near and far column) and the function bench (512 bits, retention from the DC point, wake-up).
+Both are in the same sweep file (sweeps/crossings.toml, the same nine crossings) with the rows
+of the sign-off at the same limits, held at the crossing's own supply and temperature.
+`make crossings-macro JOBS=2` runs
+
+    signoff sim sweeps/crossings.toml access --corner ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv -j 2 --out build/crossings_access
+    signoff sim sweeps/crossings.toml macro_function --corner ff_hot_lowv,ff_cold_highv -j 2 --out build/crossings_function
+
+in that order, one ngspice thread a run, two runs at a time. The column is its extracted netlist
+(Magic, C only), every other block its schematic, the kit's standard cells their SPICE netlists
+(signoff's table calls the rows "met on the schematic" for that reason).
+
+### Which crossings, and why
+
+A run of the access bench takes about 14 minutes and one of the function bench about 50, so
+the nine crossings of both (some 570 CPU minutes) do not fit the 250 CPU minutes set aside for
+them. The choice:
+
+- The passives. Nothing in the macro's netlists is a kit resistor, diode or HBT: the res and
+  hbt corners move nothing. The extracted column is C only, as plain capacitors, which no
+  corner moves. The cap corner moves the kit's `cparasitic`, which scales its value by
+  cap_cpara (0.9 at bcs, 1.1 at wcs): the estimated wire loads of the top level
+  (spice/cupram.spice, 41 of them: the rails VDD, VDDP and VDDA; SLEEP_P, SLEEP_A, WLOFF and
+  ISO_N; CLKP, CEN_B, WEN_B, WREQ, CLKDG, DG, DGB, WE (two), PRE_N, SAE, WLEN, STROBE and GLS;
+  the registers' outputs AR0 to AR3 and DR0 to DR15) and of the row decoder
+  (spice/row_decoder.spice, 9: the predecoded lines PL0 to PL3 and PH0 to PH3, and WLOFF). The bench's 10 fF loads on Q are plain
+  capacitors. So a passive corner moves these loads by 20 % end to end, against the column's
+  bitlines, which it does not move: the control paths are faster at bcs against a bitline that
+  is not, the side that shortens the split at SAE.
+- The access bench's rows hold 1.08 V, -40 and 125 C at all five sign-off corners, so for it
+  the new MOS, supply and temperature combinations are those at 1.32 V (ff_cold_highv,
+  ff_hot_wcs) and 1.2 V (tt_wcs, tt_bcs). ff_hot_lowv is the sign-off's ff_hot at 1.08 V and
+  125 C with the same passives (bcs): a condition the access rows already run in CI. It was
+  run here all the same, as a check that the sweep reproduces a CI figure, and because the
+  write-precharge order after PRE_N's change (Design failures, "Writes: PRE_N falls a few ps
+  before the word line and WE") had run at ss_cold and sf_cold alone.
+- The function bench runs in CI at the five corners at their own supply and temperature, so
+  ff at 125 C and 1.08 V (ff_hot_lowv) and ff at -40 C and 1.32 V (ff_cold_highv) are new for
+  it; ss_cold_bcs differs from the sign-off's ss_cold only in the passives.
+- Order: the access bench first, at ff_cold_highv and ss_cold_bcs (slow and cold with the
+  lighter wire loads: the smallest split), then ff_hot_wcs (1.32 V, 125 C, new for the access
+  bench) and ff_hot_lowv; then the function bench at ff_hot_lowv and ff_cold_highv.
+
+### Results
+
+Run 2026-12-26 04:34 to 04:48 UTC (access, ff_cold_highv and ss_cold_bcs), 04:48 to 05:01 UTC
+(access, ff_hot_wcs and ff_hot_lowv) and FUNCTION_TIME, by `make crossings-macro JOBS=2` (the
+commands above), extracted column.
+
+| bench | crossing | figure | limit | pass or fail |
+|---|---|---|---|---|
+| access (t_access_ns) | ff_cold_highv | 1.339 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (t_access_ns) | ss_cold_bcs | 3.063 ns | at most 4.0 (stretch 3.0) | pass (stretch missed) |
+| access (t_access_ns) | ff_hot_wcs | 1.605 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (t_access_ns) | ff_hot_lowv | 2.172 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (split_mv) | ff_cold_highv | 769.3 mV | at least 90 | pass |
+| access (split_mv) | ss_cold_bcs | 320.0 mV | at least 90 | pass |
+| access (split_mv) | ff_hot_wcs | 943.7 mV | at least 90 | pass |
+| access (split_mv) | ff_hot_lowv | 752.6 mV | at least 90 | pass |
+| access (t_need_to_sae_ns) | ff_cold_highv | 0.2484 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | ss_cold_bcs | 0.2468 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | ff_hot_wcs | 0.4249 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | ff_hot_lowv | 0.5014 ns | at least 0.15 | pass |
+| access (t_we_wl_to_pre_ns) | ff_cold_highv | 0.0459 ns | at least 0 | pass |
+| access (t_we_wl_to_pre_ns) | ss_cold_bcs | 0.0944 ns | at least 0 | pass |
+| access (t_we_wl_to_pre_ns) | ff_hot_wcs | 0.0516 ns | at least 0 | pass |
+| access (t_we_wl_to_pre_ns) | ff_hot_lowv | 0.0741 ns | at least 0 | pass |
+| access (read_bits_correct) | each of the four | 96 bits | 96 | pass |
+| access (wl_pulses_max; so_at_strobe_ok) | each of the four | 1 pulse; 6 reads | 1; 6 | pass |
+FUNCTION_ROWS
+
+The access bench also printed: CLK to SAE at most 1.044 ns (ff_cold_highv), 2.266 ns
+(ss_cold_bcs), 1.296 ns (ff_hot_wcs) and 1.730 ns (ff_hot_lowv); WLEN to the word line at most
+0.253, 0.622, 0.279 and 0.388 ns; the droop of VDDP under VDD before the PD pulse 38.1, 34.1,
+40.9 and 29.9 mV. The worst read is the first after wake-up (ff_cold_highv, ss_cold_bcs,
+ff_hot_wcs, ff_hot_lowv) for the access time and the read of 1 after RST_N release for the
+split.
+
+### What the whole-macro run shows
+
+- The access bench meets every row at the four crossings it ran at; no block was changed.
+- ff_hot_lowv reproduces the sign-off's ff_hot at 1.08 V and 125 C: 2.1715 ns against 2.170 ns
+  in CI of 2026-12-26 01:30 UTC (on the circuit before PRE_N's change, which left access
+  times alone). Its write-precharge order, 0.0741 ns, is the first figure of that row at ff_hot
+  125 C on the present circuit.
+- The passives at bcs under slow and cold (ss_cold_bcs) make the read 12 ps faster than the
+  sign-off's ss_cold at -40 C (3.063 against 3.075 ns in CI) and leave the split (320.0 mV) and
+  the time from the far split at 90 mV to SAE (0.2468 ns) above the least over CI's ten
+  conditions (314.0 mV, 0.242 ns): lighter wire loads do not tip the sense race.
+- At 1.32 V the write-precharge order is smallest: 0.0459 ns at ff_cold_highv and 0.0516 ns at
+  ff_hot_wcs, against 0.0741 to 0.0944 ns at 1.08 V: it holds, by 46 ps at the least.
+- Read by eye (benches/plot_access.py on ff_cold_highv's waves, first read after wake-up, not
+  kept): CLK, WLEN, the word line, SAE, STROBE, SO15 and Q15 in order, the word line falling
+  once SAE fires, the low bitline of both columns down to about 0.12 V and the high one about
+  50 mV above the 1.32 V supply after SAE, as in the plot of sf_cold at 1.08 V (doc/access_read.png).
+FUNCTION_SHOWS
+
+Not run at the crossings: the access bench at tt_wcs, tt_bcs (1.2 V, 27 C: between the corners
+CI runs) and the cap corner flipped at ff_hot_lowv_wcs, sf_cold_bcs and fs_hot_bcs; the function
+bench at the seven crossings other than ff_hot_lowv and ff_cold_highv (ss_cold_bcs moves only
+the estimated wire loads by 20 %; the others are the sign-off's corners with the passives
+flipped, or 1.2 V at 27 C); the power bench (a row at tt alone and a stretch row at ff_hot) and
+the design-review decks (entry_edge, reset_write, reset_admit), whose rows hold at tt alone.
