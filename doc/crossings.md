@@ -164,7 +164,7 @@ them. The choice:
 ### Results
 
 Run 2026-12-26 04:34 to 04:48 UTC (access, ff_cold_highv and ss_cold_bcs), 04:48 to 05:01 UTC
-(access, ff_hot_wcs and ff_hot_lowv) and FUNCTION_TIME, by `make crossings-macro JOBS=2` (the
+(access, ff_hot_wcs and ff_hot_lowv) and 05:01 to 05:49 UTC (function, ff_hot_lowv ending 05:42 and ff_cold_highv), by `make crossings-macro JOBS=2` (the
 commands above), extracted column.
 
 | bench | crossing | figure | limit | pass or fail |
@@ -187,7 +187,16 @@ commands above), extracted column.
 | access (t_we_wl_to_pre_ns) | ff_hot_lowv | 0.0741 ns | at least 0 | pass |
 | access (read_bits_correct) | each of the four | 96 bits | 96 | pass |
 | access (wl_pulses_max; so_at_strobe_ok) | each of the four | 1 pulse; 6 reads | 1; 6 | pass |
-FUNCTION_ROWS
+| macro_function (correct_bits) | ff_hot_lowv | 512 bits | 512 | pass |
+| macro_function (correct_bits) | ff_cold_highv | 512 bits | 512 | pass |
+| macro_function (t_wake_ns) | ff_hot_lowv | 45.34 ns | at most 100 | pass |
+| macro_function (t_wake_ns) | ff_cold_highv | 45.23 ns | at most 100 | pass |
+| macro_function (vret_mv) | ff_hot_lowv | 857.4 mV | none (printed) | printed |
+| macro_function (vret_mv) | ff_cold_highv | 1141.6 mV | none (printed) | printed |
+| macro_function (vddp_ret_mv) | ff_hot_lowv | 151.3 mV | at most 600 | pass |
+| macro_function (vddp_ret_mv) | ff_cold_highv | 381.5 mV | at most 600 | pass |
+| macro_function (wl_wake_max_mv) | ff_hot_lowv | 9.72 mV | at most 100 | pass |
+| macro_function (wl_wake_max_mv) | ff_cold_highv | 8.14 mV | at most 100 | pass |
 
 The access bench also printed: CLK to SAE at most 1.044 ns (ff_cold_highv), 2.266 ns
 (ss_cold_bcs), 1.296 ns (ff_hot_wcs) and 1.730 ns (ff_hot_lowv); WLEN to the word line at most
@@ -213,7 +222,20 @@ split.
   kept): CLK, WLEN, the word line, SAE, STROBE, SO15 and Q15 in order, the word line falling
   once SAE fires, the low bitline of both columns down to about 0.12 V and the high one about
   50 mV above the 1.32 V supply after SAE, as in the plot of sf_cold at 1.08 V (doc/access_read.png).
-FUNCTION_SHOWS
+- The function bench reads all 512 bits right at ff_hot_lowv and ff_cold_highv and wakes in
+  45.2 to 45.3 ns, as at the five sign-off corners (45.25 to 45.55 ns, CI of 2026-12-26
+  01:30 UTC). VDDA and VDDP had settled when the 200 ns of retention began: their change over
+  the last 0.5 ms of the settling was 0 and 0 mV (ff_hot_lowv), 0 and 0.0002 mV (ff_cold_highv).
+  The wake's peak current from VDD (i_wake_peak_ma, printed, no row) was 2.30 mA at
+  ff_hot_lowv and 4.31 mA at ff_cold_highv.
+- VDDA at the whole macro's retention point against the hold bench's DC retention VDDA (one
+  bitcell, the table above): 857.4 against 858.9 mV at ff_hot_lowv, 1141.6 against 1124.5 mV at
+  ff_cold_highv, where the macro's periphery and array hold VDDA 17 mV higher than the lone cell.
+  The hold margin at the lower figure is the one the hold bench judges (453.0 mV).
+- Read by eye (ff_hot_lowv's waves, phase 2, not kept): VDDA at 857 mV and VDDP at 151 mV flat
+  from about 4 us into the settling; after PD falls VDDA is back at 1.08 V within a few ns, VDDP
+  within about 25 ns, READY rises at 45.3 ns and the reads' Q follow; the word lines' largest
+  excursion, 9.7 mV, is at PD's fall.
 
 Not run at the crossings: the access bench at tt_wcs, tt_bcs (1.2 V, 27 C: between the corners
 CI runs) and the cap corner flipped at ff_hot_lowv_wcs, sf_cold_bcs and fs_hot_bcs; the function
