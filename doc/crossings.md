@@ -231,9 +231,9 @@ split.
 - VDDA at the whole macro's retention point against the hold bench's DC retention VDDA (one
   bitcell, the table above): 857.4 against 858.9 mV at ff_hot_lowv, 1141.6 against 1124.5 mV at
   ff_cold_highv, where the macro's periphery and array hold VDDA 17 mV higher than the lone cell.
-  The hold margin at the lower figure is the one the hold bench judges (453.0 mV).
+  The hold bench judges the margin at its own, lower VDDA (hnm 453.0 mV there).
 - Read by eye (ff_hot_lowv's waves, phase 2, not kept): VDDA at 857 mV and VDDP at 151 mV flat
-  from about 4 us into the settling; after PD falls VDDA is back at 1.08 V within a few ns, VDDP
+  from about 5 us into the settling; after PD falls VDDA is back at 1.08 V within a few ns, VDDP
   within about 25 ns, READY rises at 45.3 ns and the reads' Q follow; the word lines' largest
   excursion, 9.7 mV, is at PD's fall.
 
