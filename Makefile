@@ -63,7 +63,7 @@ crossings: all
 # and temperature combinations and at ss_cold_bcs, then the function bench at the two new fast ones
 # (Crossings of the ranges, "The whole-macro benches", says why these); both commands run, and the
 # target fails if either does
-CROSSINGS_ACCESS   := ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv
+CROSSINGS_ACCESS   := ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv,tt_wcs,sf_cold_bcs,fs_hot_bcs
 CROSSINGS_FUNCTION := ff_hot_lowv,ff_cold_highv
 crossings-macro: all
 	signoff sim sweeps/crossings.toml access --corner $(CROSSINGS_ACCESS) -j $(JOBS) --out build/crossings_access; a=$$?; \

@@ -123,10 +123,15 @@ Both are in the same sweep file (sweeps/crossings.toml, the same nine crossings)
 of the sign-off at the same limits, held at the crossing's own supply and temperature.
 `make crossings-macro JOBS=2` runs
 
-    signoff sim sweeps/crossings.toml access --corner ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv -j 2 --out build/crossings_access
+    signoff sim sweeps/crossings.toml access --corner ff_cold_highv,ss_cold_bcs,ff_hot_wcs,ff_hot_lowv,tt_wcs,sf_cold_bcs,fs_hot_bcs -j 2 --out build/crossings_access
     signoff sim sweeps/crossings.toml macro_function --corner ff_hot_lowv,ff_cold_highv -j 2 --out build/crossings_function
 
-in that order, one ngspice thread a run, two runs at a time. The column is its extracted netlist
+in that order, one ngspice thread a run, two runs at a time. The run recorded below was made in
+parts: the target with its first four access crossings (ff_cold_highv, ss_cold_bcs, ff_hot_wcs,
+ff_hot_lowv) and the function bench, then, on the cores the function bench left free, the last
+three access crossings one at a time by `signoff sim sweeps/crossings.toml access --corner
+tt_wcs -j 1 --out build/crossings_access_tt` (and the same with sf_cold_bcs, fs_hot_bcs and
+their own folders). The column is its extracted netlist
 (Magic, C only), every other block its schematic, the kit's standard cells their SPICE netlists
 (signoff's table calls the rows "met on the schematic" for that reason).
 
@@ -159,13 +164,20 @@ them. The choice:
   it; ss_cold_bcs differs from the sign-off's ss_cold only in the passives.
 - Order: the access bench first, at ff_cold_highv and ss_cold_bcs (slow and cold with the
   lighter wire loads: the smallest split), then ff_hot_wcs (1.32 V, 125 C, new for the access
-  bench) and ff_hot_lowv; then the function bench at ff_hot_lowv and ff_cold_highv.
+  bench) and ff_hot_lowv; then the function bench at ff_hot_lowv and ff_cold_highv. With the
+  budget left (about 60 CPU minutes), the access bench at tt_wcs (1.2 V, 27 C, the last new
+  combination for it) and at sf_cold_bcs and fs_hot_bcs (the sign-off's sf_cold and fs_hot with
+  the lighter wire loads, the side of the sense race that ss_cold_bcs tried).
 
 ### Results
 
-Run 2026-12-26 04:34 to 04:48 UTC (access, ff_cold_highv and ss_cold_bcs), 04:48 to 05:01 UTC
-(access, ff_hot_wcs and ff_hot_lowv) and 05:01 to 05:49 UTC (function, ff_hot_lowv ending 05:42 and ff_cold_highv), by `make crossings-macro JOBS=2` (the
-commands above), extracted column.
+Run 2026-12-26: 04:34 to 04:48 UTC (access, ff_cold_highv and ss_cold_bcs), 04:48 to 05:01 UTC
+(access, ff_hot_wcs and ff_hot_lowv) and 05:01 to 05:49 UTC (function, ff_hot_lowv ending 05:42,
+and ff_cold_highv), by `make crossings-macro JOBS=2` with the first four access crossings;
+05:45 to 05:59 (access, tt_wcs), 05:54 to 06:07 (access, sf_cold_bcs) and 06:01 to 06:13 UTC
+(access, fs_hot_bcs) by the single commands above. Extracted column throughout. A run of the
+access bench took 12 to 14 minutes, one of the function bench 41 (ff_hot_lowv) and 48 minutes
+(ff_cold_highv): about 180 CPU minutes in all.
 
 | bench | crossing | figure | limit | pass or fail |
 |---|---|---|---|---|
@@ -173,20 +185,32 @@ commands above), extracted column.
 | access (t_access_ns) | ss_cold_bcs | 3.063 ns | at most 4.0 (stretch 3.0) | pass (stretch missed) |
 | access (t_access_ns) | ff_hot_wcs | 1.605 ns | at most 4.0 (stretch 3.0) | pass (pass) |
 | access (t_access_ns) | ff_hot_lowv | 2.172 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (t_access_ns) | tt_wcs | 2.020 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (t_access_ns) | sf_cold_bcs | 2.478 ns | at most 4.0 (stretch 3.0) | pass (pass) |
+| access (t_access_ns) | fs_hot_bcs | 2.651 ns | at most 4.0 (stretch 3.0) | pass (pass) |
 | access (split_mv) | ff_cold_highv | 769.3 mV | at least 90 | pass |
 | access (split_mv) | ss_cold_bcs | 320.0 mV | at least 90 | pass |
 | access (split_mv) | ff_hot_wcs | 943.7 mV | at least 90 | pass |
 | access (split_mv) | ff_hot_lowv | 752.6 mV | at least 90 | pass |
+| access (split_mv) | tt_wcs | 633.6 mV | at least 90 | pass |
+| access (split_mv) | sf_cold_bcs | 408.6 mV | at least 90 | pass |
+| access (split_mv) | fs_hot_bcs | 703.3 mV | at least 90 | pass |
 | access (t_need_to_sae_ns) | ff_cold_highv | 0.2484 ns | at least 0.15 | pass |
 | access (t_need_to_sae_ns) | ss_cold_bcs | 0.2468 ns | at least 0.15 | pass |
 | access (t_need_to_sae_ns) | ff_hot_wcs | 0.4249 ns | at least 0.15 | pass |
 | access (t_need_to_sae_ns) | ff_hot_lowv | 0.5014 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | tt_wcs | 0.3285 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | sf_cold_bcs | 0.2922 ns | at least 0.15 | pass |
+| access (t_need_to_sae_ns) | fs_hot_bcs | 0.5020 ns | at least 0.15 | pass |
 | access (t_we_wl_to_pre_ns) | ff_cold_highv | 0.0459 ns | at least 0 | pass |
 | access (t_we_wl_to_pre_ns) | ss_cold_bcs | 0.0944 ns | at least 0 | pass |
 | access (t_we_wl_to_pre_ns) | ff_hot_wcs | 0.0516 ns | at least 0 | pass |
 | access (t_we_wl_to_pre_ns) | ff_hot_lowv | 0.0741 ns | at least 0 | pass |
-| access (read_bits_correct) | each of the four | 96 bits | 96 | pass |
-| access (wl_pulses_max; so_at_strobe_ok) | each of the four | 1 pulse; 6 reads | 1; 6 | pass |
+| access (t_we_wl_to_pre_ns) | tt_wcs | 0.0637 ns | at least 0 | pass |
+| access (t_we_wl_to_pre_ns) | sf_cold_bcs | 0.0731 ns | at least 0 | pass |
+| access (t_we_wl_to_pre_ns) | fs_hot_bcs | 0.0926 ns | at least 0 | pass |
+| access (read_bits_correct) | each of the seven | 96 bits | 96 | pass |
+| access (wl_pulses_max; so_at_strobe_ok) | each of the seven | 1 pulse; 6 reads | 1; 6 | pass |
 | macro_function (correct_bits) | ff_hot_lowv | 512 bits | 512 | pass |
 | macro_function (correct_bits) | ff_cold_highv | 512 bits | 512 | pass |
 | macro_function (t_wake_ns) | ff_hot_lowv | 45.34 ns | at most 100 | pass |
@@ -199,15 +223,15 @@ commands above), extracted column.
 | macro_function (wl_wake_max_mv) | ff_cold_highv | 8.14 mV | at most 100 | pass |
 
 The access bench also printed: CLK to SAE at most 1.044 ns (ff_cold_highv), 2.266 ns
-(ss_cold_bcs), 1.296 ns (ff_hot_wcs) and 1.730 ns (ff_hot_lowv); WLEN to the word line at most
-0.253, 0.622, 0.279 and 0.388 ns; the droop of VDDP under VDD before the PD pulse 38.1, 34.1,
-40.9 and 29.9 mV. The worst read is the first after wake-up (ff_cold_highv, ss_cold_bcs,
-ff_hot_wcs, ff_hot_lowv) for the access time and the read of 1 after RST_N release for the
-split.
+(ss_cold_bcs), 1.296 ns (ff_hot_wcs), 1.730 ns (ff_hot_lowv), 1.554 ns (tt_wcs), 1.880 ns
+(sf_cold_bcs) and 2.061 ns (fs_hot_bcs); WLEN to the word line at most 0.253, 0.622, 0.279,
+0.388, 0.391, 0.485 and 0.504 ns in the same order; the droop of VDDP under VDD before the PD
+pulse 38.1, 34.1, 40.9, 29.9, 33.5, 23.7 and 37.5 mV. At each of the seven the slowest read is
+the first after wake-up and the smallest split the read of 1 after RST_N release.
 
 ### What the whole-macro run shows
 
-- The access bench meets every row at the four crossings it ran at; no block was changed.
+- The access bench meets every row at the seven crossings it ran at; no block was changed.
 - ff_hot_lowv reproduces the sign-off's ff_hot at 1.08 V and 125 C: 2.1715 ns against 2.170 ns
   in CI of 2026-12-26 01:30 UTC (on the circuit before PRE_N's change, which left access
   times alone). Its write-precharge order, 0.0741 ns, is the first figure of that row at ff_hot
@@ -215,7 +239,9 @@ split.
 - The passives at bcs under slow and cold (ss_cold_bcs) make the read 12 ps faster than the
   sign-off's ss_cold at -40 C (3.063 against 3.075 ns in CI) and leave the split (320.0 mV) and
   the time from the far split at 90 mV to SAE (0.2468 ns) above the least over CI's ten
-  conditions (314.0 mV, 0.242 ns): lighter wire loads do not tip the sense race.
+  conditions (314.0 mV, 0.242 ns): lighter wire loads do not tip the sense race. The same holds
+  at sf_cold_bcs (-40 C) and fs_hot_bcs (125 C): 2.478 against 2.487 ns and 2.651 against
+  2.661 ns in CI, 9 and 10 ps faster. So the cap corner moves the access time by under 0.4 %.
 - At 1.32 V the write-precharge order is smallest: 0.0459 ns at ff_cold_highv and 0.0516 ns at
   ff_hot_wcs, against 0.0741 to 0.0944 ns at 1.08 V: it holds, by 46 ps at the least.
 - Read by eye (benches/plot_access.py on ff_cold_highv's waves, first read after wake-up, not
@@ -237,8 +263,9 @@ split.
   within about 25 ns, READY rises at 45.3 ns and the reads' Q follow; the word lines' largest
   excursion, 9.7 mV, is at PD's fall.
 
-Not run at the crossings: the access bench at tt_wcs, tt_bcs (1.2 V, 27 C: between the corners
-CI runs) and the cap corner flipped at ff_hot_lowv_wcs, sf_cold_bcs and fs_hot_bcs; the function
+Not run at the crossings: the access bench at tt_bcs (tt_wcs with the passives flipped, which
+move the access time by under 0.4 % at the three corners tried) and ff_hot_lowv_wcs (ff_hot_lowv,
+a CI condition, with the passives flipped); the function
 bench at the seven crossings other than ff_hot_lowv and ff_cold_highv (ss_cold_bcs moves only
 the estimated wire loads by 20 %; the others are the sign-off's corners with the passives
 flipped, or 1.2 V at 27 C); the power bench (a row at tt alone and a stretch row at ff_hot) and
