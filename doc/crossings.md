@@ -138,7 +138,7 @@ their own folders). The column is its extracted netlist
 ### Which crossings, and why
 
 A run of the access bench takes about 14 minutes and one of the function bench about 50, so
-the nine crossings of both (some 570 CPU minutes) do not fit the 250 CPU minutes set aside for
+the nine crossings of both (some 530 CPU minutes) do not fit the 250 CPU minutes set aside for
 them. The choice:
 
 - The passives. Nothing in the macro's netlists is a kit resistor, diode or HBT: the res and
@@ -266,7 +266,7 @@ the first after wake-up and the smallest split the read of 1 after RST_N release
 Not run at the crossings: the access bench at tt_bcs (tt_wcs with the passives flipped, which
 move the access time by under 0.4 % at the three corners tried) and ff_hot_lowv_wcs (ff_hot_lowv,
 a CI condition, with the passives flipped); the function
-bench at the seven crossings other than ff_hot_lowv and ff_cold_highv (ss_cold_bcs moves only
-the estimated wire loads by 20 %; the others are the sign-off's corners with the passives
-flipped, or 1.2 V at 27 C); the power bench (a row at tt alone and a stretch row at ff_hot) and
+bench at the seven crossings other than ff_hot_lowv and ff_cold_highv (ss_cold_bcs differs from the sign-off's ss_cold only in the
+estimated wire loads, 0.9 against 1.1 times their typical value; the others are the sign-off's
+corners or ff_hot_lowv with the passives flipped, or 1.2 V at 27 C); the power bench (a row at tt alone and a stretch row at ff_hot) and
 the design-review decks (entry_edge, reset_write, reset_admit), whose rows hold at tt alone.
