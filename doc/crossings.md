@@ -131,7 +131,9 @@ parts: the target with its first four access crossings (ff_cold_highv, ss_cold_b
 ff_hot_lowv) and the function bench, then, on the cores the function bench left free, the last
 three access crossings one at a time by `signoff sim sweeps/crossings.toml access --corner
 tt_wcs -j 1 --out build/crossings_access_tt` (and the same with sf_cold_bcs, fs_hot_bcs and
-their own folders). The column is its extracted netlist
+their own folders), all on 2026-12-26 between 04:34 and 06:13 UTC, on the circuit with PRE_N's
+fall after CLKWD (design review DR-9) and the first drawn bitcell (3.85 x 1.465 um; the redrawn
+4.55 um2 cell came after and has not run at the crossings). The column is its extracted netlist
 (Magic, C only), every other block its schematic, the kit's standard cells their SPICE netlists
 (signoff's table calls the rows "met on the schematic" for that reason).
 
