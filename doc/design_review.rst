@@ -252,5 +252,13 @@ nine, nominal offset -0.41 to 1.31 mV; the offset's sigma over 30 samples reache
 ss_cold_bcs and fs_hot_bcs, 0.35 mV above the 15.45 mV at ff_hot that the goal sense_margin takes.
 The table with every figure and the command is in the document "Crossings of the ranges",
 section Results.
-The whole-macro benches (function, access, power) have not run at the crossings (open item
-``corner_crossings``).
+The whole-macro benches ran there too (``make crossings-macro``, 2026-12-26 04:34 to 06:13 UTC,
+extracted column of the first drawn bitcell): the access bench at seven crossings, every row met
+(t_access 1.339 to 3.063 ns, split at least 320.0 mV, need-to-SAE at least 0.2468 ns, write to
+precharge at least 0.0459 ns at ff_cold_highv, 96 of 96 bits), and the function bench at
+ff_hot_lowv and ff_cold_highv, 512 of 512 bits, wake-up 45.34 and 45.23 ns. Not run there: the
+access bench at tt_bcs and ff_hot_lowv_wcs (they flip only the kit's capacitor corner, which
+scales the periphery's estimated wire loads and moved the access time by under 0.4 % where it
+was run), the function bench at the other seven crossings (about 45 minutes a run), the power
+bench and the design-review decks (rows at tt only); the same document, section "The whole-macro
+benches", gives the reasons.

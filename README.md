@@ -110,7 +110,8 @@ Other targets: `make` (netlists of every leaf, the synthesised sequencer and the
 GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/result.toml`),
 `make sim BENCH=access CORNER=ss_cold` (one bench at one corner), `make kit-rules` (LU.b and the
 wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extracted),
-`make crossings` (the margins, the column's bench and the sense amplifier's offset at nine crossings of the ranges, outside CI; results in `doc/crossings.md`).
+`make crossings` (the margins, the column's bench and the sense amplifier's offset at nine crossings of the ranges, outside CI; results in `doc/crossings.md`),
+`make crossings-macro` (the access bench at seven crossings and the function bench at two, outside CI: every row met, t_access 1.339 to 3.063 ns, 512 of 512 bits; extracted column, 2026-12-26 04:34 to 06:13 UTC, `doc/crossings.md`).
 
 ### CI time
 
