@@ -192,14 +192,16 @@ from a collapsed periphery, and a weak trickle header or a word-line glitch duri
 would pass unseen.
 
 Design: ``macro_function`` is one transient. After the writes and reads, PD rises, CLK stops
-and the macro stays 5 ms in retention with nothing switching: VDDA falls onto the diode's DC
+and the macro stays 50 ms in retention with nothing switching: VDDA falls onto the diode's DC
 point, VDDP (floating), the bitlines and the periphery's input registers decay to theirs. The
 200 ns that the row holds start from there, with the simulated state, nothing set by hand.
 During wake the inputs would write (word 5, 0x5A5A) until READY; the first read is at the first
 edge after READY. The post step prints VDDA and VDDP where the 200 ns start and the highest
-word-line voltage during wake. At tt VDDP was 174 mV there after 500 us of settling (at
-ss_cold 625 mV and still falling, hence the 5 ms). The row ``function`` asks for this at every
-corner; it is open (the transient does not yet run through at every corner).
+word-line voltage during wake. At ss_cold, the slowest to settle, VDDA was 856.5 mV after 5 ms
+and 848.95 mV after 50 ms, 0.02 mV from where it was 5 ms earlier (its DC point); VDDP 338.3 mV
+and still falling 5.9 mV in those 5 ms (`signoff sim signoff/cupram.toml macro_function --corner
+ss_cold`, 2026-12-26 05:38 UTC, 512 of 512 bits); the settling went from 5 to 50 ms there. The
+row ``function`` asks for this at every corner.
 
 Rows: ``retention_vddp`` (VDDP where the 200 ns start, at most 600 mV) and ``wake_wl`` (the
 highest word-line voltage during wake, at most 100 mV), at tt while ``function`` is open; the

@@ -102,7 +102,7 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
 vddp_ret_mv). One run of `macro_function` (the whole macro, about 4000 PSP devices, 1.2 us of
-operation, 5 ms of retention and the wake-up with its reads in one transient, at reltol 1e-4)
+operation, 50 ms of retention and the wake-up with its reads in one transient, at reltol 1e-4)
 took 48 to 53 minutes of wall time a corner in CI 01:30 (eight runs sharing the 8 cores) and
 46 minutes at tt by hand on a loaded machine.
 

@@ -561,9 +561,15 @@ unless another command is given.
   point), VDDP 323.2 mV and still falling 6.9 mV in 5 ms; the run took 65 minutes on the loaded
   machine. So after 5 ms VDDA at ss_cold is 7.5 mV (0.9 %) above its DC point, VDDP 256 mV above
   the 50 ms figure.
-- Fix: none adopted; the settling stays at 5 ms (the 50 ms run took longer on the machine, and
-  VDDA, which the row names, is within 1 % of its DC point). The hold margin itself is judged by
-  the hold bench at the DC retention point at 1.08 V.
+- Fix, first: none; the settling stayed at 5 ms (the 50 ms run took longer on the loaded machine,
+  and VDDA, which the row names, was within 1 % of its DC point). The hold margin itself is
+  judged by the hold bench at the DC retention point at 1.08 V.
+- Fix, adopted later: 50 ms of settling with a 500 us maximum step. Run at ss_cold on the
+  present circuit (`signoff sim signoff/cupram.toml macro_function --corner ss_cold`, 2026-12-26
+  05:38 to 06:25 UTC, beside the same bench at tt with 5 ms, both about 47 minutes on the shared
+  machine, so the 45 ms more cost no time that shows): 512 of 512 bits, wake-up 45.552 ns, VDDA
+  848.95 mV with a drift of 0.02 mV over the last 5 ms, VDDP 338.3 mV, still falling 5.9 mV in
+  those 5 ms.
 
 ## Writes: PRE_N falls a few ps before the word line and WE (design review DR-9)
 - Symptom: the own row write_precharge_order (access bench, three writes, the later of the row's
