@@ -20,6 +20,9 @@ cupram access: CLK to valid Q over read histories, split and sense timing at the
 *   vddp_droop_mv        the largest V(VDD) - V(VDDP) over the accesses before the PD pulse (DR-3)
 *   t_we_wl_to_pre_ns    the smallest time, over the three writes, from the later of the row's word
 *                        line and WE falling to PRE_N falling (DR-9: both fall before precharge)
+*   t_rd_to_open_ns      the STROBE race at the write that follows a read (edge 7): the control's
+*                        RD falling to its OPEN rising, both at 50 % (STROBE = RD and OPEN and CLK
+*                        must stay closed in a write, or Q loses the last read)
 * A missing crossing, a wrong value read or a missing file makes the post step fail.
 
 .include ../spice/cupram.spice
@@ -39,7 +42,7 @@ save v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wlen) v(xdut.strobe)
 + v(xdut.wl15) v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol15.bl)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.pre_n) v(xdut.we)
++ v(xdut.pre_n) v(xdut.we) v(xdut.xctl.rd) v(xdut.xctl.open)
 tran 10p 522n 0 200p
 let tend = time[length(time)-1]
 if tend < 521.9e-9
@@ -51,6 +54,6 @@ wrdata access_wave.txt v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wl
 + v(xdut.wl0) v(xdut.wl15) v(xdut.xarr.xcol0.bl) v(xdut.xarr.xcol0.blb) v(xdut.xarr.xcol15.bl)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-+ v(xdut.pre_n) v(xdut.we)
++ v(xdut.pre_n) v(xdut.we) v(xdut.xctl.rd) v(xdut.xctl.open)
 .endc
 .end

@@ -18,7 +18,10 @@ fallen and STROBE has closed):
 For each write (gen_access.WRITES), in its window: the row's word line's and WE's last falling 50 %
 crossings and PRE_N's first falling 50 % crossing after the edge (precharge on); the write's
 gap is PRE_N's fall less the later of the two (design review DR-9: both fall before PRE_N).
-READY must be high 1 ns before each read's edge. Any missing file, short or garbled table, or
+For each write that follows a read (the STROBE race): RD's first falling and the control's OPEN's
+first rising 50 % crossing after the edge; the race's margin is OPEN's rise less RD's fall
+(STROBE = RD and OPEN and CLK: RD must be low before OPEN rises, or STROBE opens in the write and
+Q loses the last read). READY must be high 1 ns before each read's edge. Any missing file, short or garbled table, or
 missing crossing raises MeasureError; the script then prints the reason and exits 1.
 """
 import os
@@ -31,7 +34,7 @@ import gen_access as S  # noqa: E402
 
 VECTORS = ["vdd", "clk", "ready", "vddp", "sae", "wlen", "strobe", "wl0", "wl15",
            "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)] + [
-           "pre_n", "we"]
+           "pre_n", "we", "rd", "open"]
 COLUMNS = (0, 15)   # near and far column
 FAR = 15
 NEED_MV = 90.0      # the plan's need: 30 mV + 4 sigma of offset, about 90 mV (section 3)
@@ -146,9 +149,25 @@ def one_write(t, w, level, k, word):
     return 1e9 * (tpre - max(twl, twe))
 
 
-def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None):
+def one_race(t, w, level, k):
+    """OPEN's rise less RD's fall after edge k, a write that follows a read (the STROBE race)."""
+    t_from = S.edge(k) * 1e-9
+    t_to = (S.edge(k) + S.WINDOW) * 1e-9
+    trd = first_cross(t, w["rd"], level, t_from, t_to, -1)
+    topen = first_cross(t, w["open"], level, t_from, t_to, 1)
+    return 1e9 * (topen - trd)
+
+
+def race_edges(reads, writes):
+    """(name, edge) of each write whose edge follows a read's."""
+    read_edges = {k for _, k, _, _ in reads}
+    return [(name, k) for name, k, _ in writes if k - 1 in read_edges]
+
+
+def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None, races=None):
     reads = S.READS if reads is None else reads
     writes = S.WRITES if writes is None else writes
+    races = race_edges(reads, writes) if races is None else races
     level = 0.5 * float(np.median(w["vdd"]))
     out = {}
     per = []
@@ -175,6 +194,13 @@ def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None):
     if not gaps:
         raise MeasureError("no write in the schedule")
     out["t_we_wl_to_pre_ns"] = min(gaps)
+    margins = []
+    for name, k in races:
+        margins.append(one_race(t, w, level, k))
+        out[f"t_rd_to_open_{name}_ns"] = margins[-1]
+    if not margins:
+        raise MeasureError("no write after a read in the schedule")
+    out["t_rd_to_open_ns"] = min(margins)
     a, b = droop_edges
     win = (t >= (S.edge(a) - 0.5) * 1e-9) & (t <= (S.edge(b) + S.WINDOW) * 1e-9)
     if not win.any():

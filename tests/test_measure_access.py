@@ -19,7 +19,7 @@ spec.loader.exec_module(ma)
 
 def run(case):
     t, w = ma.read_wave(os.path.join(CASES, case, "access_wave.txt"))
-    return ma.figures(t, w, reads=C.READS, droop_edges=(1, 2), writes=C.WRITES)
+    return ma.figures(t, w, reads=C.READS, droop_edges=(1, 2), writes=C.WRITES, races=C.RACES)
 
 
 def test_nominal_known_answers():
@@ -69,6 +69,36 @@ def test_precharge_before_the_word_line_falls_is_negative():
     assert run("pre_early")["t_we_wl_to_pre_ns"] == pytest.approx(-0.2, abs=1e-6)
 
 
+def test_strobe_race_known_answer_and_worst():
+    f = run("nominal")
+    assert f["t_rd_to_open_r1_ns"] == pytest.approx(0.5, abs=1e-6)
+    assert f["t_rd_to_open_r3_ns"] == pytest.approx(0.25, abs=1e-6)
+    assert f["t_rd_to_open_ns"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_strobe_race_worst_in_the_other_order():
+    f = run("swapped")
+    assert f["t_rd_to_open_r1_ns"] == pytest.approx(0.25, abs=1e-6)
+    assert f["t_rd_to_open_r3_ns"] == pytest.approx(0.5, abs=1e-6)
+    assert f["t_rd_to_open_ns"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_rd_falling_after_open_rises_is_negative():
+    assert run("rd_late")["t_rd_to_open_ns"] == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_race_edges_of_the_bench_schedule():
+    # the access bench's one read-to-write edge: the write of word 0 at edge 7 after the read at 6
+    assert ma.race_edges(ma.S.READS, ma.S.WRITES) == [("w0_1b", 7)]
+    assert ma.race_edges(C.READS, C.WRITES) == [("wb", 3)]
+
+
+def test_no_read_to_write_edge_fails():
+    t, w = ma.read_wave(os.path.join(CASES, "nominal", "access_wave.txt"))
+    with pytest.raises(ma.MeasureError):
+        ma.figures(t, w, reads=C.READS, droop_edges=(1, 2), writes=C.WRITES, races=[])
+
+
 def test_a_second_word_line_pulse_counts():
     assert run("double_pulse")["wl_pulses_max"] == 2
 
@@ -78,7 +108,7 @@ def test_so_lost_before_strobe_falls():
 
 
 @pytest.mark.parametrize("case", ["wrong_value", "ready_low", "garbled", "short", "absent",
-                                  "pre_stuck"])
+                                  "pre_stuck", "rd_stuck"])
 def test_bad_input_fails(case):
     with pytest.raises(ma.MeasureError):
         run(case)

@@ -24,6 +24,10 @@ and the droop window of edges 1 and 2. Waveforms are piecewise linear with break
   the word line the later) and WE at 80.2 (gap 0.3, WE the later);
   pre_early: PRE_N falls at 80.1 in write b (-0.2 ns); pre_stuck: PRE_N never falls there.
   PRE_N rises 0.5 ns after each CLK edge and falls 0.5 ns after CLK falls in the reads.
+- the STROBE race (RD's fall to OPEN's rise), at edges 1 and 3 (the tests name both): RD falls at
+  30.5 and OPEN rises at 31.0 (0.5 ns), RD falls at 70.5 and OPEN rises at 70.75 (0.25 ns), so
+  edge 3 is the worst; swapped: 0.25 and 0.5 ns (edge 1 the worst); rd_late: RD falls at 71.0
+  at edge 3, after OPEN (-0.25 ns); rd_stuck: RD does not fall at edge 3.
 - VDDP dips 40 mV at 45 ns (inside the accesses, 29.5..61.5 ns) and 100 mV at 5 ns (outside).
 - double_pulse: WL0 pulses again (up at 35.0, down at 36.0) in read a.
 - so_early: SO15 falls to 0 at 38.0 ns in read a, before STROBE falls.
@@ -39,9 +43,10 @@ VDD = 1.2
 T = np.arange(0.0, 85.0 + 1e-9, 0.25)  # ns
 NAMES = ["vdd", "clk", "ready", "vddp", "sae", "wlen", "strobe", "wl0", "wl15",
          "bl0", "blb0", "bl15", "blb15", "so0", "so15"] + [f"q{i}" for i in range(16)] + [
-    "pre_n", "we"]
+    "pre_n", "we", "rd", "open"]
 READS = [("a_1", 1, 0, 1), ("b_0", 2, 15, 0)]
 WRITES = [("wa", 0, 0), ("wb", 3, 15)]
+RACES = [("r1", 1), ("r3", 3)]  # the STROBE race: edges where RD falls and OPEN rises
 
 
 def pwl(points):
@@ -58,7 +63,7 @@ def fall(t50, width=0.5):
 
 
 def base(swapped=False, double_pulse=False, so_early=False, stuck=False, ready_low=False,
-         pre_early=False, pre_stuck=False):
+         pre_early=False, pre_stuck=False, rd_late=False, rd_stuck=False):
     # per read: (wl 50 %, SAE 50 %, far rate V/ns, near rate, Q near, Q far)
     ra = (31.5, 32.5, 0.2, 0.3, 33.0, 33.5)
     rb = (51.75, 53.0, 0.1, 0.3, 54.0, 53.5)
@@ -104,6 +109,15 @@ def base(swapped=False, double_pulse=False, so_early=False, stuck=False, ready_l
         w[f"q{i}"] = qf if i == 15 else qn
     if stuck:
         w["q15"] = np.zeros_like(T)
+    # the STROBE race: (RD falls, OPEN rises) at edges 1 and 3; RD rises again 1 ns after CLK falls
+    r1, r3 = (30.5, 31.0), (70.5, 70.75)
+    if swapped:
+        r1, r3 = (30.5, 30.75), (70.5, 71.0)
+    if rd_late:
+        r3 = (71.0, 70.75)
+    rd = [(0, 0)] + rise(11.0) + fall(r1[0]) + rise(41.0) + ([] if rd_stuck else fall(r3[0]))
+    w["rd"] = pwl(rd)
+    w["open"] = pwl([(0, 0)] + rise(r1[1]) + fall(40.5) + rise(r3[1]) + fall(80.5))
     return w
 
 
@@ -128,6 +142,8 @@ if __name__ == "__main__":
     write_case("ready_low", base(ready_low=True))
     write_case("pre_early", base(pre_early=True))
     write_case("pre_stuck", base(pre_stuck=True))
+    write_case("rd_late", base(rd_late=True))
+    write_case("rd_stuck", base(rd_stuck=True))
     write_case("short", base(), ncols=20)
     d = os.path.join(HERE, "garbled")
     os.makedirs(d, exist_ok=True)
