@@ -22,7 +22,7 @@
 
 * ---- always-on: sequencer and its drivers
 XSEQ CLK RST_N PD SLP_P SLP_T SLP_A WLOFF_S ISO_S ACT READY VDD VSS cupram_seq
-* HP's gate is 160 um of PMOS (about 250 fF), HA's 80 um: buffers keep the flops' loads small
+* HP's gate is 360 um of PMOS at L 0.18 um (about 1 pF), HA's 80 um: buffers keep the flops' loads small
 XBSP SLEEP_P SLP_P VDD VSS sg13g2_buf_4
 XBST SLEEP_T SLP_T VDD VSS sg13g2_buf_1
 XBSA SLEEP_A SLP_A VDD VSS sg13g2_buf_2

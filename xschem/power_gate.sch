@@ -12,9 +12,12 @@ C {ipin.sym} -280 -260 0 0 {name=p3 lab=SLEEP_T}
 C {ipin.sym} -280 -230 0 0 {name=p4 lab=SLEEP_A}
 C {iopin.sym} -280 -200 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -280 -170 0 0 {name=p6 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHP l=0.13u w=160u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {HP 160/0.13, 80 fingers of 2 um: at ss_cold, 1.08 V, 10 um gives 130 uA at 32.4 mV (3%) drop, 2.5 kohm um;
-160 um is 15.6 ohm, 31 mV at the periphery's 2 mA peak (architecture, section 3: about 20 ohm).} 60 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MHP l=0.18u w=360u ng=180 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {HP 360/0.18, 180 fingers of 2 um. Its drop is resistive: the periphery's peaks last 0.2 to 0.5 ns, ten times HP's RC on VDDP's 1.5 pF.
+At 1.08 V and a 32.4 mV (3%) drop it passes 2.78 mA at ss 125 C and 3.46 mA at ss -40 C (11.7 and 9.4 ohm; the 160/0.13 it replaces: 1.77 and 2.04 mA),
+and off, with VDDP at 0.3 V, leaks 4.2 nA at tt 27 C 1.2 V and 1.36 uA at ff 125 C 1.32 V (160/0.13: 4.9 nA and 1.76 uA). The longer channel
+cuts the off current per um more than the on current: 160/0.13 drooped VDDP 41.0 mV at ss_cold 125 C (access bench), and 200/0.13 would leak 21% more.
+DC runs of HP alone; the droop with this HP is the access bench's figure.} 60 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SLEEP_P}
 C {lab_pin.sym} 20 0 0 0 {name=l3 lab=VDD}
