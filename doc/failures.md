@@ -582,3 +582,25 @@ unless another command is given.
   `signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold -j 4` (2026-12-26 04:18 UTC,
   extracted column): 0.0655 to 0.0933 ns at the four conditions, access times unchanged (3.2435 ns
   at ss_cold 125 C against 3.244 in CI).
+
+## VDDP droops 41 mV in a read at ss_cold 125 C, over the plan's 3 % (32.4 mV)
+- Symptom: the access bench's vddp_droop_mv read 23.9 to 38.1 mV over its ten conditions in the CI
+  run of 2026-12-26 01:30 UTC, over 32.4 mV at ss_cold 125 C (38.1), fs_hot 125 C (37.4) and
+  ss_cold -40 C (32.7); on the circuit with CLKWD (design review DR-9) it read 41.0 mV at ss_cold
+  125 C (`signoff sim signoff/cupram.toml access --corner ss_cold --at vdd=1.08 --at temp=125`,
+  2026-12-26 04:35 UTC, extracted column).
+- Cause: read from that run's waves: the worst droop is at CLK falling after a read of 1s
+  (edge 6, 11.4 ns after the edge), where PRE_N falls and SAE clears at once: the 16 columns'
+  precharge restores a bitline that the read has taken down to 0.17 V (it falls from 0.6 V to
+  0.17 V within 0.5 ns of SAE rising, word line still high) while the 16 sense amplifiers reset
+  and their SO falls; about 2.2 mA for 0.3 ns. The same edge after a write drooped 23 mV. The
+  drop is resistive: HP's RC on VDDP's 1.5 pF is about 25 ps, a tenth of the pulse, so a
+  decoupling capacitor would need some 15 pF (and would slow the trickle header's wake ramp in
+  proportion); HP at 160/0.13 um passed 1.77 mA at a 32.4 mV drop at ss 125 C (18.4 ohm).
+- Fix: HP 360/0.18 um (180 fingers of 2 um), 2.78 mA at the same drop (11.7 ohm). The longer
+  channel cuts the off current more than the on current: off, with VDDP at 0.3 V, it leaks 4.2 nA
+  at tt 27 C 1.2 V and 1.36 uA at ff 125 C 1.32 V, against 4.9 nA and 1.76 uA for 160/0.13 (DC
+  runs of HP alone), where 200/0.13 would pass 2.19 mA and leak 21 % more. The trade is area
+  (65 um2 of gate against 21) and a gate load of about 1 pF on SLEEP_P's buf_4.
+  Run by `signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T`
+  (2026-12-26 05:08 UTC on, extracted column): 26.4 mV at ss_cold 125 C, 24.9 mV at fs_hot 125 C.
