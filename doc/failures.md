@@ -610,4 +610,4 @@ unless another command is given.
   05:40 UTC): retention 18.00 nA (18.03 in CI), active 115.95 uA (115.66 in CI, before CLKWD too).
   Not run: the access bench at tt 125 C, fs_hot -40 C and sf_cold 125 C, the power bench at ff_hot
   (hot retention), the function bench (wake-up: HP's larger gate on SLEEP_P's buf_4 and its drain
-  on VDDP, about 0.1 pF more for the trickle header to ramp).
+  on VDDP, more for the trickle header to ramp, neither measured).
