@@ -605,9 +605,9 @@ unless another command is given.
   Run by `signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T`
   (2026-12-26 05:08 to 06:13 UTC, extracted column, 1.08 V): 26.4 mV at ss_cold 125 C (3.2294 ns
   of access, 3.2435 before), 24.9 mV at fs_hot 125 C, 21.4 mV at ff_hot 125 C, 20.6 mV at ss_cold
-  -40 C, 17.7 mV at ff_hot -40 C, 16.8 mV at tt -40 C, 15.5 mV at sf_cold -40 C; every other access
-  row as before. The power bench at tt (`signoff sim signoff/cupram.toml power --corner tt`,
+  -40 C, 20.7 mV at tt 125 C, 19.5 mV at fs_hot -40 C, 17.7 mV at ff_hot -40 C, 16.8 mV at tt
+  -40 C, 15.5 mV at sf_cold -40 C; every other access row as before. The power bench at tt (`signoff sim signoff/cupram.toml power --corner tt`,
   05:40 UTC): retention 18.00 nA (18.03 in CI), active 115.95 uA (115.66 in CI, before CLKWD too).
-  Not run: the access bench at tt 125 C, fs_hot -40 C and sf_cold 125 C, the power bench at ff_hot
+  Not run: the access bench at sf_cold 125 C, the power bench at ff_hot
   (hot retention), the function bench (wake-up: HP's larger gate on SLEEP_P's buf_4 and its drain
   on VDDP, more for the trickle header to ramp, neither measured).
