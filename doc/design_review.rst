@@ -3,7 +3,8 @@ Design review table
 
 One row for each finding on cupram: the design review of the plan (DR-1 to DR-8), its review
 after the plan changed (DR-9 to DR-16), the second reading of the plan (S-1 to S-4, below the
-table) and the review of the first circuit (R1 to R7). Each row gives the failing case, its
+table), the review of the first circuit (R1 to R7) and the project's own findings on the
+circuit and layout since (P-1 to P-4). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it with its figure.
 "CI" is ``signoff run signoff/cupram.toml`` (``make test``), which runs each named bench at
 every corner its rows ask for; figures quoted come from the single runs named beside them, all
@@ -157,6 +158,30 @@ on the schematic unless a row says extracted.
      - not started (it comes after the rows above)
      - power bench at ff_hot, CI of 2026-12-26 01:30 UTC: 4960.3 nA (extracted)
      - open (stretch row, gates nothing)
+   * - P-1
+     - STROBE race at a read-to-write edge: RD (EN and not WR_R) must fall before OPEN rises with WLEN, or STROBE opens in the write and Q loses the last read (89 ps on the energy split deck at tt 1.2 V)
+     - medium
+     - none needed: the margin is WR_R's clock-to-Q and two gates against CLKW's delay cell and two gates, measured at every condition of the access bench
+     - own row strobe_race on the access bench (OPEN's rise less RD's fall at the write after a read, at least 0.08 ns: half of each edge's 10-90 % time at ff_hot -40 C): 0.1484 ns at ff_hot -40 C to 0.2228 ns at ss_cold 125 C over nine conditions (``signoff sim signoff/cupram.toml access``, 2026-12-26 04:35 to 06:29 UTC; sf_cold 125 C in CI)
+     - met; every condition in CI
+   * - P-2
+     - VDDP droops up to 38.1 mV in an access (plan's budget for the header HP: 3 %, 32.4 mV), at CLK falling after a read of 1s, where the 16 columns' precharge restores a bitline taken to 0.17 V while the sense amplifiers reset: about 2.2 mA for 0.3 ns
+     - medium
+     - HP from 160/0.13 um to 360/0.18 um (11.7 against 18.4 ohm at ss 125 C; the longer channel also leaks less when off: 1.36 against 1.76 uA at ff 125 C 1.32 V, DC runs of HP alone)
+     - access bench's vddp_droop_mv (a budget, printed, not a row): 15.5 to 26.4 mV over nine conditions after the change (2026-12-26 05:08 to 06:13 UTC), 41.0 mV before at ss_cold 125 C; power bench at tt: retention 18.00 nA, active 115.95 uA
+     - met at the nine conditions run; all ten in CI
+   * - P-3
+     - the drawn bitcell 5.64 um2, twice the GP's estimate of 2.78 um2; BL carried 12.70 fF of wiring, BLB 14.44 fF (sum of the coupling capacitors on each net, signoff's extraction)
+     - medium
+     - redrawn: the cross-coupling crosses in Metal1 between the P strips, each pass gate's word line contacted at its own side edge, the substrate tie at the side edges shared with the neighbours, one n-well stripe down the column: 3.94 x 1.155 um, 4.55 um2; the write driver's ENB and a VSS line moved clear of BLB
+     - ``signoff run signoff/column.toml --only drc,lvs`` (kit DRC clean, LVS match, 2026-12-26 04:54 UTC); BL 12.72 and BLB 12.88 fF; access at tt 2.4809 / 2.6313 ns (-40 / 125 C) against 2.4855 / 2.6366 before; doc/sizing.md gives the rule behind each dimension
+     - balance closed; the area, 1.64 times the estimate, stays listed (bitcell_pitch) with its three drawn cells
+   * - P-4
+     - with no shunts in the decks, 5 ms of settling left VDDA at ss_cold 7.5 mV above its DC retention point where the 200 ns of retention start
+     - low
+     - 50 ms of settling, 500 us maximum step
+     - function bench at ss_cold (2026-12-26 05:38 UTC): VDDA 848.95 mV, 0.02 mV drift over the last 5 ms; VDDP 338.3 mV, still falling 5.9 mV in 5 ms; 512 of 512 bits
+     - VDDA closed; VDDP at ss_cold not at its DC point (retention_settling)
 
 Second reading of the plan (S-1 to S-4)
 ---------------------------------------
