@@ -69,17 +69,11 @@ def test_precharge_before_the_word_line_falls_is_negative():
     assert run("pre_early")["t_we_wl_to_pre_ns"] == pytest.approx(-0.2, abs=1e-6)
 
 
-def test_strobe_race_known_answer_and_worst():
-    f = run("nominal")
-    assert f["t_rd_to_open_r1_ns"] == pytest.approx(0.5, abs=1e-6)
-    assert f["t_rd_to_open_r3_ns"] == pytest.approx(0.25, abs=1e-6)
-    assert f["t_rd_to_open_ns"] == pytest.approx(0.25, abs=1e-6)
-
-
-def test_strobe_race_worst_in_the_other_order():
-    f = run("swapped")
-    assert f["t_rd_to_open_r1_ns"] == pytest.approx(0.25, abs=1e-6)
-    assert f["t_rd_to_open_r3_ns"] == pytest.approx(0.5, abs=1e-6)
+@pytest.mark.parametrize("case, r1, r3", [("nominal", 0.5, 0.25), ("swapped", 0.25, 0.5)])
+def test_strobe_race_known_answer_and_worst_in_both_orders(case, r1, r3):
+    f = run(case)
+    assert f["t_rd_to_open_r1_ns"] == pytest.approx(r1, abs=1e-6)
+    assert f["t_rd_to_open_r3_ns"] == pytest.approx(r3, abs=1e-6)
     assert f["t_rd_to_open_ns"] == pytest.approx(0.25, abs=1e-6)
 
 
