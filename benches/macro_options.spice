@@ -25,14 +25,16 @@
 * need-to-SAE 0.1141 ns both, 96 of 96 bits both); gmin 1e-10 (which the access deck used to
 * carry) moved none by over 0.25 % and is left out.
 * The same check on the other decks at tt (signoff sim ... --corner tt, 2026-12-26 05:38 to
-* 06:40 UTC, extracted column, these options, on a copy with a fifth of every maximum step and
+* 07:10 UTC, extracted column, these options, on a copy with a fifth of every maximum step and
 * of every breakpoint spacing, against the decks as committed then, 5 ms of settling):
 *   macro_function  512 of 512 bits both; t_wake 45.339 against 45.340 ns, i_wake_peak 2.6768
 *                   against 2.6748 mA (0.07 %), wl_wake_max 3.3163 mV, vret 1065.4 mV and
 *                   vddp_ret 292.66 mV both;
 *   power           active 114.817 against 114.902 uA (0.07 %), retention 18.0458 against
 *                   18.0456 nA;
-*   entry_edge      16 of 16 bits both.
+*   entry_edge, reset_write, reset_admit   16, 256 and 16 bits, the same at both;
+*   power_split     VDD pin 104.46 against 104.49 uA, every block's share within 0.3 % (the
+*                   sense amplifiers' 14.021 against 13.980 uA the most).
 * trap in place of gear: 24 % fewer Newton iterations, but the function bench stopped in its
 * settling ("timestep too small" at the CEN pin's driver); not taken (Design failures, "CI over
 * its 45 minutes").

@@ -132,8 +132,8 @@ on the schematic unless a row says extracted.
      - whole-macro transients stop with "timestep too small" at some corners; a loose tolerance gave wrong bits at ff_hot
      - high
      - traced: (1) the access bench set no storage node, so all 256 cells started at their metastable point (Q = QB, 0.49 to 0.54 V at 1.08 V) and left it in the same step (every node saved to the stop at sf_cold 125 C, 0.73 ns after the first edge; the node that ngspice names is only the first in its order that fails the Newton test); its stimulus now starts every storage pair, and the data latches in every whole-macro deck, by .ic; (2) one set of solver options for every whole-macro deck, benches/macro_options.spice: KLU, reltol 1e-4, abstol 0.1 nA, each with its reason; gmin 1e-10 and rshunt 1e12 dropped; reltol 1e-4 with trtol 70 (the truncation test at 1e-3's level) tried and not adopted: it stopped the function bench at tt and lengthened every access timing by 2.7 %; (3) the function bench's breakpoints only in the 5 ns after a rising and 3 ns after a falling CLK edge, 100 us maximum step in the settling (22047 points against 27024 at tt)
-     - convergence check on the access deck at tt 1.08 V -40 C (by hand on signoff's run deck): a fifth of the maximum step moved every row's figure by under 0.3 % (t_access 2.4638 against 2.4636 ns, 96 of 96 bits); without gmin under 0.25 %; without rshunt under 0.01 %. At reltol 1e-3 the same deck stopped 512.1 ns in. The new function deck at tt against the run of 2026-12-25 20:05 UTC: 512 bits both, t_wake 45.3478 against 45.3479 ns, vret and vddp_ret to the last digit with the shunts; wl_wake_max 6.72 against 6.65 mV (a peak on sampled points). CI of 2026-12-26 01:30 UTC: the function bench read 512 of 512 bits at all five corners (48 to 53 minutes a run), the access bench ran through at all ten conditions, the power and design-review decks ran through. Not run: the check on the function, power and design-review decks; with the shunts gone, 5 ms of settling leave VDDA and VDDP above their DC point at ss_cold (Design failures)
-     - closed for the runs the rows ask for; the convergence check on the other decks is open (signoff/pending, solver_options)
+     - convergence check on the access deck at tt 1.08 V -40 C (by hand on signoff's run deck): a fifth of the maximum step moved every row's figure by under 0.3 % (t_access 2.4638 against 2.4636 ns, 96 of 96 bits); without gmin under 0.25 %; without rshunt under 0.01 %. At reltol 1e-3 the same deck stopped 512.1 ns in. The new function deck at tt against the run of 2026-12-25 20:05 UTC: 512 bits both, t_wake 45.3478 against 45.3479 ns, vret and vddp_ret to the last digit with the shunts; wl_wake_max 6.72 against 6.65 mV (a peak on sampled points). CI of 2026-12-26 01:30 UTC: the function bench read 512 of 512 bits at all five corners (48 to 53 minutes a run), the access bench ran through at all ten conditions, the power and design-review decks ran through. The same check on every other whole-macro deck at tt (2026-12-26 05:38 to 07:10 UTC, a fifth of every maximum step and breakpoint spacing): the same bits everywhere, every figure within 0.3 % (t_wake 45.339 against 45.340 ns, active current 114.817 against 114.902 uA; figures in benches/macro_options.spice); with the shunts gone, 5 ms of settling left VDDA above its DC point at ss_cold, now 50 ms (P-4)
+     - closed
    * - R4
      - CI took 42 to 55 minutes, over 45
      - medium
