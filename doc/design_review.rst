@@ -72,8 +72,8 @@ on the schematic unless a row says extracted.
      - a word-line pulse that ends early while WE keeps its CLK-high width: the write driver holds BL at 0 against an open precharge device
      - high
      - the word-line pulse that ends early is built for reads only (it ends once SAE fires, from the SAE latch's own node); a write keeps its word line and WE for the CLK-high half and both fall before PRE_N falls, PRE_N's fall waiting for CLKWD (CLKW two gate delays later)
-     - own row write_precharge_order on the access bench (the smallest time from the later of the word line and WE falling to PRE_N falling, three writes, every corner, 1.08 V, -40 and 125 C): -0.0077 ns at ss_cold -40 C and -0.0062 ns at sf_cold -40 C in the CI run of 2026-12-26 01:30 UTC (PRE_N fell first by a few ps); with CLKWD 0.0655 to 0.0933 ns at ss_cold and sf_cold, -40 and 125 C (`signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold`, 2026-12-26 04:18 UTC, extracted column); the power split shows precharge (19.90 uA) and the write drivers' logic (6.12 uA) apart
-     - met at the two conditions that missed; every condition in CI
+     - own row write_precharge_order on the access bench (the smallest time from the later of the word line and WE falling to PRE_N falling, three writes, every corner, 1.08 V, -40 and 125 C): -0.0077 ns at ss_cold -40 C and -0.0062 ns at sf_cold -40 C in the CI run of 2026-12-26 01:30 UTC (PRE_N fell first by a few ps); with CLKWD 0.0655 to 0.0933 ns at ss_cold and sf_cold, -40 and 125 C (`signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold`, 2026-12-26 04:18 UTC, extracted column), and 0.0808 (ff_hot -40 C) to 0.1172 ns (ss_cold 125 C) at all ten conditions in the CI run of 2026-12-26 06:30 UTC on the redrawn bitcell; the power split shows precharge (19.90 uA) and the write drivers' logic (6.12 uA) apart
+     - met at all ten conditions
    * - DR-10
      - reset admits the next edge (plan text); a host that clears its registers writes 0x0000 to word 0
      - high
@@ -83,9 +83,9 @@ on the schematic unless a row says extracted.
    * - DR-11
      - CI budget: the first caps need 675 CPU minutes, 84 minutes on 8 cores
      - medium
-     - runs x minutes a run by bench, measured from signoff's logs, in the README; breakpoints only after CLK edges and long steps in the function bench's settling (18 % fewer time points); the hold bench at 17 to 38 s a sample
-     - CI on a clean clone, 2026-12-26 01:30 UTC: 80 minutes, about 555 CPU minutes, of which the function bench 250 (five runs of 48 to 53 minutes at reltol 1e-4) and the access bench 151 (README, CI time)
-     - not met: over 45 minutes (open item ci_time)
+     - runs x minutes a run by bench, measured from signoff's logs, in the README; breakpoints only after CLK edges and long steps in the function bench's settling (18 % fewer time points); the hold bench at 17 to 38 s a sample; trapezoidal integration tried (24 % fewer Newton iterations on a 560 ns cut of the function deck) and not adopted: it stopped the function bench in its settling
+     - CI on a clean clone, 2026-12-26 06:30 UTC: 80 minutes (two more runs sharing the machine), about 550 CPU minutes, of which the function bench 260 (five runs of 49 to 55 minutes at reltol 1e-4) and the access bench 160 (README, CI time); the landing's run of the commit before took 73 minutes. A run's time is its Newton iterations times the PSP load (about 23 ms an iteration): the function and access rows alone need more than the 360 CPU minutes of 45 minutes on 8 cores (Design failures, "CI over its 45 minutes")
+     - not met, three attempts recorded (open item ci_time)
    * - DR-12
      - DIN drawn as a through-line shorts D[15:0] in abutted columns
      - high
@@ -96,32 +96,32 @@ on the schematic unless a row says extracted.
      - SAE timed from the clock: a read after an idle cycle at ss_cold -40 C starts the latch with 70 mV and reads all 16 bits inverted
      - high
      - sae_delay starts at WLEN, so whatever delays the word line (EN after an idle cycle) delays SAE too
-     - access bench over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up, first after RST_N release), near and far column, 1.08 V, own row read_histories: 96 of 96 bits at all ten conditions (five corners, -40 and 125 C, extracted column, CI of 2026-12-26 01:30 UTC)
+     - access bench over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up, first after RST_N release), near and far column, 1.08 V, own row read_histories: 96 of 96 bits at all ten conditions (five corners, -40 and 125 C, extracted column, CI of 2026-12-26 06:30 UTC)
      - fixed
    * - DR-14
      - a SAE that follows a shortened WLEN down reopens the pass gates under an open STROBE
      - high
      - SAE is set by the chain and held by its own latch until CLK falls (the read's done bit, which ends WLEN); STROBE = RD and (WLEN or SAE) and CLK closes at CLK falling, before SAE clears
-     - own rows wl_pulse (one word-line pulse a read) and so_at_strobe (SO right at both columns when STROBE falls, six reads) on the access bench: met at all ten conditions (CI of 2026-12-26 01:30 UTC)
+     - own rows wl_pulse (one word-line pulse a read) and so_at_strobe (SO right at both columns when STROBE falls, six reads) on the access bench: met at all ten conditions (CI of 2026-12-26 06:30 UTC)
      - fixed
    * - DR-15
      - the worst access moved to the first read after idle, wake-up or reset
      - medium
      - the access row is the worst over the six histories
-     - access bench, CI of 2026-12-26 01:30 UTC: worst t_access 3.244 ns at ss_cold 125 C and 3.075 ns at ss_cold -40 C (limit 4.0; stretch 3.0 missed at ss_cold), 1.995 to 2.661 ns at the other corners
+     - access bench, CI of 2026-12-26 06:30 UTC: worst t_access 3.224 ns at ss_cold 125 C and 3.050 ns at ss_cold -40 C (limit 4.0; stretch 3.0 missed at ss_cold), 1.983 to 2.643 ns at the other corners
      - fixed; the access stretch is missed at ss_cold (SAE chain at L 0.8 um for DR-16)
    * - DR-16
      - twice the need is about 70 ps of guard at -40 C
      - high
      - chain sized at ss_cold 1.08 V -40 C on the extracted column at reltol 1e-4: L 0.6 um left 0.059 ns from the far split at 90 mV to SAE, 0.65 um 0.096 ns, 0.7 um 0.135 ns; 0.8 um taken (0.216 ns); own row sense_need_to_sae (at least 0.15 ns); goal sense_margin with a 4 sigma weak cell and both sigmas from CI's mismatch runs (sa_offset_sigma, iread_sigma_rel)
-     - CI of 2026-12-26 01:30 UTC: need-to-SAE 0.242 ns at least (ss_cold -40 C), split at SAE 314.0 mV at least (ss_cold -40 C); sigma of offset as used 15.45 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.078 (ss_cold -40 C, 30 samples); sense margin 314.0 x (1 - 4 x 0.078) - 4 x 15.45 = 154.3 mV; the offset sigma reached 15.8 mV at two crossings of the ranges (Crossings, below)
+     - CI of 2026-12-26 06:30 UTC (redrawn bitcell): need-to-SAE 0.310 ns at least (fs_hot -40 C), split at SAE 442.2 mV at least (ss_cold -40 C); sigma of offset as used 15.38 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.0805 (ss_cold -40 C, 30 samples); sense margin 442.2 x (1 - 4 x 0.0805) - 4 x 15.38 = 238.4 mV (154.3 mV in the CI run of 01:30 UTC on the first drawn cell, split 314.0 mV); the offset sigma reached 15.8 mV at two crossings of the ranges (Crossings, below)
      - met at all ten conditions
    * - R1
      - active current 157.5 uA at tt against 120 uA
      - high
      - energy split by rail and block (power_split bench: each block's supply through 1 mohm, adding to the VDD pin within 0.01 %); cuts: the sense amplifier's output as a NOR with not SAE, the read word-line pulse ending at SAE, data registers clocked only at a write edge, narrower precharge, one delay cell fewer, one STROBE isolation, no buffer after the output latch; then a transistor output latch (two gates from SO to Q), the SAE chain enabled in reads only, the control clocked from the registers' CLKP buffer, PRE_N, WE and STROBE drivers sized to their loads, and the 16 data registers as latches of the same cell
-     - power bench at tt, extracted column: 134.99 uA (CI of 2026-12-25 19:17 UTC), 123.68 uA after the latch and driver step, 114.59 uA after the data latches (``signoff sim signoff/cupram.toml power --corner tt``, reltol 1e-4); CI of 2026-12-26 01:30 UTC: 115.66 uA (retention 18.03 nA). Split as signoff runs it after the last step: 105.13 uA, control and SAE 18.25, clock and registers 22.55, precharge 19.90, sense amplifiers 14.09, output latches and Q 10.72, sequencer 7.33, write drivers 6.12, decoder 5.27, cells 0.91 (Sense timing and active current, section Active current). Latches for CE_R, WR_R and A (a further 3.4 uA in the split) were taken back: the power and access benches stopped with them
-     - met: 115.66 uA against 120 uA on the extracted column (the plan's 100 uA before layout not reached on the schematic)
+     - power bench at tt, extracted column: 134.99 uA (CI of 2026-12-25 19:17 UTC), 123.68 uA after the latch and driver step, 114.59 uA after the data latches (``signoff sim signoff/cupram.toml power --corner tt``, reltol 1e-4); CI of 2026-12-26 01:30 UTC: 115.66 uA (retention 18.03 nA); CI of 2026-12-26 06:30 UTC (CLKWD, the wider HP, the redrawn bitcell): 115.07 uA (retention 18.01 nA). Split as signoff runs it after the last step: 105.13 uA, control and SAE 18.25, clock and registers 22.55, precharge 19.90, sense amplifiers 14.09, output latches and Q 10.72, sequencer 7.33, write drivers 6.12, decoder 5.27, cells 0.91 (Sense timing and active current, section Active current). Latches for CE_R, WR_R and A (a further 3.4 uA in the split) were taken back: the power and access benches stopped with them
+     - met: 115.07 uA against 120 uA on the extracted column (the plan's 100 uA before layout not reached on the schematic)
    * - R2
      - sense timing (DR-13 to DR-16 on the circuit)
      - high
@@ -137,9 +137,9 @@ on the schematic unless a row says extracted.
    * - R4
      - CI took 42 to 55 minutes, over 45
      - medium
-     - budget by bench in the README from signoff's logs; the levers tried: the function bench in two transients (not adopted), the truncation test at reltol 1e-3's level (not adopted: 2.7 % on the access times and a stop), fewer breakpoints (adopted)
-     - CI on a clean clone, 2026-12-26 01:30 UTC: 80 minutes (README, CI time)
-     - not met (open item ci_time)
+     - budget by bench in the README from signoff's logs; the levers tried: the function bench in two transients (not adopted), the truncation test at reltol 1e-3's level (not adopted: 2.7 % on the access times and a stop), fewer breakpoints (adopted), trapezoidal integration (not adopted: a stop in the function bench's settling)
+     - CI on a clean clone, 2026-12-26 06:30 UTC: 80 minutes (README, CI time)
+     - not met, three attempts recorded (open item ci_time)
    * - R5
      - the whole macro's retention VDDA (1060 mV at tt) is above the hold bench's (907 to 950 mV)
      - medium
@@ -156,20 +156,20 @@ on the schematic unless a row says extracted.
      - retention current at ff_hot 6.53 uA against the 2 uA stretch row
      - low (stretch)
      - not started (it comes after the rows above)
-     - power bench at ff_hot, CI of 2026-12-26 01:30 UTC: 4960.3 nA (extracted)
+     - power bench at ff_hot, CI of 2026-12-26 06:30 UTC: 4755.0 nA (extracted; 4960.3 nA before HP went to 360/0.18 um, whose off current at ff 125 C is 1.36 uA against 1.76, DC runs of HP alone)
      - open (stretch row, gates nothing)
    * - P-1
      - STROBE race at a read-to-write edge: RD (EN and not WR_R) must fall before OPEN rises with WLEN, or STROBE opens in the write and Q loses the last read (89 ps on the energy split deck at tt 1.2 V)
      - medium
      - none needed: the margin is WR_R's clock-to-Q and two gates against CLKW's delay cell and two gates, measured at every condition of the access bench
-     - own row strobe_race on the access bench (OPEN's rise less RD's fall at the write after a read, at least 0.08 ns: half of each edge's 10-90 % time at ff_hot -40 C): 0.1484 ns at ff_hot -40 C to 0.2228 ns at ss_cold 125 C over nine conditions (``signoff sim signoff/cupram.toml access``, 2026-12-26 04:35 to 06:29 UTC; sf_cold 125 C in CI)
-     - met; every condition in CI
+     - own row strobe_race on the access bench (OPEN's rise less RD's fall at the write after a read, at least 0.08 ns: half of each edge's 10-90 % time at ff_hot -40 C): 0.1484 ns at ff_hot -40 C to 0.2228 ns at ss_cold 125 C over nine conditions (``signoff sim signoff/cupram.toml access``, 2026-12-26 04:35 to 06:29 UTC); the same range at all ten conditions in the CI run of 2026-12-26 06:30 UTC (sf_cold 125 C 0.2070 ns)
+     - met
    * - P-2
      - VDDP droops up to 38.1 mV in an access (plan's budget for the header HP: 3 %, 32.4 mV), at CLK falling after a read of 1s, where the 16 columns' precharge restores a bitline taken to 0.17 V while the sense amplifiers reset: about 2.2 mA for 0.3 ns
      - medium
      - HP from 160/0.13 um to 360/0.18 um (11.7 against 18.4 ohm at ss 125 C; the longer channel also leaks less when off: 1.36 against 1.76 uA at ff 125 C 1.32 V, DC runs of HP alone)
-     - access bench's vddp_droop_mv (a budget, printed, not a row): 15.5 to 26.4 mV over nine conditions after the change (2026-12-26 05:08 to 06:13 UTC), 41.0 mV before at ss_cold 125 C; power bench at tt: retention 18.00 nA, active 115.95 uA
-     - met at the nine conditions run; all ten in CI
+     - access bench's vddp_droop_mv (a budget, printed, not a row): 15.5 to 26.4 mV over nine conditions after the change (2026-12-26 05:08 to 06:13 UTC), 41.0 mV before at ss_cold 125 C; CI of 2026-12-26 06:30 UTC (redrawn bitcell): 15.5 to 26.3 mV at all ten conditions, active 115.07 uA, retention 18.01 nA, hot retention 4755.0 nA
+     - met
    * - P-3
      - the drawn bitcell 5.64 um2, twice the GP's estimate of 2.78 um2; BL carried 12.70 fF of wiring, BLB 14.44 fF (sum of the coupling capacitors on each net, signoff's extraction)
      - medium
@@ -180,8 +180,8 @@ on the schematic unless a row says extracted.
      - with no shunts in the decks, 5 ms of settling left VDDA at ss_cold 7.5 mV above its DC retention point where the 200 ns of retention start
      - low
      - 50 ms of settling, 500 us maximum step
-     - function bench at ss_cold (2026-12-26 05:38 UTC): VDDA 848.95 mV, 0.02 mV drift over the last 5 ms; VDDP 338.3 mV, still falling 5.9 mV in 5 ms; 512 of 512 bits
-     - VDDA closed; VDDP at ss_cold not at its DC point (retention_settling)
+     - CI of 2026-12-26 06:30 UTC: VDDA drift 0.012 mV at most over the last 5 ms at the five corners, 512 of 512 bits; VDDP at ss_cold 416.6 mV, still falling 2.0 mV in those 5 ms; with 500 ms of settling (by hand at ss_cold, 2026-12-26 06:41 UTC) VDDP 410.7 mV with 0.003 mV of drift over the last 50 ms, VDDA 849.04 mV, 512 of 512 bits
+     - VDDA closed; VDDP at ss_cold 5.9 mV above its DC point, three settling lengths recorded (retention_settling)
 
 Second reading of the plan (S-1 to S-4)
 ---------------------------------------
@@ -229,8 +229,10 @@ ss_cold`, 2026-12-26 05:38 UTC, 512 of 512 bits); the settling went from 5 to 50
 row ``function`` asks for this at every corner.
 
 Rows: ``retention_vddp`` (VDDP where the 200 ns start, at most 600 mV) and ``wake_wl`` (the
-highest word-line voltage during wake, at most 100 mV), at tt while ``function`` is open; the
-case stays on the open list with ``function``.
+highest word-line voltage during wake, at most 100 mV), at every corner with ``function``:
+in the CI run of 2026-12-26 06:30 UTC VDDP 91.6 to 416.6 mV (fs_hot, ss_cold), the word line
+3.15 to 6.28 mV (sf_cold, ff_hot), 512 of 512 bits at all five corners (those runs judged the
+two rows at tt; they hold every corner from the next run on).
 
 S-3 EN registered from CE_R fires one cycle late
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

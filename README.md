@@ -40,48 +40,53 @@ parallel with the retention diode DR).
 ## Results
 
 Views: **extracted** = the drawn bitcell and column (Magic, capacitance only) in every column of
-the array and in the margin benches, the rest schematic; **schematic** = xschem leaves and SPICE
-upper levels with estimated wire loads. The figures in the table come from the CI run on a clean
-clone of 2026-12-26 01:30 UTC ("CI 01:30": `.ci/run`, `signoff run signoff/cupram.toml` at every
-corner the rows ask for, every whole-macro deck at reltol 1e-4). Figures from single runs name
-their command.
+the array and in the margin benches, the rest schematic (signoff's table calls such rows "on the
+schematic": it labels a netlist with any schematic part so, `signoff/pending` view_label);
+**schematic** = xschem leaves and SPICE upper levels with estimated wire loads. The figures in
+the table come from the CI run on a clean clone of 2026-12-26 06:30 UTC ("CI 06:30": `.ci/run`,
+`signoff run signoff/cupram.toml` at every corner the rows ask for, every whole-macro deck at
+reltol 1e-4), on the redrawn bitcell (3.94 x 1.155 um) and the wider main header (HP 360/0.18 um).
+Figures from single runs name their command.
 
 | row (specification) | limit | figure | view, run |
 |---|---|---|---|
-| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 01:30 |
-| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 01:30 |
-| wake_up: PD falling to READY | 100 ns | **45.25 to 45.55 ns** at the five corners | extracted, CI 01:30 |
-| wake_wl (own, DR-4): highest word line during wake, tt | 100 mV | 5.7 mV (5.6 to 10.9 mV at the five corners) | extracted, CI 01:30 |
-| retention_vddp (own): VDDP where the 200 ns of retention start, tt | 600 mV | 295.1 mV (61.7 to 576.5 mV at the five corners; ss_cold still falling, `signoff/pending` retention_settling) | extracted, CI 01:30 |
-| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | **met**: ff_hot 1.995 / 2.170, fs_hot 2.492 / 2.661, sf_cold 2.487 / 2.639, tt 2.486 / 2.637, ss_cold 3.075 / **3.244 ns** (-40 / 125 C) | extracted, CI 01:30 |
-| active_current, 50 MHz alternating read and write, tt | 120 uA | **115.66 uA** (first circuit 157.5; 134.99 before the energy steps, CI of 2026-12-25 19:17) | extracted, CI 01:30 |
-| retention_current, tt | 150 nA | 18.03 nA | extracted, CI 01:30 |
-| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 136.2 (tt), 165.7 (ss_cold), 84.3 (ff_hot), 177.3 (sf_cold), 78.1 (fs_hot) mV; sigma 12.1 to 12.5 mV | extracted cell, 30 samples, CI 01:30 |
-| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 271.3 (tt), 216.0 (ss_cold), 328.2 (ff_hot), 179.8 (sf_cold), 373.1 (fs_hot) mV; sigma 20.7 to 22.2 mV | extracted cell, 30 samples, CI 01:30 |
-| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 361.6 (tt), 298.1 (ss_cold), 283.9 (ff_hot), 330.4 (sf_cold), 262.2 (fs_hot) mV; sigma 6.4 to 9.4 mV | extracted cell, 30 samples, CI 01:30 |
-| sense rows (own, DR-13 to DR-16), access bench, ten conditions | | split at SAE at least 314.0 mV (limit 90); far split at 90 mV to SAE at least 0.242 ns (limit 0.15); 96 of 96 bits; one word-line pulse a read; SO right at STROBE in 6 of 6 reads | extracted, CI 01:30 |
-| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 154.3 mV (314.0 x (1 - 4 x 0.0780) - 4 x 15.45) | extracted, CI 01:30 |
-| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | met at ss_cold and sf_cold, 1.08 V, -40 and 125 C: 0.0655 to 0.0933 ns (PRE_N's fall two gate delays after CLKW); the other six conditions not yet run on this circuit (0.0018 to 0.0170 ns before the change, CI 01:30) | extracted, `signoff sim signoff/cupram.toml access --corner ss_cold,sf_cold` 04:18 |
-| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.45 mV (ff_hot 125 C), 0.0780 (ss_cold -40 C) | extracted, 30 samples, CI 01:30 |
-| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.41 to 1.25 mV at the five corners | extracted, CI 01:30 |
-| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 01:30 |
+| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 06:30 |
+| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 06:30 |
+| wake_up: PD falling to READY | 100 ns | **45.25 to 45.55 ns** at the five corners | extracted, CI 06:30 |
+| wake_wl (own, DR-4): highest word line during wake | 100 mV | 3.27 mV at tt (3.15 to 6.28 mV at the five corners) | extracted, CI 06:30 |
+| retention_vddp (own): VDDP where the 200 ns of retention start | 600 mV | 265.3 mV at tt (91.6 to 416.6 mV at the five corners; ss_cold 5.9 mV above its DC point, `signoff/pending` retention_settling) | extracted, CI 06:30 |
+| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | **met**: ff_hot 1.983 / 2.158, fs_hot 2.474 / 2.643, sf_cold 2.473 / 2.626, tt 2.468 / 2.621, ss_cold 3.050 / **3.224 ns** (-40 / 125 C) | extracted, CI 06:30 |
+| active_current, 50 MHz alternating read and write, tt | 120 uA | **115.07 uA** (first circuit 157.5; 134.99 before the energy steps, CI of 2026-12-25 19:17) | extracted, CI 06:30 |
+| retention_current, tt | 150 nA | 18.01 nA | extracted, CI 06:30 |
+| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 142.8 (tt), 174.6 (ss_cold), 90.5 (ff_hot), 185.3 (sf_cold), 82.6 (fs_hot) mV; sigma 10.7 to 11.6 mV | extracted cell, 30 samples, CI 06:30 |
+| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 267.6 (tt), 212.8 (ss_cold), 326.6 (ff_hot), 176.0 (sf_cold), 369.1 (fs_hot) mV; sigma 20.3 to 21.3 mV | extracted cell, 30 samples, CI 06:30 |
+| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 356.6 (tt), 297.7 (ss_cold), 277.3 (ff_hot), 325.9 (sf_cold), 263.8 (fs_hot) mV; sigma 7.6 to 10.1 mV | extracted cell, 30 samples, CI 06:30 |
+| sense rows (own, DR-13 to DR-16), access bench, ten conditions | | split at SAE at least 442.2 mV (limit 90, ss_cold -40 C); far split at 90 mV to SAE at least 0.310 ns (limit 0.15, fs_hot -40 C); 96 of 96 bits; one word-line pulse a read; SO right at STROBE in 6 of 6 reads | extracted, CI 06:30 |
+| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 238.4 mV (442.2 x (1 - 4 x 0.0805) - 4 x 15.38) | extracted, CI 06:30 |
+| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | 0.0808 ns at ff_hot -40 C to 0.1172 ns at ss_cold 125 C (ten conditions) | extracted, CI 06:30 |
+| strobe_race (own): at the write after a read, RD falls before STROBE's OPEN rises | 0.08 ns | 0.1484 ns at ff_hot -40 C to 0.2228 ns at ss_cold 125 C (ten conditions) | extracted, CI 06:30 |
+| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.38 mV (ff_hot 125 C), 0.0805 (ss_cold -40 C) | extracted, 30 samples, CI 06:30 |
+| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.04 to 1.19 mV at the five corners; the planted fault sa_latch_width caught | extracted, CI 06:30 |
+| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 06:30 |
 
-Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.075 ns at -40 C, 3.244 ns
-at 125 C), met at the other eight conditions; retention_current_hot 4960.3 nA at ff_hot against
-2000 nA (design review R7, not started); both extracted, CI 01:30.
+VDDP's droop in an access (a budget of the plan, 3 % = 32.4 mV, printed by the access bench, not
+a row): 15.5 to 26.3 mV over the ten conditions, CI 06:30.
 
-The drawn column (`signoff run signoff/column.toml`, CI 01:30): kit DRC clean, LVS match
-(column 140 devices and 25 ports, bitcell 6 devices), column_function 8 of 8 at the five corners
-on the extracted column at 1.08 V, the planted layout fault caught: SIGNOFF PASS (figures of
-the column as it was then). The bitcell has since been redrawn at 3.94 x 1.155 um (4.55 um2 as
-pitched, was 3.85 x 1.465 um, 5.64 um2; signoff's bitcell.area_um2 7.59 is its bounding box
-with the shared edges), against the GP's 2.78 um2 (doc/sizing.md); the column is 3.94 x 47.40 um
-(column.area_um2 203.99), kit DRC clean and LVS-matched (`signoff run signoff/column.toml --only
-drc,lvs`, 2026-12-26 04:54 UTC). BL and BLB carry 12.72 and 12.88 fF of wiring (the sum of the
-coupling capacitors on each net in signoff's extracted column; 12.70 and 14.44 fF by the same sum
-before the redraw). The project's own rule script (`make kit-rules`): LU.b 9.63 um at most
-(limit 20), no wide-metal spacing error. `make dr12`: two abutted columns keep DIN and SO one net
-a column.
+Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.050 ns at -40 C, 3.224 ns
+at 125 C), met at the other eight conditions; retention_current_hot 4755.0 nA at ff_hot against
+2000 nA (design review R7, not started; 4960.3 nA before the wider, longer HP, CI 01:30); both
+extracted, CI 06:30.
+
+The drawn column (`signoff run signoff/column.toml`, CI 06:30): kit DRC clean, LVS match for
+the column and the bitcell, column_function 8 of 8 at the five corners on the extracted column
+at 1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell is 3.94 x 1.155 um
+(4.55 um2 as pitched; signoff's bitcell.area_um2 7.59 is its bounding box with the shared
+edges), against the GP's 2.78 um2 (doc/sizing.md; the first drawn cell was 3.85 x 1.465 um,
+5.64 um2); the column is 3.94 x 47.40 um (column.area_um2 203.99). BL and BLB carry 12.72 and
+12.88 fF of wiring (the sum of the coupling capacitors on each net in signoff's extracted
+column, 2026-12-26 04:54 UTC; 12.70 and 14.44 fF by the same sum before the redraw). The
+project's own rule script (`make kit-rules`): LU.b 9.63 um at most (limit 20), no wide-metal
+spacing error. `make dr12`: two abutted columns keep DIN and SO one net a column.
 
 ![the drawn column](doc/column.png)
 
@@ -103,8 +108,8 @@ IHP SG13G2 kit under `$PDK_ROOT`):
 `make macro` prints the bench's figures (correct_bits, t_wake_ns, wl_wake_max_mv, vret_mv,
 vddp_ret_mv). One run of `macro_function` (the whole macro, about 4000 PSP devices, 1.2 us of
 operation, 50 ms of retention and the wake-up with its reads in one transient, at reltol 1e-4)
-took 48 to 53 minutes of wall time a corner in CI 01:30 (eight runs sharing the 8 cores) and
-46 minutes at tt by hand on a loaded machine.
+took 48.8 to 54.8 minutes of wall time a corner in CI 06:30 (eight to ten runs sharing the 8
+cores).
 
 Other targets: `make` (netlists of every leaf, the synthesised sequencer and the drawn cells'
 GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/result.toml`),
@@ -116,30 +121,35 @@ wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extrac
 ### CI time
 
 The plan budgets CI at 45 minutes on 8 cores (design review DR-11). It is **not met**: the run of
-2026-12-26 01:30 UTC (`.ci/run` on a clean clone, empty HOME) took 80 minutes (its last line: SIGNOFF FAIL, on pending rows whose rows it met, since removed from
-`signoff/pending`; every row it did not meet is listed there). Every
-whole-macro deck runs at reltol 1e-4, the one set of solver options (`benches/macro_options.spice`:
-at reltol 1e-3 these decks stopped or, with the truncation test kept at 1e-3's level, gave access
-times 2.7 % longer). Wall time a run, with eight runs sharing the 8 cores (signoff's run folders of
-CI 01:30):
+2026-12-26 06:30 UTC (`.ci/run` on a clean clone, empty HOME) took 80 minutes, with two more
+ngspice runs of the convergence check and the settling (below) sharing the machine for most of
+it; the landing's run of an earlier commit took 73 minutes on its own. Its last lines: column
+SIGNOFF PASS; cupram SIGNOFF OPEN, the only failing rows the six of the parts not built (the
+model and the logic), listed in `signoff/pending`. Every whole-macro deck runs at reltol 1e-4,
+the one set of solver options (`benches/macro_options.spice`, with its convergence check). Wall
+time a run from signoff's run folders of CI 06:30, eight to ten runs sharing the 8 cores:
 
 | bench | runs in CI | minutes a run | CPU minutes |
 |---|---|---|---|
-| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | about 9 | about 10 |
-| macro_function | 5 | 47.9 to 52.8 | 250.5 |
-| access (six read histories) | 10 | 11.6 to 18.5 | 151.0 |
-| power, tt and ff_hot | 2 | 14.6 to 15.3 | 29.8 |
-| entry_edge, reset_write, reset_admit | 3 | 5.3 (reset_admit), 6.0 (entry_edge), 13.6 (reset_write) | 24.9 |
-| hold margin (5 corners x 30 samples) | 150 | 0.33 to 0.65 | 73.2 |
-| read and write margins (5 corners x 30 samples each) | 300 | 0.01 to 0.03 | 4.1 |
-| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30) | 65 | under 0.25 | 6.9 |
-| the planted fault's rerun (sa_offset at 5 corners, after its build) | 1 | under 1 | under 2 |
+| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | about 2 | about 5 |
+| macro_function | 5 | 48.8 to 54.8 | 260.5 |
+| access (six read histories) | 10 | 12.9 to 18.4 | 159.6 |
+| power, tt and ff_hot | 2 | 14.6 to 15.7 | 30.3 |
+| entry_edge, reset_write, reset_admit | 3 | 4.9 (reset_admit), 5.5 (entry_edge), 13.0 (reset_write) | 23.4 |
+| hold margin (5 corners x 30 samples) | 150 | 0.30 to 0.62 | 66.6 |
+| read and write margins (5 corners x 30 samples each) | 300 | 0.01 to 0.03 | 5.7 |
+| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30) | 65 | under 0.2 | 5.8 |
+| the planted fault's rerun (sa_offset at 5 corners, after its build) | 1 | under 1 | under 1 |
 
-About 555 CPU minutes in all, of which the function bench takes 250: on 8 cores the run cannot
-come under about 70 minutes with the function row at every corner at this tolerance. The levers
-tried are in the design failures ("Rework of the whole-macro decks, tried and not adopted", "One
-set of solver options for the whole-macro decks"); what remains is in `signoff/pending`
-(ci_time).
+About 550 CPU minutes in all. The function row at five corners (about 250) and the access row at
+ten conditions (about 150) alone need more than the 360 CPU minutes that 8 cores give in 45
+minutes. Three levers are recorded in the design failures ("CI over its 45 minutes", "One set of
+solver options for the whole-macro decks"): breakpoints only after CLK edges (adopted, 18 %
+fewer points), the truncation test at reltol 1e-3's level (access times 2.7 % longer, not
+adopted), trapezoidal integration (24 % fewer Newton iterations, but the function bench stopped
+in its settling; not adopted). A run's time is its Newton iterations times the load of the
+kit's PSP devices (about 23 ms an iteration, compiled Verilog-A with no bypass); what remains is
+in `signoff/pending` (ci_time).
 
 ## Sign-off
 

@@ -569,7 +569,13 @@ unless another command is given.
   05:38 to 06:25 UTC, beside the same bench at tt with 5 ms, both about 47 minutes on the shared
   machine, so the 45 ms more cost no time that shows): 512 of 512 bits, wake-up 45.552 ns, VDDA
   848.95 mV with a drift of 0.02 mV over the last 5 ms, VDDP 338.3 mV, still falling 5.9 mV in
-  those 5 ms.
+  those 5 ms. On the circuit with the wider, longer HP (CI of 2026-12-26 06:30 UTC) VDDP at
+  ss_cold was 416.6 mV after the 50 ms, still falling 2.0 mV over the last 5; a copy with 500 ms
+  of settling and a 5 ms maximum step there (`signoff sim signoff/cupram.toml macro_function
+  --corner ss_cold`, 2026-12-26 06:41 to 07:30 UTC, as long a run as the 50 ms ones beside it)
+  read 512 of 512 bits, VDDA 849.04 mV and VDDP 410.7 mV, both within 0.003 mV of where they
+  were 50 ms before: VDDP's DC point, 5.9 mV under where the bench starts the 200 ns. Not taken
+  into the bench yet: it has run at ss_cold only (listed, retention_settling).
 
 ## Writes: PRE_N falls a few ps before the word line and WE (design review DR-9)
 - Symptom: the own row write_precharge_order (access bench, three writes, the later of the row's
