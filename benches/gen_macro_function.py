@@ -27,13 +27,13 @@ import deckgen as G  # noqa: E402
 import macro_sched as S  # noqa: E402
 
 
-# ngspice keeps one step limit for a whole transient: TMAX_NS lets the 50 ms of settling take long
+# ngspice keeps one step limit for a whole transient: TMAX_NS lets the 500 ms of settling take long
 # steps (nothing switches there; the truncation test sets the step as VDDA and VDDP decay). Where
 # CLK runs, a breakpoint every MARK_NS caps the step for a window after each CLK edge, RISE_WIN
 # after a rising edge (clock to Q, word line, SAE after its chain, Q) and FALL_WIN after a falling
 # one (SAE clears, precharge, the inputs 1 ns after the fall): events that no source edge marks.
 # Outside those windows the step is bounded by the next source edge and the truncation test.
-TMAX_NS = 500000.0
+TMAX_NS = 5000000.0
 MARK_NS = 1.0
 RISE_WIN = 5.0
 FALL_WIN = 3.0

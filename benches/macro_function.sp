@@ -4,19 +4,19 @@ cupram macro_function: checkerboard, read, inverse, retention from the DC point,
 * benches/macro_sched.py), one transient in three parts:
 *   phase 1 (0 to 1200 ns): reset, write the checkerboard to all 16 words, read it back, write
 *     its inverse; PD rises, CLK runs 5 more cycles and is held low (retention entered);
-*   settling (1200 ns to 50.0012 ms): retention with CLK low and nothing switching, so that VDDA,
+*   settling (1200 ns to 500.0012 ms): retention with CLK low and nothing switching, so that VDDA,
 *     VDDP and the bitlines reach their DC retention point (at ss_cold VDDA was still 7.5 mV
-*     above it after 5 ms; VDDP, floating, takes tens of ms there);
-*   phase 2 (from 50001200 ns): retention held 200 ns more, PD falls, the wake-up, then all 16
+*     above it after 5 ms, VDDP, floating, 5.9 mV after 50 ms);
+*   phase 2 (from 500001200 ns): retention held 200 ns more, PD falls, the wake-up, then all 16
 *     words read back.
 * One transient carries the simulated state through all three; no storage node is set on the
 * way (the stimulus file's .ic lines hold each pair at Q = 0 during the operating point only).
-* The maximum step is 500 us so that the settling takes long steps; where CLK runs, the
+* The maximum step is 5 ms so that the settling takes long steps; where CLK runs, the
 * stimulus file's breakpoints cap the step at 1 ns for 5 ns after each rising and 3 ns after
 * each falling CLK edge (the events that no source edge marks: SAE after its chain, precharge).
 * The post step, benches/macro_check.py, reads mf.txt and prints correct_bits, t_wake_ns,
 * wl_wake_max_mv, i_wake_peak_ma, vret_mv and vddp_ret_mv; this deck prints vret_drift_mv and
-* vddp_drift_mv, VDDA's and VDDP's change over the last 5 ms of the settling (both small when
+* vddp_drift_mv, VDDA's and VDDP's change over the last 50 ms of the settling (both small when
 * phase 2 starts from the DC point).
 
 .include ../spice/cupram.spice
@@ -33,16 +33,16 @@ set wr_vecnames
 save clk pd ready q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 xdut.wl0 xdut.wl1
 + xdut.wl2 xdut.wl3 xdut.wl4 xdut.wl5 xdut.wl6 xdut.wl7 xdut.wl8 xdut.wl9 xdut.wl10 xdut.wl11
 + xdut.wl12 xdut.wl13 xdut.wl14 xdut.wl15 xdut.vdda xdut.vddp vvdd#branch
-tran 1n 50001790n 0 500000n
+tran 1n 500001790n 0 5000000n
 let tend = time[length(time)-1]
-if tend < 50001789e-9
+if tend < 500001789e-9
   echo "ERROR: the transient stopped early"
   quit 3
 end
-meas tran va_w find v(xdut.vdda) at=45001200n
-meas tran va_e find v(xdut.vdda) at=50001200n
-meas tran vp_w find v(xdut.vddp) at=45001200n
-meas tran vp_e find v(xdut.vddp) at=50001200n
+meas tran va_w find v(xdut.vdda) at=450001200n
+meas tran va_e find v(xdut.vdda) at=500001200n
+meas tran vp_w find v(xdut.vddp) at=450001200n
+meas tran vp_e find v(xdut.vddp) at=500001200n
 let dva = 1000 * abs(va_e - va_w)
 let dvp = 1000 * abs(vp_e - vp_w)
 echo "vret_drift_mv = $&dva"

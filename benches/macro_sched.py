@@ -31,9 +31,9 @@ P1_LAST_EDGE = P1_PD_EDGE + P1_CLK_AFTER_PD
 P1_STOP = P1_FIRST_EDGE + PERIOD * P1_LAST_EDGE + 30.0
 
 # ---- settling, then phase 2
-SETTLE = 50000000.0           # 50 ms in retention before the 200 ns that the row holds: VDDA reaches
-                              # its DC point at ss_cold only after 5 ms (0.02 mV drift over the last
-                              # 5 of 50); VDDP, floating, takes tens of ms at the cold corners
+SETTLE = 500000000.0          # 500 ms in retention before the 200 ns that the row holds: at ss_cold
+                              # VDDP, floating, was still 5.9 mV above its DC point after 50 ms;
+                              # after 500 ms it and VDDA move by 0.0031 mV at most over the last 50 ms
 P2_PD_FALL = 200.0            # retention held 200 ns from the DC retention point
 P2_FIRST_EDGE = 205.0         # CLK runs from here: CLK rises at 205 + 20 j
 P2_WAKE_WORD = 5              # inputs during wake: a write of P2_WAKE_DATA to word 5

@@ -179,9 +179,9 @@ on the schematic unless a row says extracted.
    * - P-4
      - with no shunts in the decks, 5 ms of settling left VDDA at ss_cold 7.5 mV above its DC retention point where the 200 ns of retention start
      - low
-     - 50 ms of settling, 500 us maximum step
-     - CI of 2026-12-26 06:30 UTC: VDDA drift 0.012 mV at most over the last 5 ms at the five corners, 512 of 512 bits; VDDP at ss_cold 416.6 mV, still falling 2.0 mV in those 5 ms; with 500 ms of settling (by hand at ss_cold, 2026-12-26 06:41 UTC) VDDP 410.7 mV with 0.003 mV of drift over the last 50 ms, VDDA 849.04 mV, 512 of 512 bits
-     - VDDA closed; VDDP at ss_cold 5.9 mV above its DC point, three settling lengths recorded (retention_settling)
+     - 500 ms of settling, 5 ms maximum step there (50 ms left VDDP at ss_cold 5.9 mV above its DC point)
+     - CI of 2026-12-26 06:30 UTC (50 ms): VDDA drift 0.012 mV at most over the last 5 ms at the five corners, 512 of 512 bits; VDDP at ss_cold 416.6 mV, still falling 2.0 mV in those 5 ms. With 500 ms of settling and a 5 ms maximum step, the bench as it now stands (``signoff sim signoff/cupram.toml macro_function``, ss_cold 06:41 UTC, the other four corners 07:58 to 08:37 UTC): 512 of 512 bits at all five, VDDP 410.7 mV at ss_cold and every drift over the last 50 ms at most 0.0031 mV, wake-up 45.25 to 45.55 ns
+     - closed
 
 Second reading of the plan (S-1 to S-4)
 ---------------------------------------
@@ -217,7 +217,7 @@ from a collapsed periphery, and a weak trickle header or a word-line glitch duri
 would pass unseen.
 
 Design: ``macro_function`` is one transient. After the writes and reads, PD rises, CLK stops
-and the macro stays 50 ms in retention with nothing switching: VDDA falls onto the diode's DC
+and the macro stays 500 ms in retention with nothing switching: VDDA falls onto the diode's DC
 point, VDDP (floating), the bitlines and the periphery's input registers decay to theirs. The
 200 ns that the row holds start from there, with the simulated state, nothing set by hand.
 During wake the inputs would write (word 5, 0x5A5A) until READY; the first read is at the first
@@ -225,7 +225,7 @@ edge after READY. The post step prints VDDA and VDDP where the 200 ns start and 
 word-line voltage during wake. At ss_cold, the slowest to settle, VDDA was 856.5 mV after 5 ms
 and 848.95 mV after 50 ms, 0.02 mV from where it was 5 ms earlier (its DC point); VDDP 338.3 mV
 and still falling 5.9 mV in those 5 ms (`signoff sim signoff/cupram.toml macro_function --corner
-ss_cold`, 2026-12-26 05:38 UTC, 512 of 512 bits); the settling went from 5 to 50 ms there. The
+ss_cold`, 2026-12-26 05:38 UTC, 512 of 512 bits); the settling went from 5 to 50 ms there, then to 500 ms, after which VDDP at ss_cold, too, moves by under 0.003 mV in the last 50 ms (410.7 mV). The
 row ``function`` asks for this at every corner.
 
 Rows: ``retention_vddp`` (VDDP where the 200 ns start, at most 600 mV) and ``wake_wl`` (the

@@ -574,8 +574,10 @@ unless another command is given.
   of settling and a 5 ms maximum step there (`signoff sim signoff/cupram.toml macro_function
   --corner ss_cold`, 2026-12-26 06:41 to 07:30 UTC, as long a run as the 50 ms ones beside it)
   read 512 of 512 bits, VDDA 849.04 mV and VDDP 410.7 mV, both within 0.003 mV of where they
-  were 50 ms before: VDDP's DC point, 5.9 mV under where the bench starts the 200 ns. Not taken
-  into the bench yet: it has run at ss_cold only (listed, retention_settling).
+  were 50 ms before: VDDP's DC point, 5.9 mV under where the bench started the 200 ns. Taken
+  into the bench once the other four corners had run the same copy (2026-12-26 07:58 to 08:37
+  UTC): 512 of 512 bits each, every drift over the last 50 ms at most 0.0031 mV, the same
+  retention VDDA and VDDP as with 50 ms to 0.02 mV, wake-up 45.25 to 45.44 ns.
 
 ## Writes: PRE_N falls a few ps before the word line and WE (design review DR-9)
 - Symptom: the own row write_precharge_order (access bench, three writes, the later of the row's
