@@ -117,9 +117,13 @@ def q_time(t, q, level, tclk, t_to, expect):
     return tq
 
 
+def window(k, lead=0.0):
+    """The window of the access at edge k in seconds: from lead ns before the edge to WINDOW after."""
+    return (S.edge(k) - lead) * 1e-9, (S.edge(k) + S.WINDOW) * 1e-9
+
+
 def one_read(t, w, level, k, word, bit):
-    t_from = (S.edge(k) - 1.0) * 1e-9
-    t_to = (S.edge(k) + S.WINDOW) * 1e-9
+    t_from, t_to = window(k, lead=1.0)
     if value_at(t, w["ready"], t_from) < level:
         raise MeasureError(f"READY is low before the read at edge {k}")
     tclk = first_rise(t, w["clk"], level, t_from, t_to)
@@ -141,8 +145,7 @@ def one_read(t, w, level, k, word, bit):
 
 def one_write(t, w, level, k, word):
     """PRE_N's fall less the later of the word line's and WE's falls, in the write at edge k."""
-    t_from = S.edge(k) * 1e-9
-    t_to = (S.edge(k) + S.WINDOW) * 1e-9
+    t_from, t_to = window(k)
     twl, _ = last_cross(t, w[ROWS[word]], level, t_from, t_to, direction=-1)
     twe, _ = last_cross(t, w["we"], level, t_from, t_to, direction=-1)
     tpre = first_cross(t, w["pre_n"], level, t_from, t_to, -1)
@@ -151,8 +154,7 @@ def one_write(t, w, level, k, word):
 
 def one_race(t, w, level, k):
     """OPEN's rise less RD's fall after edge k, a write that follows a read (the STROBE race)."""
-    t_from = S.edge(k) * 1e-9
-    t_to = (S.edge(k) + S.WINDOW) * 1e-9
+    t_from, t_to = window(k)
     trd = first_cross(t, w["rd"], level, t_from, t_to, -1)
     topen = first_cross(t, w["open"], level, t_from, t_to, 1)
     return 1e9 * (topen - trd)
