@@ -4,8 +4,11 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dr12_pair.tcl
 # Writes build/layout/dr12/pair.spice (flat, nets named by the columns' own labels, e.g.
 # column_0/sense_amp_0/DIN); scripts/dr12_check.py reads it.
-# the column's width, the bitcell's (::BC_W in layout/bitcell.tcl)
-set W 3.94
+# the column's width is the bitcell's: read ::BC_W from layout/bitcell.tcl, its one definition
+set f [open layout/bitcell.tcl]
+set ok [regexp -line {^set ::BC_W ([0-9.]+)$} [read $f] -> W]
+close $f
+if {!$ok} { error "layout/bitcell.tcl sets no ::BC_W" }
 file mkdir build/layout/dr12
 cd build/layout/dr12
 # a pair saved by an earlier run (of another width) would bring its instances back
