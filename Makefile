@@ -9,6 +9,8 @@
 #   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
 #   make kit-rules  LU.b and the wide-metal spacing measured on the column's GDS
 #   make dr12       two columns abutted and extracted: DIN0 and DIN1 stay apart
+#   make plots OUT=build/signoff/cupram RUN="..."   the datasheet's plots from one sign-off run
+#   make datasheet OUT=build/signoff/cupram RUN="..."   its row tables in doc/datasheet.md and README.md
 
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -73,8 +75,13 @@ crossings-macro: all
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side: the drawn column's (a few core-minutes) beside the
+# macro's, whose five function runs set CI's length; the column's log is printed after.
 signoff: all
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run -j $(JOBS) $$c || exit 1; done
+	@signoff run -j 2 signoff/column.toml >build/signoff_column.log 2>&1 & c=$$!; \
+	signoff run -j $(JOBS) signoff/cupram.toml; m=$$?; \
+	wait $$c; k=$$?; echo "== signoff/column.toml"; cat build/signoff_column.log; \
+	exit $$(( m || k ))
 
 test: pytest signoff
 
@@ -103,3 +110,20 @@ $(LAYOUT_GDS) &: layout/column.tcl layout/bitcell.tcl
 
 clean:
 	rm -rf build
+
+# ---- the sequencer through the kit's stock OpenROAD flow, run in build/flow and judged as the
+# seq_flow bench judges it (router violations, OpenSTA at the kit's slow and fast Liberty)
+.PHONY: flow
+flow:
+	flow/run.sh build/flow && $(PYTHON) scripts/seq_flow_check.py --sta build/flow
+
+# ---- the datasheet's plots and row tables from one `signoff run signoff/cupram.toml` out folder
+OUT ?= build/signoff/cupram
+RUN ?= the sign-off run in $(OUT)
+.PHONY: plots datasheet
+plots:
+	$(PYTHON) scripts/plots.py $(OUT) "$(RUN)"
+	$(PYTHON) benches/plot_access.py $$(ls -d $(OUT)/spec/access/ss_cold_temp_125* | head -1) "ss_cold, 1.08 V, 125 C, extracted column, the slowest read: $(RUN)"
+	$(PYTHON) scripts/plot_layout.py build/layout/column.gds doc/column.png
+datasheet:
+	$(PYTHON) scripts/datasheet.py $(OUT)/spec/values.csv "$(RUN)"

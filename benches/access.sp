@@ -8,6 +8,8 @@ cupram access: CLK to valid Q over read histories, split and sense timing at the
 * amplifier). The post step, benches/measure_access.py, prints from the waveforms written here:
 *   t_access_<read>_ns   CLK pin rising at 50 % to the later of Q0's and Q15's last 50 % crossing
 *   t_access_ns          the worst of the six (rows access_time, access_time_3ns)
+*   t_qhold_<read>_ns    CLK pin rising at 50 % to the first move of any of Q0..Q15 by 10 % of VDD
+*   t_qhold_ns           the smallest of the six: the output hold that a host's flops can count on
 *   split_mv             the smallest |V(BL) - V(BLB)| at SAE rising through 50 %, both columns,
 *                        six reads (the goal sense_margin takes it with the measured sigmas)
 *   t_need_to_sae_ns     the smallest time from the far column's split reaching 90 mV (the plan's
@@ -20,7 +22,7 @@ cupram access: CLK to valid Q over read histories, split and sense timing at the
 *   vddp_droop_mv        the largest V(VDD) - V(VDDP) over the accesses before the PD pulse (DR-3)
 *   t_we_wl_to_pre_ns    the smallest time, over the three writes, from the later of the row's word
 *                        line and WE falling to PRE_N falling (DR-9: both fall before precharge)
-*   t_rd_to_open_ns      the STROBE race at the write that follows a read (edge 7): the control's
+*   t_rd_to_open_ns      the STROBE race at each write that follows a read (edges 4 and 6): the control's
 *                        RD falling to its OPEN rising, both at 50 % (STROBE = RD and OPEN and CLK
 *                        must stay closed in a write, or Q loses the last read)
 * A missing crossing, a wrong value read or a missing file makes the post step fail.
@@ -43,9 +45,9 @@ save v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wlen) v(xdut.strobe)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.pre_n) v(xdut.we) v(xdut.xctl.rd) v(xdut.xctl.open)
-tran 10p 522n 0 200p
+tran 10p 382n 0 200p
 let tend = time[length(time)-1]
-if tend < 521.9e-9
+if tend < 381.9e-9
   echo "ERROR: the transient stopped early"
   quit 3
 end

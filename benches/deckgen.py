@@ -128,14 +128,25 @@ def sources(phases):
     return L
 
 
-def ics(nodes):
-    """.ic on every storage pair, Q = 0: held during the operating point only and released at
-    the first time point. Not .nodeset: the whole macro's operating point needs ngspice's gmin
-    stepping, which drops nodesets and leaves the cells at their metastable point (Q = QB)."""
-    L = ["* storage nodes start at Q = 0, held during the operating point only (.ic)"]
+def ics(nodes, ones=()):
+    """.ic on every storage pair, Q = 0 (Q = 1 for a pair whose first node is in ones): held
+    during the operating point only and released at the first time point. Not .nodeset: the
+    whole macro's operating point needs ngspice's gmin stepping, which drops nodesets and leaves
+    the cells at their metastable point (Q = QB)."""
+    ones = set(ones)
+    L = ["* storage nodes start at Q = 0" + (" (the listed cells at Q = 1)" if ones else "")
+         + ", held during the operating point only (.ic)"]
     for a, b in nodes:
-        L.append(f".ic v({a})=0 v({b})={{vdd}}")
+        if a in ones:
+            L.append(f".ic v({a})={{vdd}} v({b})=0")
+        else:
+            L.append(f".ic v({a})=0 v({b})={{vdd}}")
     return L
+
+
+def word_cells(word):
+    """The first storage node of each cell of a word (row), for ics(ones=...)."""
+    return [f"xdut.xarr.xcol{c}.q{word}" for c in range(16)]
 
 
 def step_marks(windows, every):

@@ -4,24 +4,27 @@ benches/access_stim.spice, which benches/gen_stim.py writes; the post step
 (benches/measure_access.py) imports the schedule.
 
 CLK runs at 50 MHz (high 10 ns), edge k rises at 10 + 20 k ns; inputs for edge k change 1 ns
-after CLK falls before it (benches/deckgen.py pin_events). RST_N is low until 25 ns, so READY
-rises after edge 3. Words 0 and 15 hold 0xFFFF and 0x0000; every read changes all four address
-bits (15 -> 0 or 0 -> 15, A3:A2 too), and each read's Q differs from the one before it, so each
-read moves Q on every bit, at the near (0) and the far (15) column alike:
-  k=4  write word 0 = 0xFFFF           k=5  write word 15 = 0x0000
-  k=6  read word 0  (1) after a write of 0 on every column                  history "write"
-  k=7  write word 0 = 0xFFFF (a write of 1 on every column)
-  k=8  read word 15 (0) after that write                                    history "write"
-  k=9  idle (CEN = 1)                  k=10 read word 0 (1) after the idle cycle   "idle"
-  k=11 idle                            k=12 read word 15 (0) after the idle cycle  "idle"
-  PD rises 1 ns after CLK falls past k=12: the synchroniser shows it at k=14 (edge N, READY
-  falls), WLOFF and ISO at k=15, headers off at k=16; PD falls 1 ns after CLK falls past k=16,
-  HP is back on at k=18 and READY at k=19 (a short PD pulse: entry completes, then wakes;
+after CLK falls before it (benches/deckgen.py pin_events). RST_N is low until 5 ns, before edge 0,
+so the reset synchroniser shows its release at edges 0 and 1 and READY rises after edge 2. Words 0
+and 15 start at 0xFFFF (.ic), every other word at 0x0000; every read changes all four address bits
+(15 -> 0 or 0 -> 15, A3:A2 too), and each read's Q differs from the one before it, so each read
+moves Q on every bit, at the near (0) and the far (15) column alike:
+  k=3  read word 0  (1), the first access after RST_N release                history "reset"
+  k=4  write word 15 = 0x0000 (a write of 0 on every column; it flips every cell of the word)
+  k=5  read word 0  (1) after that write                                     history "write"
+  k=6  write word 0 = 0xFFFF (a write of 1 on every column)
+  k=7  read word 15 (0) after that write                                     history "write"
+  k=8  idle (CEN = 1)                  k=9  read word 0 (1) after the idle cycle    "idle"
+  k=10 idle                            k=11 read word 15 (0) after the idle cycle   "idle"
+  PD rises 1 ns after CLK falls past k=10 (after the idle edge, before the read at k=11, which
+  READY still admits); the synchroniser shows it two edges later (edge N: READY falls), WLOFF
+  and ISO follow at N+1, the headers turn off at N+2 (k=14); PD falls 1 ns after CLK falls past
+  k=14, and READY is back after k=17 (a short PD pulse: entry completes, then wakes;
   architecture, section 1)
-  k=20 read word 0 (1), the first access after wake-up                      history "wake"
-  RST_N falls 4 ns after CLK falls past k=20 (Q clears to 0 at once, after the post step has
-  read the wake-up read) and rises 1 ns after CLK falls past k=21; READY rises after k=24
-  k=25 read word 0 (1), the first access after RST_N release                history "reset"
+  k=18 read word 0 (1), the first access after wake-up                       history "wake"
+The first read after RST_N release is the one after the deck's own reset: Q starts at 0, as
+after any reset, and the edges before it are idle. (Until 2026-12-26 the deck reset the macro
+again after the wake-up read, at 26 edges and 522 ns in all; this schedule takes 19 edges.)
 """
 import os
 import sys
@@ -30,18 +33,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import deckgen as G  # noqa: E402
 
 FIRST_EDGE = 10.0
-N_EDGES = 26
+N_EDGES = 19
 WINDOW = 11.5  # ns after a read's edge: CLK has fallen, STROBE has closed, Q holds
 STOP = FIRST_EDGE + G.PERIOD * (N_EDGES - 1) + WINDOW + 0.5
-OPS = {4: ("w", 0, 0xFFFF), 5: ("w", 15, 0x0000), 6: ("r", 0), 7: ("w", 0, 0xFFFF), 8: ("r", 15),
-       10: ("r", 0), 12: ("r", 15), 20: ("r", 0), 25: ("r", 0)}
+OPS = {3: ("r", 0), 4: ("w", 15, 0x0000), 5: ("r", 0), 6: ("w", 0, 0xFFFF), 7: ("r", 15),
+       9: ("r", 0), 11: ("r", 15), 18: ("r", 0)}
 # (name, edge, word, value read on every bit): the reads that the post step measures
-READS = [("write_1", 6, 0, 1), ("write_0", 8, 15, 0), ("idle_1", 10, 0, 1), ("idle_0", 12, 15, 0),
-         ("wake_1", 20, 0, 1), ("reset_1", 25, 0, 1)]
+READS = [("reset_1", 3, 0, 1), ("write_1", 5, 0, 1), ("write_0", 7, 15, 0), ("idle_1", 9, 0, 1),
+         ("idle_0", 11, 15, 0), ("wake_1", 18, 0, 1)]
+ONES = (0, 15)  # words that start at 0xFFFF
 
 
 # (name, edge, word): the writes whose word line and WE must fall before PRE_N (design review DR-9)
-WRITES = [("w0_1", 4, 0), ("w15_0", 5, 15), ("w0_1b", 7, 0)]
+WRITES = [("w15_0", 4, 15), ("w0_1", 6, 0)]
 
 
 def edge(k):
@@ -53,18 +57,19 @@ def low(k):
     return edge(k) + G.HIGH + 1.0
 
 
-RST = [(0, 0), (25.0, 1), (edge(20) + 14.0, 0), (low(21), 1)]
-PD = [(0, 0), (low(12), 1), (low(16), 0)]
+RST = [(0, 0), (5.0, 1)]
+PD = [(0, 0), (low(10), 1), (low(14), 0)]
 
 
 def stimulus():
     ev = G.pin_events(OPS, FIRST_EDGE, N_EDGES, rst=RST, pd=PD)
     L = ["* cupram access bench: the pins' stimulus, each pin through a kit buffer (sg13g2_buf_1,",
          "* CLK sg13g2_buf_4) on VDRV from a PWL source with 0.1 ns edges; the macro as XDUT with",
-         "* 10 fF on each Q; every storage pair starts at Q = 0 (.ic, held during the operating point",
-         "* only). Generated by benches/gen_stim.py from benches/gen_access.py (do not edit by hand);",
-         "* schedule there."]
-    return "\n".join(L + G.sources([ev]) + G.ics(G.storage_nodes())) + "\n"
+         "* 10 fF on each Q; every storage pair starts at Q = 0 but words 0 and 15 at Q = 1 (.ic,",
+         "* held during the operating point only). Generated by benches/gen_stim.py from",
+         "* benches/gen_access.py (do not edit by hand); schedule there."]
+    ones = [n for w in ONES for n in G.word_cells(w)]
+    return "\n".join(L + G.sources([ev]) + G.ics(G.storage_nodes(), ones)) + "\n"
 
 
 if __name__ == "__main__":

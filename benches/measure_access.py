@@ -9,6 +9,8 @@ For each read, in its window (1 ns before its CLK edge to gen_access.WINDOW afte
 fallen and STROBE has closed):
 - t_access: CLK's 50 % rise to the later of Q0's and Q15's last 50 % crossing, each of which
   must leave Q at the value read and go that way;
+- t_qhold, the output hold: CLK's 50 % rise to the first time that any of Q0..Q15 has moved by
+  10 % of VDD from its value at the edge (a host's flop must have taken Q by then);
 - the split |BL - BLB| of column 0 and of column 15 when SAE first rises through 50 %;
 - the far column's split reaching NEED_MV, and SAE after it (t_need_to_sae);
 - WLEN to the read row's word line, both rising through 50 %; CLK to SAE;
@@ -39,7 +41,7 @@ COLUMNS = (0, 15)   # near and far column
 FAR = 15
 NEED_MV = 90.0      # the plan's need: 30 mV + 4 sigma of offset, about 90 mV (section 3)
 ROWS = {0: "wl0", 15: "wl15"}
-DROOP_EDGES = (4, 12)  # the accesses before the PD pulse
+DROOP_EDGES = (3, 11)  # the accesses before the PD pulse
 
 
 class MeasureError(Exception):
@@ -117,6 +119,22 @@ def q_time(t, q, level, tclk, t_to, expect):
     return tq
 
 
+def q_first_change(t, w, tclk, t_to, delta):
+    """The first time after tclk that any of Q0..Q15 has moved by delta (V) from its value at tclk:
+    the end of the output hold. Every read of the schedule moves every Q, so none moving fails."""
+    times = []
+    for i in range(16):
+        q = w[f"q{i}"]
+        dv = np.abs(q - value_at(t, q, tclk))
+        try:
+            times.append(first_rise(t, dv, delta, tclk, t_to))
+        except MeasureError:
+            pass
+    if not times:
+        raise MeasureError(f"no Q moves after the CLK edge at {tclk * 1e9:.2f} ns")
+    return min(times)
+
+
 def window(k, lead=0.0):
     """The window of the access at edge k in seconds: from lead ns before the edge to WINDOW after."""
     return (S.edge(k) - lead) * 1e-9, (S.edge(k) + S.WINDOW) * 1e-9
@@ -128,6 +146,7 @@ def one_read(t, w, level, k, word, bit):
         raise MeasureError(f"READY is low before the read at edge {k}")
     tclk = first_rise(t, w["clk"], level, t_from, t_to)
     tq = max(q_time(t, w[f"q{c}"], level, tclk, t_to, bit) for c in COLUMNS)
+    thold = q_first_change(t, w, tclk, t_to, 0.2 * level)
     ts = first_rise(t, w["sae"], level, tclk, t_to)
     twlen = first_rise(t, w["wlen"], level, tclk, t_to)
     wl = w[ROWS[word]]
@@ -138,7 +157,7 @@ def one_read(t, w, level, k, word, bit):
     tstr, _ = last_cross(t, w["strobe"], level, ts, t_to, direction=-1)
     so_ok = all((value_at(t, w[f"so{c}"], tstr) > level) == bool(bit) for c in COLUMNS)
     bits = sum((value_at(t, w[f"q{i}"], t_to) > level) == bool(bit) for i in range(16))
-    return {"t_access": 1e9 * (tq - tclk), "split": min(splits), "need_to_sae": 1e9 * (ts - tn),
+    return {"t_access": 1e9 * (tq - tclk), "t_qhold": 1e9 * (thold - tclk), "split": min(splits), "need_to_sae": 1e9 * (ts - tn),
             "wlen_to_wl": 1e9 * (twl - twlen), "clk_to_sae": 1e9 * (ts - tclk),
             "pulses": count_rises(t, wl, level, tclk, t_to), "so_ok": int(so_ok), "bits": bits}
 
@@ -177,11 +196,13 @@ def figures(t, w, reads=None, droop_edges=DROOP_EDGES, writes=None, races=None):
         r = one_read(t, w, level, k, word, bit)
         per.append(r)
         out[f"t_access_{name}_ns"] = r["t_access"]
+        out[f"t_qhold_{name}_ns"] = r["t_qhold"]
         out[f"split_{name}_mv"] = r["split"]
         out[f"t_need_to_sae_{name}_ns"] = r["need_to_sae"]
         out[f"wlen_to_wl_{name}_ns"] = r["wlen_to_wl"]
         out[f"clk_to_sae_{name}_ns"] = r["clk_to_sae"]
     out["t_access_ns"] = max(r["t_access"] for r in per)
+    out["t_qhold_ns"] = min(r["t_qhold"] for r in per)
     out["split_mv"] = min(r["split"] for r in per)
     out["t_need_to_sae_ns"] = min(r["need_to_sae"] for r in per)
     out["wlen_to_wl_ns"] = max(r["wlen_to_wl"] for r in per)

@@ -3,7 +3,7 @@
     python3 benches/plot_access.py FOLDER TITLE [READ]
 
 FOLDER holds access_wave.txt from a run of benches/access.sp; READ is a name of
-gen_access.READS (default idle_1, the first read after an idle cycle). The plot names the run
+gen_access.READS, or worst (the default): the read with the longest access time there. The plot names the run
 in TITLE (corner, temperature, schematic or extracted)."""
 import os
 import sys
@@ -20,9 +20,12 @@ import measure_access as M  # noqa: E402
 
 def main(argv):
     folder, title = argv[1], argv[2]
-    name = argv[3] if len(argv) > 3 else "idle_1"
-    _, k, word, _ = next(r for r in S.READS if r[0] == name)
+    name = argv[3] if len(argv) > 3 else "worst"
     t, w = M.read_wave(os.path.join(folder, "access_wave.txt"))
+    if name == "worst":
+        f = M.figures(t, w)
+        name = max(S.READS, key=lambda r: f[f"t_access_{r[0]}_ns"])[0]
+    _, k, word, _ = next(r for r in S.READS if r[0] == name)
     e = S.edge(k)
     m = (t >= (e - 0.5) * 1e-9) & (t <= (e + 5.0) * 1e-9)
     x = t[m] * 1e9 - e

@@ -27,6 +27,11 @@ def test_nominal_known_answers():
     assert f["t_access_a_1_ns"] == pytest.approx(3.5, abs=1e-6)
     assert f["t_access_b_0_ns"] == pytest.approx(4.0, abs=1e-6)
     assert f["t_access_ns"] == pytest.approx(4.0, abs=1e-6)
+    # output hold: Q0 starts its 0.5 ns rise at 32.75 ns (10 % of 1.2 V at 32.80), Q15 its fall at
+    # 53.25 ns in read b (53.30): 2.8 and 3.3 ns, the smaller the hold
+    assert f["t_qhold_a_1_ns"] == pytest.approx(2.8, abs=1e-6)
+    assert f["t_qhold_b_0_ns"] == pytest.approx(3.3, abs=1e-6)
+    assert f["t_qhold_ns"] == pytest.approx(2.8, abs=1e-6)
     assert f["split_a_1_mv"] == pytest.approx(200.0, abs=1e-3)
     assert f["split_b_0_mv"] == pytest.approx(150.0, abs=1e-3)
     assert f["split_mv"] == pytest.approx(150.0, abs=1e-3)
@@ -49,6 +54,9 @@ def test_worst_in_the_other_order():
     assert f["t_access_a_1_ns"] == pytest.approx(4.0, abs=1e-6)
     assert f["t_access_b_0_ns"] == pytest.approx(3.5, abs=1e-6)
     assert f["t_access_ns"] == pytest.approx(4.0, abs=1e-6)
+    assert f["t_qhold_a_1_ns"] == pytest.approx(3.3, abs=1e-6)
+    assert f["t_qhold_b_0_ns"] == pytest.approx(2.8, abs=1e-6)
+    assert f["t_qhold_ns"] == pytest.approx(2.8, abs=1e-6)
     assert f["split_mv"] == pytest.approx(150.0, abs=1e-3)
     assert f["split_a_1_mv"] == pytest.approx(150.0, abs=1e-3)
     assert f["t_need_to_sae_ns"] == pytest.approx(0.55, abs=1e-6)
@@ -82,8 +90,8 @@ def test_rd_falling_after_open_rises_is_negative():
 
 
 def test_race_edges_of_the_bench_schedule():
-    # the access bench's one read-to-write edge: the write of word 0 at edge 7 after the read at 6
-    assert ma.race_edges(ma.S.READS, ma.S.WRITES) == [("w0_1b", 7)]
+    # the access bench's read-to-write edges: each of its two writes follows a read (edges 4, 6)
+    assert ma.race_edges(ma.S.READS, ma.S.WRITES) == [("w15_0", 4), ("w0_1", 6)]
     assert ma.race_edges(C.READS, C.WRITES) == [("wb", 3)]
 
 
@@ -111,3 +119,12 @@ def test_bad_input_fails(case):
 def test_main_fails_on_a_bad_table(capsys):
     assert ma.main(["x", os.path.join(CASES, "garbled")]) == 1
     assert ma.main(["x", os.path.join(CASES, "absent")]) == 1
+
+
+def test_output_hold_with_no_q_moving_fails():
+    t, w = ma.read_wave(os.path.join(CASES, "nominal", "access_wave.txt"))
+    still = {k: (v * 0 + 1.2 if k.startswith("q") else v) for k, v in w.items()}
+    with pytest.raises(ma.MeasureError):
+        ma.q_first_change(t, still, 30e-9, 41e-9, 0.12)
+    # a move of 0.12 V is found in the read at 30 ns: Q0 starts its rise at 32.75 ns
+    assert ma.q_first_change(t, w, 30e-9, 41e-9, 0.12) == pytest.approx(32.8e-9, abs=1e-15)
