@@ -11,9 +11,13 @@
 //              WLOFF and ISO release and READY and ACT rise.
 //   A PD pulse shorter than the synchroniser is missed, or completes entry and wakes.
 //   RST_N low: READY and ACT go to 0 at once (ACT as seen by the control block, so that an
-//              edge after RST_N fell admits no access); headers stay on (in retention RST_N
-//              low turns HA and HPT on at once and HP with the synchroniser, so the array is
-//              woken first). RST_N release is synchronised by two flops.
+//              edge after RST_N fell admits no access); headers stay on. In retention RST_N
+//              low turns HA, HPT and HP on at once (rst_s2 clears sleep_req); the next edge
+//              goes to ENTRY2, which keeps WLOFF and ISO asserted, and only the edge after it
+//              releases them, so VDDP has at least one whole cycle on HP before a word line
+//              can fire (design review DR-4; a reset that fell just before an edge released
+//              them within that edge's clock-to-Q of HP turning on). RST_N release is
+//              synchronised by two flops.
 //
 // Access admission (control block): EN = ACT_R & CE_R, where ACT_R is ACT registered at the
 // launching edge and CE_R is not CEN registered at the same edge. EN is never registered
@@ -66,7 +70,9 @@ module cupram_seq (
       S_ACTIVE: state_nx = sleep_req ? S_ENTRY1 : S_ACTIVE;
       S_ENTRY1: state_nx = rst_s2 ? S_ENTRY2 : S_ACTIVE;
       S_ENTRY2: state_nx = rst_s2 ? S_RET : S_ACTIVE;
-      S_RET:    state_nx = sleep_req ? S_RET : S_ACTIVE;
+      // woken by PD: HP is on from this edge, WLOFF releases at the next; woken by RST_N:
+      // hold WLOFF and ISO one more edge (ENTRY2), HP being on from RST_N falling
+      S_RET:    state_nx = sleep_req ? S_RET : (rst_s2 ? S_ACTIVE : S_ENTRY2);
       default:  state_nx = S_ACTIVE;
     endcase
   end
