@@ -698,3 +698,17 @@ unless another command is given.
   Not run: the access bench at sf_cold 125 C, the power bench at ff_hot
   (hot retention), the function bench (wake-up: HP's larger gate on SLEEP_P's buf_4 and its drain
   on VDDP, more for the trickle header to ramp, neither measured).
+
+## Sequencer: a reset in retention released WLOFF one edge after HP turned on
+- Symptom: the logic bench (benches/seq_bench.sv with the model as the array) counted 6 failures:
+  in three phases (RST_N low in retention, the same with PD still high, RST_N falling 0.2 ns
+  before an edge) WLOFF and ISO_N released at the first edge after RST_N fell, before the model's
+  VDDP was up (`signoff sim signoff/cupram.toml seq_bench`, 2026-12-26, before the fix).
+- Cause: RST_N clears rst_s2 at once, which clears sleep_req, so all three headers turn on at
+  once, and the state machine went from retention to ACTIVE at the next edge; a reset falling just
+  before an edge released the word lines within that edge's clock-to-Q of HP turning on (design
+  review DR-4 asks that the word lines stay off until VDDP is up). No transistor bench drives
+  RST_N low in retention; the RTL's comment said HP turned on "with the synchroniser".
+- Fix: woken by RST_N, the retention state goes to ENTRY2 (WLOFF and ISO still asserted, headers
+  on) and to ACTIVE only at the edge after, so VDDP has at least one whole cycle on HP. The logic
+  bench: 0 failures of 2114 checks, the reset test 0 unknown outputs (`signoff sim signoff/cupram.toml seq_bench seq_reset --corner tt`, 2026-12-26 15:41 UTC).
