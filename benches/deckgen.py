@@ -129,18 +129,20 @@ def sources(phases):
 
 
 def ics(nodes, ones=()):
-    """.ic on every storage pair, Q = 0 (Q = 1 for a pair whose first node is in ones): held
-    during the operating point only and released at the first time point. Not .nodeset: the
-    whole macro's operating point needs ngspice's gmin stepping, which drops nodesets and leaves
-    the cells at their metastable point (Q = QB)."""
+    """.ic on one node of every storage pair, Q = 0 (Q = 1 for a pair whose first node is in
+    ones): held during the operating point only and released at the first time point; the pair's
+    other node follows through its inverter. Not .nodeset: the whole macro's operating point needs
+    ngspice's gmin stepping, which drops nodesets and leaves the cells at their metastable point
+    (Q = QB). One node a pair, not both: ngspice's operating point spends most of its time on the
+    .ic nodes (each one's matrix row found by a search at every Newton iteration); with one node
+    a pair the access deck's operating point at tt took 287 Newton iterations and 38 s in place of
+    508 and 88 s, every storage node at the same state (Design failures, "CI over its 60
+    minutes")."""
     ones = set(ones)
     L = ["* storage nodes start at Q = 0" + (" (the listed cells at Q = 1)" if ones else "")
-         + ", held during the operating point only (.ic)"]
-    for a, b in nodes:
-        if a in ones:
-            L.append(f".ic v({a})={{vdd}} v({b})=0")
-        else:
-            L.append(f".ic v({a})=0 v({b})={{vdd}}")
+         + ", held on one node of each pair during the operating point only (.ic)"]
+    for a, _b in nodes:
+        L.append(f".ic v({a})={{vdd}}" if a in ones else f".ic v({a})=0")
     return L
 
 

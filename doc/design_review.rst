@@ -35,9 +35,9 @@ on the schematic unless a row says extracted.
    * - DR-3
      - periphery header sized for wake, not for active current
      - high
-     - main header HP 160 um for at most 3 % droop at peak; trickle header HPT for the wake ramp, HP one synchroniser edge later
-     - access bench (``signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T``) prints vddp_droop_mv; the function bench prints i_wake_peak_ma (peak VDD current from PD falling to READY): droop 26.0 to 35.2 mV over nine of the ten conditions (worst fs_hot 125 C 35.2, tt 125 C 33.9, against the plan's 3 %, 32.4 mV; ff_hot 125 C not run), from runs of the access deck before its rshunt and gmin options; access time met at all nine (worst 3.145 ns, ss_cold 125 C). Wake: i_wake_peak_ma 3.46 at tt (``macro_function --corner tt``, run without rshunt), the whole VDD pin with CLK running, not the trickle header's in-rush alone
-     - droop over the plan's budget at 125 C: open item ``vddp_droop`` in pending
+     - main header HP for at most 3 % droop at peak (160/0.13 um first, 360/0.18 um since P-2); trickle header HPT for the wake ramp, HP one synchroniser edge later
+     - access bench (``signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at temp=T``) prints vddp_droop_mv; the function bench prints i_wake_peak_ma (peak VDD current from PD falling to READY). With HP at 160/0.13 um the droop read 26.0 to 35.2 mV over nine conditions and 41.0 mV at ss_cold 125 C, over the plan's 3 % (32.4 mV); with HP at 360/0.18 um (P-2) 15.5 to 26.3 mV at all ten conditions in the CI run of 2026-12-26 06:30 UTC, access met at all ten. Wake: i_wake_peak_ma 3.46 at tt (``macro_function --corner tt``, run without rshunt), the whole VDD pin with CLK running, not the trickle header's in-rush alone
+     - met: the droop item (vddp_droop) closed by the wider header, row P-2
    * - DR-4
      - word lines and write driver not held by the always-on domain during wake
      - high

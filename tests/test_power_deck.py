@@ -40,7 +40,9 @@ def test_storage_held_by_ic_not_nodeset():
         text = stim(name)
         assert ".nodeset" not in text, name
         for a, b in pairs:
-            assert re.search(rf"^\.ic v\({re.escape(a)}\)=\S+ v\({re.escape(b)}\)=", text, re.M), (name, a)
+            # one node a pair is held; the other follows through its inverter
+            assert re.search(rf"^\.ic v\({re.escape(a)}\)=\S+$", text, re.M), (name, a)
+            assert f"v({b})=" not in text, (name, b)
 
 
 def pwl_breaks(text, source):

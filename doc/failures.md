@@ -712,3 +712,24 @@ unless another command is given.
 - Fix: woken by RST_N, the retention state goes to ENTRY2 (WLOFF and ISO still asserted, headers
   on) and to ACTIVE only at the edge after, so VDDP has at least one whole cycle on HP. The logic
   bench: 0 failures of 2114 checks, the reset test 0 unknown outputs (`signoff sim signoff/cupram.toml seq_bench seq_reset --corner tt`, 2026-12-26 15:41 UTC).
+
+## CI over its 60 minutes on a slower machine (design review DR-17)
+- Symptom: on another 8-core machine, about 1.5 times slower, the access bench took 24.5 minutes
+  at tt 125 C and was stopped by its 25-minute guard at five of its first six conditions, and the
+  function bench took 80 minutes or more a corner; the whole CI could not end inside 120 minutes.
+  Here too, the old 522 ns access deck at tt was stopped by its 25-minute guard at both
+  temperatures on a loaded machine (2026-12-26 14:46 to 15:11 UTC).
+- Cause: guards set near a run's own length, and benches that did more than their rows need.
+- Fix: every guard at least twice the slowest run seen in any CI (README, CI time); and cuts, each
+  measured:
+  - access deck: the six read histories and two writes in 19 CLK edges, 382 ns in place of 522;
+  - operating point: .ic on one node of each storage pair in place of both (306 in place of 612
+    nodes): the access deck's operating point at tt 1.08 V -40 C, run alone by hand with
+    `rusage` (2026-12-26 15:45 UTC, eight runs sharing the machine), took 287 Newton iterations
+    and 38 s in place of 508 and 88 s; every storage node at the same state (within 3 nV);
+  - hold bench: one DC sweep of 261 points in place of 461 (the supply ramp piecewise linear,
+    fine only where the sense amplifiers' latches first lift; the cells released over 50 points
+    in place of 100): 912 Newton iterations against 1396 on sf_cold's third sample; samples 1 to
+    6 at sf_cold and at ss_cold gave vret_mv within 0.006 mV and hnm_mv within 0.071 mV of the
+    old sweep (`signoff sim signoff/cupram.toml hold_margin --corner C --samples 6`, both forms,
+    15:35 to 15:50 UTC).
