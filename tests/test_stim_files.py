@@ -56,4 +56,9 @@ def test_every_whole_macro_deck_takes_the_one_set_of_options():
                  "reset_admit.sp", "power.sp", "power_split.sp"]:
         text = deck(name)
         assert ".include macro_options.spice" in text, name
-        assert not re.search(r"^\.option", text, re.M | re.I), name
+        # a deck's own option line may only loosen the truncation test, after the one set
+        for m in re.finditer(r"^\.option.*$", text, re.M | re.I):
+            assert m.group(0) == ".option trtol=20", name
+            assert m.start() > text.index(".include macro_options.spice"), name
+    # the access deck's figures are times: it keeps the default truncation test
+    assert not re.search(r"^\.option", deck("access.sp"), re.M | re.I)
