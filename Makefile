@@ -9,6 +9,8 @@
 #   make layout     the bitcell and the column drawn by Magic (build/layout/*.gds)
 #   make kit-rules  LU.b and the wide-metal spacing measured on the column's GDS
 #   make dr12       two columns abutted and extracted: DIN0 and DIN1 stay apart
+#   make logic      the sequencer's logic bench and reset test (Icarus, with the model)
+#   make flow       the sequencer through the kit's stock OpenROAD flow (build/flow)
 #   make plots OUT=build/signoff/cupram RUN="..."   the datasheet's plots from one sign-off run
 #   make datasheet OUT=build/signoff/cupram RUN="..."   its row tables in doc/datasheet.md and README.md
 
@@ -110,6 +112,11 @@ $(LAYOUT_GDS) &: layout/column.tcl layout/bitcell.tcl
 
 clean:
 	rm -rf build
+
+# ---- the sequencer's logic bench and reset test in Icarus, with the model as the array
+.PHONY: logic
+logic:
+	signoff sim signoff/cupram.toml seq_bench seq_reset --out build/logic
 
 # ---- the sequencer through the kit's stock OpenROAD flow, run in build/flow and judged as the
 # seq_flow bench judges it (router violations, OpenSTA at the kit's slow and fast Liberty)

@@ -2,9 +2,9 @@ Design review table
 ===================
 
 One row for each finding on cupram: the design review of the plan (DR-1 to DR-8), its review
-after the plan changed (DR-9 to DR-16), the second reading of the plan (S-1 to S-4, below the
+after the plan changed (DR-9 to DR-16) and the review of the CI run and the datasheet's needs (DR-17 to DR-19), the second reading of the plan (S-1 to S-4, below the
 table), the review of the first circuit (R1 to R7) and the project's own findings on the
-circuit and layout since (P-1 to P-4). Each row gives the failing case, its
+circuit and layout since (P-1 to P-5). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it with its figure.
 "CI" is ``signoff run signoff/cupram.toml`` (``make test``), which runs each named bench at
 every corner its rows ask for; figures quoted come from the single runs named beside them, all
@@ -116,6 +116,24 @@ on the schematic unless a row says extracted.
      - chain sized at ss_cold 1.08 V -40 C on the extracted column at reltol 1e-4: L 0.6 um left 0.059 ns from the far split at 90 mV to SAE, 0.65 um 0.096 ns, 0.7 um 0.135 ns; 0.8 um taken (0.216 ns); own row sense_need_to_sae (at least 0.15 ns); goal sense_margin with a 4 sigma weak cell and both sigmas from CI's mismatch runs (sa_offset_sigma, iread_sigma_rel)
      - CI of 2026-12-26 06:30 UTC (redrawn bitcell): need-to-SAE 0.310 ns at least (fs_hot -40 C), split at SAE 442.2 mV at least (ss_cold -40 C); sigma of offset as used 15.38 mV (ff_hot 125 C, 30 samples), read current sigma/mean 0.0805 (ss_cold -40 C, 30 samples); sense margin 442.2 x (1 - 4 x 0.0805) - 4 x 15.38 = 238.4 mV (154.3 mV in the CI run of 01:30 UTC on the first drawn cell, split 314.0 mV); the offset sigma reached 15.8 mV at two crossings of the ranges (Crossings, below)
      - met at all ten conditions
+   * - DR-17
+     - bench guards in minutes decide a healthy run: on a machine about 1.5 times slower the access bench's 25-minute guard stopped five of its first six conditions, and the whole CI could not end inside 120 minutes
+     - high
+     - limits by count; each bench's guard (``minutes``) at least twice its slowest run in any CI; CI within 60 minutes here by cutting what benches do beyond their rows: the access deck in 382 ns (522 before), .ic on one node of each storage pair, the hold bench in 261 DC points (461 before), the function deck at trtol 20, the model's own checks as a bench of their own so that its planted fault reruns about a minute a corner
+     - the README's CI table (each bench's runs, CPU minutes, slowest run and guard, from CI_RUN_PLACEHOLDER); each cut's measurement in Design failures, "CI over its 60 minutes"
+     - CI_STATUS_PLACEHOLDER
+   * - DR-18
+     - Q passes through 0 inside the access window of a read (STROBE opens on SO's default before SAE), and a read of 0 settles before the sense amplifier has resolved: neither the output hold nor the access time of a read of 1 is given
+     - medium
+     - the access bench measures the output hold t_qhold (CLK rising to the first change of any Q) in each of its six reads and takes the access time as the worst over data and read histories; own row ``output_hold`` (at least 0.3 ns); the datasheet (Timing) describes the dip and gives both figures; the model's access is the read of 1 after an idle cycle, and Q is unknown in the model from t_qhold to t_acc
+     - access bench at every condition, CI_RUN_PLACEHOLDER: OUTPUT_HOLD_PLACEHOLDER; at the fastest crossing, ff 1.32 V -40 C (``signoff sim sweeps/crossings.toml access --corner ff_cold_highv``, 2026-12-26 16:16 UTC), output hold 0.693 ns (the read of 1 after a write) and access 1.331 ns
+     - met
+   * - DR-19
+     - stability and start-up of the self-biased point (VDDA in retention, held by the diode-connected PMOS against the array's leakage) not shown
+     - medium
+     - the datasheet (Stability and start-up) states that the macro has no feedback amplifier, names the latches and the one self-biased point, and shows VDDA's settling to its DC point and its recovery at wake-up
+     - function bench at every corner, CI_RUN_PLACEHOLDER: DRIFT_PLACEHOLDER
+     - met
    * - R1
      - active current 157.5 uA at tt against 120 uA
      - high
@@ -182,6 +200,12 @@ on the schematic unless a row says extracted.
      - 500 ms of settling, 5 ms maximum step there (50 ms left VDDP at ss_cold 5.9 mV above its DC point)
      - CI of 2026-12-26 06:30 UTC (50 ms): VDDA drift 0.012 mV at most over the last 5 ms at the five corners, 512 of 512 bits; VDDP at ss_cold 416.6 mV, still falling 2.0 mV in those 5 ms. With 500 ms of settling and a 5 ms maximum step, the bench as it now stands (``signoff sim signoff/cupram.toml macro_function``, ss_cold 06:41 UTC, the other four corners 07:58 to 08:37 UTC): 512 of 512 bits at all five, VDDP 410.7 mV at ss_cold and every drift over the last 50 ms at most 0.0031 mV, wake-up 45.25 to 45.55 ns
      - closed
+   * - P-5
+     - a reset in retention released WLOFF and ISO_N at the first edge after RST_N fell, within that edge's clock-to-Q of HP turning on when RST_N fell just before it: the word lines could fire before VDDP is up (design review DR-4)
+     - medium
+     - woken by RST_N, the sequencer's retention state goes to ENTRY2 (WLOFF and ISO still asserted, headers on) and to ACTIVE only at the edge after, so VDDP has at least one whole cycle on HP
+     - logic bench (``signoff sim signoff/cupram.toml seq_bench seq_reset``, benches/seq_bench.sv with the model as the array): 6 failures before the fix (WLOFF and ISO_N released before the model's VDDP was up, three phases), 0 of 2114 checks after, reset test 0 unknown outputs (2026-12-26 15:41 UTC); rows logic_bench and logic_reset in CI
+     - fixed
 
 Second reading of the plan (S-1 to S-4)
 ---------------------------------------

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # cupram: set-up on a fresh machine. Installs the Debian packages that the build calls besides
-# the machine's EDA tools (ngspice, xschem, yosys, magic, signoff and the IHP SG13G2 kit under
+# the machine's EDA tools (ngspice, xschem, yosys, magic, Icarus Verilog, OpenROAD with its flow
+# scripts under $FLOW_HOME, signoff and the IHP SG13G2 kit under
 # $PDK_ROOT), and the Python packages that the project imports; then checks that each tool
 # the build runs is on PATH. Safe to run again.
 set -euo pipefail
@@ -12,7 +13,7 @@ fi
 # picture (klayout); tests (pytest)
 python3 -m pip install -q --disable-pip-version-check numpy scipy matplotlib pytest klayout 2>/dev/null ||
   python3 -m pip install -q --disable-pip-version-check --break-system-packages numpy scipy matplotlib pytest klayout
-for tool in ngspice xschem yosys magic signoff; do
+for tool in ngspice xschem yosys magic iverilog vvp openroad signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no IHP SG13G2 kit under ${PDK_ROOT:-/opt/pdk}"; exit 1; }
