@@ -12,6 +12,10 @@ cupram entry_edge: a write on the retention entry edge completes and reads back 
 
 .include ../spice/cupram.spice
 .include macro_options.spice
+* trtol 20 (the truncation test 2.9 times looser than the default 7): its figure counts bits; at tt
+* 16 of 16 both, 6.6 against 8.6 CPU minutes (`signoff sim signoff/cupram.toml entry_edge --corner
+* tt`, 2026-12-26 16:41 UTC, both forms at once).
+.option trtol=20
 
 VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}

@@ -21,7 +21,7 @@ cupram macro_function: checkerboard, read, inverse, retention from the DC point,
 
 .include ../spice/cupram.spice
 .include macro_options.spice
-* trtol 20 (the truncation test 2.9 times looser than the default 7, here only): 26 % less CPU at
+* trtol 20 (the truncation test 2.9 times looser than the default 7): 26 % less CPU at
 * tt (39.6 against 53.4 CPU minutes, both by `signoff sim signoff/cupram.toml macro_function
 * --corner tt`, 2026-12-26 15:35 UTC, eight to ten runs sharing the machine) with 512 of 512 bits
 * both, t_wake 45.345 against 45.335 ns, vret 1065.38 mV and vddp_ret 265.34 mV both, and

@@ -18,6 +18,11 @@ cupram power: active current (alternating write and read, 50 MHz) and retention 
 
 .include ../spice/cupram.spice
 .include macro_options.spice
+* trtol 20 (the truncation test 2.9 times looser than the default 7): at tt 16.9 against 22.0
+* CPU minutes, active 115.229 against 115.068 uA (0.14 %), retention 17.8718 against 17.8719 nA,
+* vret 1064.02 mV both (`signoff sim signoff/cupram.toml power --corner tt`, 2026-12-26 16:41 UTC,
+* both forms at once, eight to ten runs sharing the machine).
+.option trtol=20
 
 VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}

@@ -11,6 +11,10 @@ cupram reset_admit: RST_N 5 ns before an edge with the host's registers cleared:
 
 .include ../spice/cupram.spice
 .include macro_options.spice
+* trtol 20 (the truncation test 2.9 times looser than the default 7): its figure counts bits; at tt
+* 16 of 16 both, 5.8 against 7.7 CPU minutes (`signoff sim signoff/cupram.toml reset_admit --corner
+* tt`, 2026-12-26 16:41 UTC, both forms at once).
+.option trtol=20
 
 VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}

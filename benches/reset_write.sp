@@ -12,6 +12,10 @@ cupram reset_write: RST_N 0.5 ns after a write edge, then every word read back (
 
 .include ../spice/cupram.spice
 .include macro_options.spice
+* trtol 20 (the truncation test 2.9 times looser than the default 7): its figure counts bits; at tt
+* 256 of 256 both, 14.7 against 20.2 CPU minutes (`signoff sim signoff/cupram.toml reset_write
+* --corner tt`, 2026-12-26 16:41 UTC, both forms at once, eight to ten runs sharing the machine).
+.option trtol=20
 
 VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}

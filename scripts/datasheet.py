@@ -39,6 +39,7 @@ VIEW = {
     "read_current": "extracted column",
     "column_rw": "extracted column",
     "model": "model against the extracted column",
+    "model_rules": "model, block simulations on the extracted column",
     "seq_bench": "model and sequencer RTL",
     "seq_reset": "model and sequencer RTL",
     "seq_flow": "routed sequencer (kit cells)",
