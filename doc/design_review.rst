@@ -173,9 +173,9 @@ on the schematic unless a row says extracted.
    * - R7
      - retention current at ff_hot 6.53 uA against the 2 uA stretch row
      - low (stretch)
-     - not started (it comes after the rows above)
-     - power bench at ff_hot, CI of 2026-12-26 06:30 UTC: 4755.0 nA (extracted; 4960.3 nA before HP went to 360/0.18 um, whose off current at ff 125 C is 1.36 uA against 1.76, DC runs of HP alone)
-     - open (stretch row, gates nothing)
+     - split first, then three attempts: HP 486/0.25 um, two diodes in series for DR, HA 140/0.25 um; the best (HP and DR together) not adopted: 8.6 % less for half the hold margin at ss_cold and fs_hot and a 1.9 times larger HP
+     - power bench at ff_hot, CI of 2026-12-26 06:30 UTC: 4755.0 nA (extracted; 4960.3 nA before HP went to 360/0.18 um). DC split at ff_hot (4726.4 nA, 0.6 % under the power bench; by hand on a copy, 2026-12-26): always-on kit cells 2078.4 nA (sequencer 1159.5, output latches 659.8, drivers 188.8, isolation 70.3), HP 1521.9, DR 571.3, HA 488.5; attempts 4502.2, 4596.7 and 4717.0 nA, the best 4346.2 nA on the power bench (Design failures, "Hot retention current over its 2000 nA stretch")
+     - out of reach: the always-on cells alone exceed 2000 nA; unmet with its figure in signoff/pending (retention_hot)
    * - P-1
      - STROBE race at a read-to-write edge: RD (EN and not WR_R) must fall before OPEN rises with WLEN, or STROBE opens in the write and Q loses the last read (89 ps on the energy split deck at tt 1.2 V)
      - medium

@@ -90,12 +90,13 @@ spacing error. `make dr12`: two abutted columns keep DIN and SO one net a column
 
 ![the drawn column](doc/column.png)
 
-Not built yet: the real-number model, the logic bench, reset test and OpenROAD flow of the
-sequencer, the datasheet; they and every unmet figure are listed in `signoff/pending`. The design
-review's findings and the runs that answer them are in `doc/design_review.rst`; the bitcell's
-sizing run is in `doc/sizing.md`; the sense timing and the energy split in
-`doc/sense_and_energy.md`; the crossings of the ranges in `doc/crossings.md`; design failures met
-on the way in `doc/failures.md`.
+The datasheet, `doc/datasheet.md`, is the user guide: pins, modes with their timing diagrams,
+the operating range, the input setup and hold and the output timing, every row of the
+specification with its figure at every condition, stability and start-up, and what stays open.
+Every unmet figure stands in `signoff/pending`. The design review's findings and the runs that
+answer them are in `doc/design_review.rst`; the bitcell's sizing run is in `doc/sizing.md`; the
+sense timing and the energy split in `doc/sense_and_energy.md`; the crossings of the ranges in
+`doc/crossings.md`; design failures met on the way in `doc/failures.md`.
 
 ## Set-up and commands
 
@@ -116,6 +117,9 @@ GDS in build/layout), `make size` (the bitcell's sizing flow, writing `sizing/re
 `make sim BENCH=access CORNER=ss_cold` (one bench at one corner), `make kit-rules` (LU.b and the
 wide-metal spacing on the column's GDS), `make dr12` (two abutted columns extracted),
 `make crossings` (the margins, the column's bench and the sense amplifier's offset at nine crossings of the ranges, outside CI; results in `doc/crossings.md`),
+`make logic` (the sequencer's logic bench and reset test), `make flow` (the sequencer through the
+stock OpenROAD flow), `make plots OUT=... RUN=...` and `make datasheet OUT=... RUN=...` (the
+datasheet's plots and row tables from one sign-off run's folder),
 `make crossings-macro` (the access bench at seven crossings and the function bench at two, outside CI: every row met, t_access 1.339 to 3.063 ns, 512 of 512 bits; extracted column, 2026-12-26 04:34 to 06:13 UTC, `doc/crossings.md`).
 
 ### CI time
@@ -166,7 +170,16 @@ analog) signs off the drawn column alone (DRC, LVS, its extracted netlist at eve
 - `xschem/` leaf cells (bitcell, precharge, write driver, sense amplifier, predecoder, word-line
   driver, SAE delay, control, output latch, power gate), the reason for every size beside its
   device; `spice/` upper levels (column, array, row decoder, top `cupram.spice`).
-- `rtl/cupram_seq.sv` the power-mode sequencer, synthesised by Yosys to kit cells by `make`.
+- `rtl/cupram_seq.sv` the power-mode sequencer, synthesised by Yosys to kit cells by `make`;
+  `flow/` the same RTL through the kit's stock OpenROAD flow (`flow/run.sh`, judged by
+  `scripts/seq_flow_check.py`: routing violations, OpenSTA at the kit's slow and fast Liberty
+  with a 5 % derate).
+- `model/cupram.sv` the real-number SystemVerilog model of the macro (access as t(CLK to SAE) +
+  t(SA) + t(STROBE to Q), the split check at SAE, wake-up, retention current, setup and hold),
+  `model/tb_access.sv` its read after an idle cycle; `benches/model_bench.py` takes the model's
+  figures from block simulations at the corner and compares it with one transistor read;
+  `benches/seq_bench.sv` and `benches/seq_reset.sv` the sequencer's logic bench and reset test
+  in Icarus with the model as the array.
 - `sizing/` the sizing flow; `doc/sizing.md` its run.
 - `layout/` Magic Tcl scripts of the bitcell and the column (and the two-column DR-12 run);
   `scripts/kit_rules.py` the project's own measure of LU.b and the wide-metal spacing on GDS.
@@ -175,8 +188,13 @@ analog) signs off the drawn column alone (DRC, LVS, its extracted netlist at eve
   hand-written decks; each includes its stimulus file (`benches/*_stim.spice`, typed out by the
   one writer `benches/gen_stim.py` from the schedules in `benches/gen_*.py`) and the one set of
   solver options, `benches/macro_options.spice`, with each option's reason and the convergence
-  check. Other decks typed out by a script say so. `sweeps/crossings.toml` the crossings of the
-  ranges run outside CI.
+  check. Other decks typed out by a script say so. `benches/setup_hold.py` the input registers'
+  setup and hold (the registers typed out by `benches/gen_setup_hold.py`).
+  `sweeps/crossings.toml` the crossings of the ranges run outside CI.
+- `tests/` pytest tests of every measurement and script, their inputs in `tests/cases/`; the
+  planted faults in `tests/faults/` (each a patch that signoff applies to a copy).
+- `scripts/plots.py`, `scripts/datasheet.py`, `scripts/ci_times.py` the datasheet's plots, its
+  row tables (here too) and the CI table, from one sign-off run.
 - `doc/design_review.rst` the design review table: every finding and the run that answers it;
   `doc/failures.md` design failures met on the way; `doc/sizing.md` the sizing run;
   `doc/sense_and_energy.md` the sense timing and the energy split; `doc/column.png` the column.

@@ -733,3 +733,26 @@ unless another command is given.
     6 at sf_cold and at ss_cold gave vret_mv within 0.006 mV and hnm_mv within 0.071 mV of the
     old sweep (`signoff sim signoff/cupram.toml hold_margin --corner C --samples 6`, both forms,
     15:35 to 15:50 UTC).
+
+## Hot retention current over its 2000 nA stretch (design review R7)
+- Symptom: the power bench reads 4755.0 nA in retention at ff_hot (1.32 V, 125 C) against the
+  stretch row's 2000 nA (extracted column, CI of 2026-12-26 06:30 UTC); 18.0 nA at tt.
+- Cause: a DC split of the retention current (the whole macro at its retention point, each
+  block's supply on its own 0 V source, the hold bench's continuation; the sequencer from a 2 us
+  transient into retention; by hand on a copy, 2026-12-26 16:45 to 17:10 UTC), 4726.4 nA at
+  ff_hot (0.6 % under the power bench) and 18.19 nA at tt: HP off 1521.9 nA, HPT 15.9, HA 488.5,
+  DR 571.3, the headers' wells 50.4; the sequencer 1159.5, the 16 output latches 659.8, the
+  power gate's drivers 188.8, the STROBE isolation gates 70.3. VDDA sits at 1081 mV and VDDP at
+  128 mV. The always-on kit cells alone draw 2078.4 nA, over the stretch with every header and
+  the array at zero; at 125 C on the fast corner the headers' off current is subthreshold and
+  hardly depends on the drain voltage, so a longer or stacked header buys about 20 % at equal
+  on-current.
+- Attempts (each by the DC split at ff_hot): HP 486/0.25 um, the same on-current at ss 125 C as
+  360/0.18: 4502.2 nA; two 1/0.13 um diodes in series for DR: 4596.7 nA with VDDA at 860 mV, and
+  the hold margin's mean - 4 sigma down to 97.4 mV at ss_cold and 116.2 mV at fs_hot (6 samples;
+  297.7 and 263.8 in CI); HA 140/0.25 um: 4717.0 nA (DR takes over what HA no longer leaks). HP
+  and DR together: 4360.4 nA by the split, 4346.2 nA on the power bench at ff_hot (`signoff sim
+  signoff/cupram.toml power --corner ff_hot` on the copy), 17.31 nA at tt.
+- Fix: none adopted. The best attempt saves 8.6 % for a 1.9 times larger HP and half the hold
+  margin at the slow corners; reaching 2000 nA needs always-on logic other than the kit's cells
+  on sg13_lv. The row stays unmet with its figure (signoff/pending, retention_hot).
