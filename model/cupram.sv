@@ -43,7 +43,8 @@
 module cupram #(
     // Defaults: typical figures, only for benches run alone (the logic bench and the reset test).
     // The model's command bench sets every figure but setup and hold at run time, from block
-    // simulations at its corner (plusargs, see "Figures" above).
+    // simulations at its corner (plusargs, see "Figures" above); setup and hold stay at the
+    // bounds the datasheet gives a host, so a host that meets them never sees an unknown word.
     parameter real T_CLK_SAE_NS  = 1.63,   // CLK to SAE; tt, -40 C (cupram sense timing document, schematic)
     parameter real T_SA_NS       = 0.20,   // SA resolve (architecture's budget, section 3)
     parameter real T_STROBE_Q_NS = 0.64,   // STROBE to Q into 10 fF: the rest of the README's 2.468 ns access at tt, -40 C
@@ -54,8 +55,8 @@ module cupram #(
     parameter real SPLIT_NEED_MV = 90.0,   // 30 mV + 4 sigma of SA offset (architecture, section 3)
     parameter real T_VDDP_UP_NS  = 20.0,   // VDDP's ramp on HPT (architecture: settles within 20 ns)
     parameter real I_RET_NA      = 18.01,  // retention current at tt (README, extracted, CI 06:30)
-    parameter real T_SETUP_NS    = 0.20,   // input setup at the pins (estimate, no block simulation yet)
-    parameter real T_HOLD_NS     = 0.10    // input hold at the pins (estimate, no block simulation yet)
+    parameter real T_SETUP_NS    = 0.50,   // input setup at the pins: the datasheet's bound (row input_setup; the setup/hold bench's worst 0.146 ns, ss_cold)
+    parameter real T_HOLD_NS     = 0.50    // input hold at the pins: the datasheet's bound (row input_hold; the bench's worst 0.398 ns, ss_cold)
 ) (
     input  logic        CLK,
     input  logic        RST_N,
