@@ -7,8 +7,10 @@ CLK runs at 50 MHz (high 10 ns), edge k rises at 10 + 20 k ns; inputs for edge k
 after CLK falls before it (benches/deckgen.py pin_events). RST_N is low until 5 ns, before edge 0,
 so the reset synchroniser shows its release at edges 0 and 1 and READY rises after edge 2. Words 0
 and 15 start at 0xFFFF (.ic), every other word at 0x0000; every read changes all four address bits
-(15 -> 0 or 0 -> 15, A3:A2 too), and each read's Q differs from the one before it, so each read
-moves Q on every bit, at the near (0) and the far (15) column alike:
+(15 -> 0 or 0 -> 15, A3:A2 too), and Q moves on every bit in each read, at the near (0) and the
+far (15) column alike: each read's word differs from the one before it but at k=5, which reads
+word 0 again after k=3, so that Q, 1 on every bit, falls when the output latch opens and comes
+back once SAE fires (the dip of design review DR-18; its output hold is that fall):
   k=3  read word 0  (1), the first access after RST_N release                history "reset"
   k=4  write word 15 = 0x0000 (a write of 0 on every column; it flips every cell of the word)
   k=5  read word 0  (1) after that write                                     history "write"
