@@ -33,9 +33,14 @@ VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}
 .include access_stim.spice
 
-* The solver options are the whole-macro decks' one set (benches/macro_options.spice). The 200 ps
+* The solver options are the whole-macro decks' one set (benches/macro_options.spice). The 1 ns
 * maximum step: at 100 ps the deck at ss_cold -40 C stopped with "timestep too small" at
-* reltol 1e-3 (212 ns in, on the CEN pin's driver); at 200 ps it ran through.
+* reltol 1e-3 (212 ns in, on the CEN pin's driver); at 200 ps it ran through, and every row's
+* figure moved by under 0.3 % at 40 ps (benches/macro_options.spice). At 1 ns, 21 % fewer time
+* points (4437 against 5598 at tt 1.08 V -40 C, 4158 against 5272 at ss_cold 125 C: the steps
+* between a cycle's events), every printed figure within 0.19 % of the 200 ps run of the CI of
+* 2026-12-26 17:05 UTC (`signoff sim signoff/cupram.toml access --corner C --at vdd=1.08 --at
+* temp=T` on a copy, 17:33 UTC); the truncation test sets the step around each edge.
 .include macro_options.spice
 
 .control
@@ -45,7 +50,7 @@ save v(vdd) v(clk) v(ready) v(xdut.vddp) v(xdut.sae) v(xdut.wlen) v(xdut.strobe)
 + v(xdut.xarr.xcol15.blb) v(xdut.so0) v(xdut.so15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.pre_n) v(xdut.we) v(xdut.xctl.rd) v(xdut.xctl.open)
-tran 10p 382n 0 200p
+tran 10p 382n 0 1n
 let tend = time[length(time)-1]
 if tend < 381.9e-9
   echo "ERROR: the transient stopped early"

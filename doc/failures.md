@@ -733,6 +733,16 @@ unless another command is given.
     6 at sf_cold and at ss_cold gave vret_mv within 0.006 mV and hnm_mv within 0.071 mV of the
     old sweep (`signoff sim signoff/cupram.toml hold_margin --corner C --samples 6`, both forms,
     15:35 to 15:50 UTC).
+  - function deck at trtol 20 (the truncation test 2.9 times looser than the default): 39.6
+    against 53.4 CPU minutes at tt, 512 of 512 bits both, t_wake 45.345 against 45.335 ns, vret
+    and vddp_ret the same, the word line's sampled peak during wake 3.224 against 3.271 mV (15:35
+    UTC, both forms at once); power deck: 16.9 against 22.0, active current within 0.14 %;
+    design-review decks: 6.6 against 8.6, 14.7 against 20.2, 5.8 against 7.7, the same bits
+    (16:41 UTC). The access deck keeps the default: its rows are times;
+  - access deck at a 1 ns maximum step in place of 200 ps: 21 % fewer time points, every printed
+    figure within 0.19 % at tt -40 C and ss_cold 125 C (17:33 UTC, against the CI run of 17:05);
+  - the model's own checks as a bench of their own, without the transistor read, so that the
+    planted fault on them reruns about 1.3 CPU minutes a corner in place of 5.
 
 ## Hot retention current over its 2000 nA stretch (design review R7)
 - Symptom: the power bench reads 4755.0 nA in retention at ff_hot (1.32 V, 125 C) against the
