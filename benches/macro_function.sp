@@ -21,14 +21,11 @@ cupram macro_function: checkerboard, read, inverse, retention from the DC point,
 
 .include ../spice/cupram.spice
 .include macro_options.spice
-* trtol 20 (the truncation test 2.9 times looser than the default 7): 26 % less CPU at
-* tt (39.6 against 53.4 CPU minutes, both by `signoff sim signoff/cupram.toml macro_function
-* --corner tt`, 2026-12-26 15:35 UTC, eight to ten runs sharing the machine) with 512 of 512 bits
-* both, t_wake 45.345 against 45.335 ns, vret 1065.38 mV and vddp_ret 265.34 mV both, and
-* wl_wake_max 3.224 against 3.271 mV (a peak on sampled points: 0.05 mV, against a 100 mV limit).
-* The access deck keeps the default: there trtol 20 moved word-line crossings by up to 12.8 ps
-* (Design failures, "CI over its 45 minutes").
-.option trtol=20
+* The default truncation test (trtol 7), as in the access deck. At trtol 20 the deck took 26 %
+* less CPU at tt with the same bits and t_wake within 0.02 % (2026-12-26 15:35 UTC), but in the CI
+* run of 2026-12-26 18:02 UTC it stopped with "timestep too small" at ss_cold and ff_hot (672 ns
+* in at ss_cold, node xdrvcen.net1, the CEN pin driver's inner node): not taken (Design failures,
+* "CI over its 60 minutes").
 
 VVDD vdd 0 {vdd}
 VDRV vdrv 0 {vdd}

@@ -36,9 +36,10 @@
 *   power_split     VDD pin 104.46 against 104.49 uA, every block's share within 0.3 % (the
 *                   sense amplifiers' 14.021 against 13.980 uA the most).
 * trtol: the default (7) here, and in the access deck, whose rows are times (there trtol 20 moved
-* word-line crossings by up to 12.8 ps). The function, power and design-review decks add trtol 20
-* after this file, each with its own check in its header: 23 to 27 % less CPU at tt, the same bits,
-* every other figure within 0.14 % (the function deck's sampled word-line peak within 0.05 mV).
+* word-line crossings by up to 12.8 ps), and in the function deck (at trtol 20 it stopped with
+* "timestep too small" at ss_cold and ff_hot in CI). The power and design-review decks add trtol 20
+* after this file, each with its own check in its header: 23 to 27 % less CPU at tt, the same
+* bits, the active current within 0.14 %.
 * trap in place of gear: 24 % fewer Newton iterations, but the function bench stopped in its
 * settling ("timestep too small" at the CEN pin's driver); not taken (Design failures, "CI over
 * its 45 minutes").
