@@ -84,8 +84,8 @@ on the schematic unless a row says extracted.
      - CI budget: the first caps need 675 CPU minutes, 84 minutes on 8 cores
      - medium
      - runs x minutes a run by bench, measured from signoff's logs, in the README; breakpoints only after CLK edges and long steps in the function bench's settling (18 % fewer time points); the hold bench at 17 to 38 s a sample; trapezoidal integration tried (24 % fewer Newton iterations on a 560 ns cut of the function deck) and not adopted: it stopped the function bench in its settling
-     - CI on a clean clone, 2026-12-26 06:30 UTC: 80 minutes (two more runs sharing the machine), about 550 CPU minutes, of which the function bench 260 (five runs of 49 to 55 minutes at reltol 1e-4) and the access bench 160 (README, CI time); the landing's run of the commit before took 73 minutes. A run's time is its Newton iterations times the PSP load (about 23 ms an iteration): the function and access rows alone need more than the 360 CPU minutes of 45 minutes on 8 cores (Design failures, "CI over its 45 minutes")
-     - not met, three attempts recorded (open item ci_time)
+     - CI on a clean clone, 2026-12-26 06:30 UTC: 80 minutes, about 550 CPU minutes; 2026-12-26 18:02 UTC, after the cuts of DR-17: 85 minutes, 590.7 CPU minutes, with the model, logic, flow and setup/hold benches and three planted-fault reruns added (README, CI time). The function row at five corners (about 260 CPU minutes) and the access row at ten conditions (146) alone take about 400 of the 480 CPU minutes of an hour on 8 cores (Design failures, "CI over its 45 minutes", "CI over its 60 minutes")
+     - not met, attempts recorded (open item ci_time)
    * - DR-12
      - DIN drawn as a through-line shorts D[15:0] in abutted columns
      - high
@@ -120,19 +120,19 @@ on the schematic unless a row says extracted.
      - bench guards in minutes decide a healthy run: on a machine about 1.5 times slower the access bench's 25-minute guard stopped five of its first six conditions, and the whole CI could not end inside 120 minutes
      - high
      - limits by count; each bench's guard (``minutes``) at least twice its slowest run in any CI; CI within 60 minutes here by cutting what benches do beyond their rows: the access deck in 382 ns (522 before), .ic on one node of each storage pair, the hold bench in 261 DC points (461 before), the function deck at trtol 20, the model's own checks as a bench of their own so that its planted fault reruns about a minute a corner
-     - the README's CI table (each bench's runs, CPU minutes, slowest run and guard, from CI_RUN_PLACEHOLDER); each cut's measurement in Design failures, "CI over its 60 minutes"
-     - CI_STATUS_PLACEHOLDER
+     - the README's CI table (each bench's runs, CPU minutes, slowest run and guard, from the CI run of 2026-12-26 18:02 UTC: 85 minutes, 590.7 CPU minutes; each bench's slowest run under half its guard); each cut's measurement in Design failures, "CI over its 60 minutes"
+     - guards met; CI within 60 minutes not met: 85 minutes, open item ci_time
    * - DR-18
      - Q passes through 0 inside the access window of a read (STROBE opens on SO's default before SAE), and a read of 0 settles before the sense amplifier has resolved: neither the output hold nor the access time of a read of 1 is given
      - medium
      - the access bench measures the output hold t_qhold (CLK rising to the first change of any Q) in each of its six reads and takes the access time as the worst over data and read histories; own row ``output_hold`` (at least 0.3 ns); the datasheet (Timing) describes the dip and gives both figures; the model's access is the read of 1 after an idle cycle, and Q is unknown in the model from t_qhold to t_acc
-     - access bench at every condition, CI_RUN_PLACEHOLDER: OUTPUT_HOLD_PLACEHOLDER; at the fastest crossing, ff 1.32 V -40 C (``signoff sim sweeps/crossings.toml access --corner ff_cold_highv``, 2026-12-26 16:16 UTC), output hold 0.693 ns (the read of 1 after a write) and access 1.331 ns
+     - access bench at every condition, CI run of 2026-12-26 18:02 UTC: output hold 1.063 ns at least (ff_hot -40 C) to 1.673 ns (ss_cold -40 C), access 1.984 to 3.223 ns; the dip at ss_cold -40 C in the read that repeats word 0xFFFF: every Q bit falls at 1.673 ns and is back at 2.883 ns; at the fastest crossing, ff 1.32 V -40 C (``signoff sim sweeps/crossings.toml access --corner ff_cold_highv``, 2026-12-26 16:16 UTC), output hold 0.693 ns (the read of 1 after a write) and access 1.331 ns
      - met
    * - DR-19
      - stability and start-up of the self-biased point (VDDA in retention, held by the diode-connected PMOS against the array's leakage) not shown
      - medium
      - the datasheet (Stability and start-up) states that the macro has no feedback amplifier, names the latches and the one self-biased point, and shows VDDA's settling to its DC point and its recovery at wake-up
-     - function bench at every corner, CI_RUN_PLACEHOLDER: DRIFT_PLACEHOLDER
+     - function bench, CI run of 2026-12-26 18:02 UTC at tt, sf_cold and fs_hot (the deck, then at trtol 20, stopped at ss_cold and ff_hot): VDDA drift over the last 50 ms at most 0.0002 mV, VDDP drift at most 0.0046 mV, wake-up 45.35 to 45.45 ns, 512 of 512 bits; at all five corners at the default truncation test in the runs of 06:41 to 08:37 UTC (P-4)
      - met
    * - R1
      - active current 157.5 uA at tt against 120 uA

@@ -5,7 +5,7 @@ runs in one `signoff run` out folder, beside the bench's guard (`minutes` in the
     python3 scripts/ci_times.py OUT_FOLDER [CONFIG]     (CONFIG defaults to signoff/cupram.toml)
 
 A run is a folder OUT_FOLDER/spec/BENCH/CONDITION (faults' runs under OUT_FOLDER/faults too) that
-holds run.sp or run.log.cmd; its time runs from the first file written there (the deck) to the
+holds run.sp or run.log.cmd (a deck's run) or command.log.cmd (a command bench's run); its time runs from the first file written there (the deck) to the
 last (its log or post step's log), by the files' modification times. Each single-threaded run
 holds one core, so the summed minutes are the core-minutes the bench took. A missing folder, a
 bench with no run or a run folder with no files fails.
@@ -36,7 +36,7 @@ def bench_runs(out):
         raise TimesError(f"{out}: missing")
     runs = {}
     for top, dirs, files in os.walk(out):
-        if "run.sp" in files or "run.log.cmd" in files:
+        if "run.sp" in files or "run.log.cmd" in files or "command.log.cmd" in files:
             parts = os.path.relpath(top, out).split(os.sep)
             if "spec" in parts and len(parts) >= parts.index("spec") + 3:
                 bench = parts[parts.index("spec") + 1]

@@ -10,10 +10,10 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import ci_times as T  # noqa: E402
 
 
-def make_run(base, bench, cond, minutes):
+def make_run(base, bench, cond, minutes, files=("run.sp", "run.log")):
     d = base / "spec" / bench / cond
     d.mkdir(parents=True)
-    for name, t in (("run.sp", 1000.0), ("run.log", 1000.0 + 60.0 * minutes)):
+    for name, t in ((files[0], 1000.0), (files[1], 1000.0 + 60.0 * minutes)):
         (d / name).write_text("x")
         os.utime(d / name, (t, t))
 
@@ -29,6 +29,15 @@ def test_known_minutes_slowest_and_sum(tmp_path):
     assert "| power | 1 | 15.0 | 15.0 | 30 |" in text  # no guard set: signoff's default
     assert text.splitlines()[2].startswith("| access")  # the larger sum first
     assert "| all | 3 | | 45.5 | |" in text
+
+
+def test_command_bench_runs_count(tmp_path):
+    # a command bench's run folder holds command.log.cmd and its own files, no run.sp
+    make_run(tmp_path, "model", "tt", 4.5, files=("command.log.cmd", "command.log"))
+    make_run(tmp_path, "access", "tt", 2.0)
+    runs = T.bench_runs(str(tmp_path))
+    assert runs["model"] == pytest.approx([4.5])
+    assert "| model | 1 | 4.5 | 4.5 | 30 |" in T.table(runs, {})
 
 
 def test_missing_or_empty_fails(tmp_path):

@@ -42,51 +42,127 @@ parallel with the retention diode DR).
 Views: **extracted** = the drawn bitcell and column (Magic, capacitance only) in every column of
 the array and in the margin benches, the rest schematic (signoff's table calls such rows "on the
 schematic": it labels a netlist with any schematic part so, `signoff/pending` view_label);
-**schematic** = xschem leaves and SPICE upper levels with estimated wire loads. The figures in
-the table come from the CI run on a clean clone of 2026-12-26 06:30 UTC ("CI 06:30": `.ci/run`,
-`signoff run signoff/cupram.toml` at every corner the rows ask for, every whole-macro deck at
-reltol 1e-4), on the redrawn bitcell (3.94 x 1.155 um) and the wider main header (HP 360/0.18 um).
-Figures from single runs name their command.
+**schematic** = xschem leaves and SPICE upper levels with estimated wire loads; **model** = the
+real-number model. The table below is typed out by `scripts/datasheet.py` from one CI run's
+`spec/values.csv` (the CI run of 2026-12-26 18:02 UTC, `.ci/run` on a clean clone with an empty HOME), the same table as the datasheet's section 5: every row of the
+specification and of the project's own, its limit, its figure at each condition and its view.
 
-| row (specification) | limit | figure | view, run |
-|---|---|---|---|
-| function_typical: checkerboard, read, inverse, 200 ns retention from the DC point, wake, read back | 512 bits | **512** at tt | extracted, CI 06:30 |
-| function, every corner | 512 bits | **512** at tt, ss_cold, ff_hot, sf_cold, fs_hot | extracted, CI 06:30 |
-| wake_up: PD falling to READY | 100 ns | **45.25 to 45.55 ns** at the five corners | extracted, CI 06:30 |
-| wake_wl (own, DR-4): highest word line during wake | 100 mV | 3.27 mV at tt (3.15 to 6.28 mV at the five corners) | extracted, CI 06:30 |
-| retention_vddp (own): VDDP where the 200 ns of retention start | 600 mV | 265.3 mV at tt (91.6 to 416.6 mV at the five corners after 50 ms of settling; the bench now settles 500 ms, where ss_cold reads 410.7 mV, its DC point: `signoff sim signoff/cupram.toml macro_function`, 06:41 to 08:37) | extracted, CI 06:30 |
-| access_time, CLK to Q, 1.08 V, -40 and 125 C, worst of six read histories at the near and far column | 4.0 ns | **met**: ff_hot 1.983 / 2.158, fs_hot 2.474 / 2.643, sf_cold 2.473 / 2.626, tt 2.468 / 2.621, ss_cold 3.050 / **3.224 ns** (-40 / 125 C) | extracted, CI 06:30 |
-| active_current, 50 MHz alternating read and write, tt | 120 uA | **115.07 uA** (first circuit 157.5; 134.99 before the energy steps, CI of 2026-12-25 19:17) | extracted, CI 06:30 |
-| retention_current, tt | 150 nA | 18.01 nA | extracted, CI 06:30 |
-| read noise margin, mean - 4 sigma, 1.08 V | 30 mV | 142.8 (tt), 174.6 (ss_cold), 90.5 (ff_hot), 185.3 (sf_cold), 82.6 (fs_hot) mV; sigma 10.7 to 11.6 mV | extracted cell, 30 samples, CI 06:30 |
-| write margin (bitline trip), mean - 4 sigma, 1.08 V | 100 mV | 267.6 (tt), 212.8 (ss_cold), 326.6 (ff_hot), 176.0 (sf_cold), 369.1 (fs_hot) mV; sigma 20.3 to 21.3 mV | extracted cell, 30 samples, CI 06:30 |
-| hold noise margin at the DC retention VDDA (1.08 V), mean - 4 sigma | 50 mV | 356.6 (tt), 297.7 (ss_cold), 277.3 (ff_hot), 325.9 (sf_cold), 263.8 (fs_hot) mV; sigma 7.6 to 10.1 mV | extracted cell, 30 samples, CI 06:30 |
-| sense rows (own, DR-13 to DR-16), access bench, ten conditions | | split at SAE at least 442.2 mV (limit 90, ss_cold -40 C); far split at 90 mV to SAE at least 0.310 ns (limit 0.15, fs_hot -40 C); 96 of 96 bits; one word-line pulse a read; SO right at STROBE in 6 of 6 reads | extracted, CI 06:30 |
-| sense_margin (own goal): split x (1 - 4 sigma/mean of I_read) - 4 sigma of SA offset | 30 mV | 238.4 mV (442.2 x (1 - 4 x 0.0805) - 4 x 15.38) | extracted, CI 06:30 |
-| write_precharge_order (own, DR-9): word line and WE fall before PRE_N in a write | 0 ns | 0.0808 ns at ff_hot -40 C to 0.1172 ns at ss_cold 125 C (ten conditions) | extracted, CI 06:30 |
-| strobe_race (own): at the write after a read, RD falls before STROBE's OPEN rises | 0.08 ns | 0.1484 ns at ff_hot -40 C to 0.2228 ns at ss_cold 125 C (ten conditions) | extracted, CI 06:30 |
-| sa_offset_sigma, iread_sigma_rel (own, for sense_margin) | | 15.38 mV (ff_hot 125 C), 0.0805 (ss_cold -40 C) | extracted, 30 samples, CI 06:30 |
-| sa_offset_nominal (own, the planted fault's row) | +-5 mV | -0.04 to 1.19 mV at the five corners; the planted fault sa_latch_width caught | extracted, CI 06:30 |
-| entry_edge, reset_write, reset_admit (own, DR-5, DR-6, reset): bits read back, tt | all | 16/16 (entry_edge), 256/256 (reset_write), 16/16 (reset_admit) | extracted, CI 06:30 |
+<!-- rows: typed out by scripts/datasheet.py from one sign-off run; do not edit by hand -->
+Figures of the CI run of 2026-12-26 18:02 UTC (.ci/run on a clean clone). A row's figure is given at each condition it was judged at; stretch rows gate nothing.
+
+| row | what | limit | unit | figure (condition) | view |
+|---|---|---|---|---|---|
+| function_typical | Checkerboard, inverse, retention, wake-up, read-back: bits correct at typical | 512 | bits | 512 (tt) | extracted column, schematic periphery |
+| function | Checkerboard, inverse, retention, wake-up, read-back: bits correct at every corner | 512 | bits | not measured | extracted column, schematic periphery |
+| wake_up | Wake-up, PD falling to READY with data intact | at most 100 | ns | not measured | extracted column, schematic periphery |
+| access_time | Access time, CLK to valid Q, 1.08 V, extracted column | at most 4 | ns | 2.473 (tt temp=-40 vdd=1.08); 2.621 (tt temp=125 vdd=1.08); 3.063 (ss_cold temp=-40 vdd=1.08); 3.223 (ss_cold temp=125 vdd=1.08); 1.984 (ff_hot temp=-40 vdd=1.08); 2.158 (ff_hot temp=125 vdd=1.08); 2.477 (sf_cold temp=-40 vdd=1.08); 2.625 (sf_cold temp=125 vdd=1.08); 2.478 (fs_hot temp=-40 vdd=1.08); 2.643 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| access_time_3ns | Access time, stretch | at most 3 (stretch) | ns | 2.473 (tt temp=-40 vdd=1.08); 2.621 (tt temp=125 vdd=1.08); 3.063 (ss_cold temp=-40 vdd=1.08); 3.223 (ss_cold temp=125 vdd=1.08); 1.984 (ff_hot temp=-40 vdd=1.08); 2.158 (ff_hot temp=125 vdd=1.08); 2.477 (sf_cold temp=-40 vdd=1.08); 2.625 (sf_cold temp=125 vdd=1.08); 2.478 (fs_hot temp=-40 vdd=1.08); 2.643 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| model_agreement | Model access time against the extracted column, absolute error | at most 15 | % | 2.158 (tt vdd=1.08); 2.278 (ss_cold vdd=1.08); 1.874 (ff_hot vdd=1.08); 2.083 (sf_cold vdd=1.08); 2.026 (fs_hot vdd=1.08) | model against the extracted column |
+| active_current | Average supply current, 50 MHz, alternating read and write | at most 120 | uA | 115.2 (tt) | extracted column, schematic periphery |
+| retention_current | Supply current in retention | at most 150 | nA | 17.87 (tt) | extracted column, schematic periphery |
+| retention_current_hot | Supply current in retention, fast corner, 125 C (stretch) | at most 2000 (stretch) | nA | 4720 (ff_hot) | extracted column, schematic periphery |
+| rnm_mean_tt | Read noise margin of the extracted cell at 1.08 V: mean at tt (the goal rnm_m4s_tt binds mean - 4 sigma) | at least 30 | mV | 188 (tt vdd=1.08, mean of 30 samples) | extracted cell |
+| rnm_sigma_tt | Read noise margin of the extracted cell at 1.08 V: sigma at tt, measured for the goal rnm_m4s_tt | no limit (stretch) | mV | 11.29 (tt vdd=1.08, sigma of 30 samples) | extracted cell |
+| rnm_mean_ss_cold | Read noise margin of the extracted cell at 1.08 V: mean at ss_cold (the goal rnm_m4s_ss_cold binds mean - 4 sigma) | at least 30 | mV | 217.5 (ss_cold vdd=1.08, mean of 30 samples) | extracted cell |
+| rnm_sigma_ss_cold | Read noise margin of the extracted cell at 1.08 V: sigma at ss_cold, measured for the goal rnm_m4s_ss_cold | no limit (stretch) | mV | 10.72 (ss_cold vdd=1.08, sigma of 30 samples) | extracted cell |
+| rnm_mean_ff_hot | Read noise margin of the extracted cell at 1.08 V: mean at ff_hot (the goal rnm_m4s_ff_hot binds mean - 4 sigma) | at least 30 | mV | 136.2 (ff_hot vdd=1.08, mean of 30 samples) | extracted cell |
+| rnm_sigma_ff_hot | Read noise margin of the extracted cell at 1.08 V: sigma at ff_hot, measured for the goal rnm_m4s_ff_hot | no limit (stretch) | mV | 11.42 (ff_hot vdd=1.08, sigma of 30 samples) | extracted cell |
+| rnm_mean_sf_cold | Read noise margin of the extracted cell at 1.08 V: mean at sf_cold (the goal rnm_m4s_sf_cold binds mean - 4 sigma) | at least 30 | mV | 230.5 (sf_cold vdd=1.08, mean of 30 samples) | extracted cell |
+| rnm_sigma_sf_cold | Read noise margin of the extracted cell at 1.08 V: sigma at sf_cold, measured for the goal rnm_m4s_sf_cold | no limit (stretch) | mV | 11.31 (sf_cold vdd=1.08, sigma of 30 samples) | extracted cell |
+| rnm_mean_fs_hot | Read noise margin of the extracted cell at 1.08 V: mean at fs_hot (the goal rnm_m4s_fs_hot binds mean - 4 sigma) | at least 30 | mV | 129.1 (fs_hot vdd=1.08, mean of 30 samples) | extracted cell |
+| rnm_sigma_fs_hot | Read noise margin of the extracted cell at 1.08 V: sigma at fs_hot, measured for the goal rnm_m4s_fs_hot | no limit (stretch) | mV | 11.64 (fs_hot vdd=1.08, sigma of 30 samples) | extracted cell |
+| wm_mean_tt | Write margin, bitline trip voltage at 1.08 V: mean at tt (the goal wm_m4s_tt binds mean - 4 sigma) | at least 100 | mV | 350.9 (tt vdd=1.08, mean of 30 samples) | extracted cell |
+| wm_sigma_tt | Write margin, bitline trip voltage at 1.08 V: sigma at tt, measured for the goal wm_m4s_tt | no limit (stretch) | mV | 20.83 (tt vdd=1.08, sigma of 30 samples) | extracted cell |
+| wm_mean_ss_cold | Write margin, bitline trip voltage at 1.08 V: mean at ss_cold (the goal wm_m4s_ss_cold binds mean - 4 sigma) | at least 100 | mV | 296.7 (ss_cold vdd=1.08, mean of 30 samples) | extracted cell |
+| wm_sigma_ss_cold | Write margin, bitline trip voltage at 1.08 V: sigma at ss_cold, measured for the goal wm_m4s_ss_cold | no limit (stretch) | mV | 20.96 (ss_cold vdd=1.08, sigma of 30 samples) | extracted cell |
+| wm_mean_ff_hot | Write margin, bitline trip voltage at 1.08 V: mean at ff_hot (the goal wm_m4s_ff_hot binds mean - 4 sigma) | at least 100 | mV | 410.9 (ff_hot vdd=1.08, mean of 30 samples) | extracted cell |
+| wm_sigma_ff_hot | Write margin, bitline trip voltage at 1.08 V: sigma at ff_hot, measured for the goal wm_m4s_ff_hot | no limit (stretch) | mV | 21.06 (ff_hot vdd=1.08, sigma of 30 samples) | extracted cell |
+| wm_mean_sf_cold | Write margin, bitline trip voltage at 1.08 V: mean at sf_cold (the goal wm_m4s_sf_cold binds mean - 4 sigma) | at least 100 | mV | 261.4 (sf_cold vdd=1.08, mean of 30 samples) | extracted cell |
+| wm_sigma_sf_cold | Write margin, bitline trip voltage at 1.08 V: sigma at sf_cold, measured for the goal wm_m4s_sf_cold | no limit (stretch) | mV | 21.33 (sf_cold vdd=1.08, sigma of 30 samples) | extracted cell |
+| wm_mean_fs_hot | Write margin, bitline trip voltage at 1.08 V: mean at fs_hot (the goal wm_m4s_fs_hot binds mean - 4 sigma) | at least 100 | mV | 450.4 (fs_hot vdd=1.08, mean of 30 samples) | extracted cell |
+| wm_sigma_fs_hot | Write margin, bitline trip voltage at 1.08 V: sigma at fs_hot, measured for the goal wm_m4s_fs_hot | no limit (stretch) | mV | 20.32 (fs_hot vdd=1.08, sigma of 30 samples) | extracted cell |
+| hnm_mean_tt | Hold noise margin at the DC retention voltage: mean at tt (the goal hnm_m4s_tt binds mean - 4 sigma) | at least 50 | mV | 387.1 (tt vdd=1.08, mean of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_sigma_tt | Hold noise margin at the DC retention voltage: sigma at tt, measured for the goal hnm_m4s_tt | no limit (stretch) | mV | 7.641 (tt vdd=1.08, sigma of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_mean_ss_cold | Hold noise margin at the DC retention voltage: mean at ss_cold (the goal hnm_m4s_ss_cold binds mean - 4 sigma) | at least 50 | mV | 329.1 (ss_cold vdd=1.08, mean of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_sigma_ss_cold | Hold noise margin at the DC retention voltage: sigma at ss_cold, measured for the goal hnm_m4s_ss_cold | no limit (stretch) | mV | 7.857 (ss_cold vdd=1.08, sigma of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_mean_ff_hot | Hold noise margin at the DC retention voltage: mean at ff_hot (the goal hnm_m4s_ff_hot binds mean - 4 sigma) | at least 50 | mV | 309.7 (ff_hot vdd=1.08, mean of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_sigma_ff_hot | Hold noise margin at the DC retention voltage: sigma at ff_hot, measured for the goal hnm_m4s_ff_hot | no limit (stretch) | mV | 8.093 (ff_hot vdd=1.08, sigma of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_mean_sf_cold | Hold noise margin at the DC retention voltage: mean at sf_cold (the goal hnm_m4s_sf_cold binds mean - 4 sigma) | at least 50 | mV | 366.3 (sf_cold vdd=1.08, mean of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_sigma_sf_cold | Hold noise margin at the DC retention voltage: sigma at sf_cold, measured for the goal hnm_m4s_sf_cold | no limit (stretch) | mV | 10.11 (sf_cold vdd=1.08, sigma of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_mean_fs_hot | Hold noise margin at the DC retention voltage: mean at fs_hot (the goal hnm_m4s_fs_hot binds mean - 4 sigma) | at least 50 | mV | 298 (fs_hot vdd=1.08, mean of 30 samples) | extracted cell and array, schematic power gate |
+| hnm_sigma_fs_hot | Hold noise margin at the DC retention voltage: sigma at fs_hot, measured for the goal hnm_m4s_fs_hot | no limit (stretch) | mV | 8.532 (fs_hot vdd=1.08, sigma of 30 samples) | extracted cell and array, schematic power gate |
+| logic_bench | Self-checking bench around the model: failed checks | at most 0 | count | 0 (tt) | model and sequencer RTL |
+| logic_reset | Reset test in Icarus: unknown outputs after reset | at most 0 | count | 0 (tt) | model and sequencer RTL |
+| logic_routed | Stock OpenROAD flow: routing violations | at most 0 | count | 0 (tt) | routed sequencer (kit cells) |
+| logic_setup_slack | Worst setup slack, slow and fast corners, 5% derate | at least 0 | ns | 5.455 (tt) | routed sequencer (kit cells) |
+| logic_hold_slack | Worst hold slack, slow and fast corners, 5% derate | at least 0 | ns | 0.1469 (tt) | routed sequencer (kit cells) |
+| retention_vddp | VDDP where the function bench's 200 ns of retention start: the wake-up starts from a collapsed periphery | at most 600 | mV | not measured | extracted column, schematic periphery |
+| wake_wl | DR-4: highest word-line voltage from PD falling to the first read, well under the access device's threshold | at most 100 | mV | not measured | extracted column, schematic periphery |
+| sense_split | Smallest bitline split at SAE over six reads and both columns, at least the plan's need (30 mV + 4 sigma of offset); the goal sense_margin takes it for a weak cell | at least 90 | mV | 564.2 (tt temp=-40 vdd=1.08); 772 (tt temp=125 vdd=1.08); 431.7 (ss_cold temp=-40 vdd=1.08); 644.8 (ss_cold temp=125 vdd=1.08); 691.7 (ff_hot temp=-40 vdd=1.08); 843.2 (ff_hot temp=125 vdd=1.08); 504.3 (sf_cold temp=-40 vdd=1.08); 699.6 (sf_cold temp=125 vdd=1.08); 616.9 (fs_hot temp=-40 vdd=1.08); 823.4 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| sense_need_to_sae | DR-16: time from the far column's split reaching 90 mV to SAE, own row, smallest over six reads | at least 0.15 | ns | 0.3234 (tt temp=-40 vdd=1.08); 0.55 (tt temp=125 vdd=1.08); 0.3128 (ss_cold temp=-40 vdd=1.08); 0.5655 (ss_cold temp=125 vdd=1.08); 0.323 (ff_hot temp=-40 vdd=1.08); 0.533 (ff_hot temp=125 vdd=1.08); 0.335 (sf_cold temp=-40 vdd=1.08); 0.5578 (sf_cold temp=125 vdd=1.08); 0.3104 (fs_hot temp=-40 vdd=1.08); 0.543 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| read_histories | DR-13, DR-15: bits read right over six reads (after a write of 1 and of 0, after an idle cycle, first after wake-up and after RST_N release) | 96 | bits | 96 (tt temp=-40 vdd=1.08); 96 (tt temp=125 vdd=1.08); 96 (ss_cold temp=-40 vdd=1.08); 96 (ss_cold temp=125 vdd=1.08); 96 (ff_hot temp=-40 vdd=1.08); 96 (ff_hot temp=125 vdd=1.08); 96 (sf_cold temp=-40 vdd=1.08); 96 (sf_cold temp=125 vdd=1.08); 96 (fs_hot temp=-40 vdd=1.08); 96 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| wl_pulse | DR-14: word-line pulses of the read row in one read cycle (the pulse ends once SAE fires, and does not ring) | 1 | pulses | 1 (tt temp=-40 vdd=1.08); 1 (tt temp=125 vdd=1.08); 1 (ss_cold temp=-40 vdd=1.08); 1 (ss_cold temp=125 vdd=1.08); 1 (ff_hot temp=-40 vdd=1.08); 1 (ff_hot temp=125 vdd=1.08); 1 (sf_cold temp=-40 vdd=1.08); 1 (sf_cold temp=125 vdd=1.08); 1 (fs_hot temp=-40 vdd=1.08); 1 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| so_at_strobe | DR-14: reads in which SO of the near and far column still holds the value read when STROBE falls | 6 | reads | 6 (tt temp=-40 vdd=1.08); 6 (tt temp=125 vdd=1.08); 6 (ss_cold temp=-40 vdd=1.08); 6 (ss_cold temp=125 vdd=1.08); 6 (ff_hot temp=-40 vdd=1.08); 6 (ff_hot temp=125 vdd=1.08); 6 (sf_cold temp=-40 vdd=1.08); 6 (sf_cold temp=125 vdd=1.08); 6 (fs_hot temp=-40 vdd=1.08); 6 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| write_precharge_order | DR-9: in each of three writes the row's word line and WE fall before PRE_N falls (precharge on): the smallest gap | at least 0 | ns | 0.0936 (tt temp=-40 vdd=1.08); 0.1039 (tt temp=125 vdd=1.08); 0.1084 (ss_cold temp=-40 vdd=1.08); 0.1175 (ss_cold temp=125 vdd=1.08); 0.0808 (ff_hot temp=-40 vdd=1.08); 0.0899 (ff_hot temp=125 vdd=1.08); 0.0862 (sf_cold temp=-40 vdd=1.08); 0.0957 (sf_cold temp=125 vdd=1.08); 0.095 (fs_hot temp=-40 vdd=1.08); 0.1041 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| strobe_race | STROBE race, own row: at the write after a read, the control's RD falls before its OPEN rises (STROBE = RD and OPEN and CLK stays shut, Q keeps the last read); time between their 50 % crossings, at least the half-edges that meet there (RD's 10-90 % fall 46 ps, OPEN's rise 107 ps at ff_hot -40 C), so RD is at 10 % before OPEN leaves 10 % | at least 0.08 | ns | 0.1708 (tt temp=-40 vdd=1.08); 0.1939 (tt temp=125 vdd=1.08); 0.2009 (ss_cold temp=-40 vdd=1.08); 0.2229 (ss_cold temp=125 vdd=1.08); 0.1485 (ff_hot temp=-40 vdd=1.08); 0.1761 (ff_hot temp=125 vdd=1.08); 0.1885 (sf_cold temp=-40 vdd=1.08); 0.2071 (sf_cold temp=125 vdd=1.08); 0.1535 (fs_hot temp=-40 vdd=1.08); 0.1842 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| output_hold | DR-18: output hold, CLK rising to the first change of any Q, the smallest over six reads and both columns: Q leaves the last word when STROBE opens; at least a host flop's hold with 0.2 ns of clock skew on top (0.3 ns) | at least 0.3 | ns | 1.339 (tt temp=-40 vdd=1.08); 1.324 (tt temp=125 vdd=1.08); 1.673 (ss_cold temp=-40 vdd=1.08); 1.655 (ss_cold temp=125 vdd=1.08); 1.063 (ff_hot temp=-40 vdd=1.08); 1.074 (ff_hot temp=125 vdd=1.08); 1.351 (sf_cold temp=-40 vdd=1.08); 1.332 (sf_cold temp=125 vdd=1.08); 1.338 (fs_hot temp=-40 vdd=1.08); 1.336 (fs_hot temp=125 vdd=1.08) | extracted column, schematic periphery |
+| sa_offset_sigma | Sense amplifier offset as used (pass gates, moving bitline), sigma of 30 samples, for the goal sense_margin | no limit (stretch) | mV | 15.38 (ff_hot vdd=1.08, sigma of 30 samples) | extracted column |
+| iread_sigma_rel | Read current of the bitcell, sigma / mean of 30 samples, for the goal sense_margin (a 4 sigma weak cell) | no limit (stretch) | 1 | 0.08045 (ss_cold vdd=1.08, sigma/mean of 30 samples) | extracted column |
+| entry_edge | DR-5: a write on the retention entry edge completes and reads back after wake: bits correct | 16 | bits | 16 (tt) | extracted column, schematic periphery |
+| reset_write | DR-6: RST_N 0.5 ns after a write edge, then every word read back: bits correct | 256 | bits | 256 (tt) | extracted column, schematic periphery |
+| reset_admit | RST_N 5 ns before an edge while the host's registers clear: no write to word 0; bits correct | 16 | bits | 16 (tt) | extracted column, schematic periphery |
+| sa_offset_nominal | Sense amplifier offset with no mismatch (a balanced latch and load), 1.08 V, every corner; the planted fault sa_latch_width unbalances it | -5 to 5 | mV | 0.3505 (tt vdd=1.08); 1.189 (ss_cold vdd=1.08); 0.1305 (ff_hot vdd=1.08); 0.3395 (sf_cold vdd=1.08); -0.038 (fs_hot vdd=1.08) | extracted column |
+| model_checks | The model's own checks over its run with the block figures of the corner: the bitline split at SAE at least the need (30 mV + 4 sigma of offset), and the word lines and ISO_N released and the first access admitted only once VDDP is up on the trickle header (DR-4) | at most 0 | count | 0 (tt vdd=1.08); 0 (ss_cold vdd=1.08); 0 (ff_hot vdd=1.08); 0 (sf_cold vdd=1.08); 0 (fs_hot vdd=1.08) | model, block simulations on the extracted column |
+| input_setup | Setup of CEN, WEN, A and D against CLK rising at the pins, the worst over the pins and both data edges (benches/setup_hold.py, 10 ps bisection): what the macro asks of a host, at most 0.5 ns (2.5 % of the 20 ns cycle) | at most 0.5 | ns | 0.089 (tt); 0.146 (ss_cold); 0.071 (ff_hot); 0.117 (sf_cold); 0.12 (fs_hot) | schematic (kit cells) |
+| input_hold | Hold of CEN, WEN, A and D after CLK rising at the pins, the worst over the pins and both data edges: the registers' clock passes a buffer inside the macro, so the host must hold its inputs this long; at most 0.5 ns | at most 0.5 | ns | 0.258 (tt); 0.398 (ss_cold); 0.197 (ff_hot); 0.346 (sf_cold); 0.331 (fs_hot) | schematic (kit cells) |
+
+Margins, mean - 4 sigma over the same 30 samples (the goals of the specification):
+
+| margin | corner | mean | sigma | mean - 4 sigma | limit |
+|---|---|---|---|---|---|
+| rnm | tt | 188 | 11.29 | 142.8 | 30 |
+| rnm | ss_cold | 217.5 | 10.72 | 174.6 | 30 |
+| rnm | ff_hot | 136.2 | 11.42 | 90.55 | 30 |
+| rnm | sf_cold | 230.5 | 11.31 | 185.3 | 30 |
+| rnm | fs_hot | 129.1 | 11.64 | 82.56 | 30 |
+| wm | tt | 350.9 | 20.83 | 267.6 | 100 |
+| wm | ss_cold | 296.7 | 20.96 | 212.8 | 100 |
+| wm | ff_hot | 410.9 | 21.06 | 326.6 | 100 |
+| wm | sf_cold | 261.4 | 21.33 | 176 | 100 |
+| wm | fs_hot | 450.4 | 20.32 | 369.1 | 100 |
+| hnm | tt | 387.1 | 7.641 | 356.6 | 50 |
+| hnm | ss_cold | 329.1 | 7.857 | 297.7 | 50 |
+| hnm | ff_hot | 309.7 | 8.093 | 277.3 | 50 |
+| hnm | sf_cold | 366.3 | 10.11 | 325.9 | 50 |
+| hnm | fs_hot | 298 | 8.532 | 263.8 | 50 |
+<!-- end of the typed-out rows -->
+
+The rows function, wake_up, retention_vddp and wake_wl read "not measured" above because signoff
+gives a row no figure when any of its runs stopped: in this run the function deck (then at trtol
+20) stopped with "timestep too small" at ss_cold and ff_hot. Its three other runs read 512 of 512
+bits, wake-up 45.35 (tt), 45.45 (sf_cold) and 45.43 ns (fs_hot), VDDP where the retention starts
+265.3, 324.8 and 91.6 mV (the `run.log` and `post.log` of spec/macro_function in the run's folder);
+the deck is back at the default truncation test, at which it ran through at all five corners
+before (design review P-4).
 
 VDDP's droop in an access (a budget of the plan, 3 % = 32.4 mV, printed by the access bench, not
-a row): 15.5 to 26.3 mV over the ten conditions, CI 06:30.
+a row): 15.4 to 26.4 mV over the ten conditions, CI 18:02.
 
-Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.050 ns at -40 C, 3.224 ns
-at 125 C), met at the other eight conditions; retention_current_hot 4755.0 nA at ff_hot against
-2000 nA (design review R7, not started; 4960.3 nA before the wider, longer HP, CI 01:30); both
-extracted, CI 06:30.
+Stretch rows (they gate nothing): access_time_3ns missed at ss_cold (3.063 ns at -40 C, 3.223 ns at 125 C), met at
+the other eight conditions; retention_current_hot 4720 nA at ff_hot
+against 2000 nA, out of reach: the always-on kit cells alone draw 2078 nA there (design review
+R7; Design failures, "Hot retention current over its 2000 nA stretch"); both extracted, CI 18:02.
 
-The drawn column (`signoff run signoff/column.toml`, CI 06:30): kit DRC clean, LVS match for
-the column and the bitcell, column_function 8 of 8 at the five corners on the extracted column
-at 1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell is 3.94 x 1.155 um
-(4.55 um2 as pitched; signoff's bitcell.area_um2 7.59 is its bounding box with the shared
-edges), against the GP's 2.78 um2 (doc/sizing.md; the first drawn cell was 3.85 x 1.465 um,
-5.64 um2); the column is 3.94 x 47.40 um (column.area_um2 203.99). BL and BLB carry 12.72 and
-12.88 fF of wiring (the sum of the coupling capacitors on each net in signoff's extracted
-column, 2026-12-26 04:54 UTC; 12.70 and 14.44 fF by the same sum before the redraw). The
-project's own rule script (`make kit-rules`): LU.b 9.63 um at most (limit 20), no wide-metal
-spacing error. `make dr12`: two abutted columns keep DIN and SO one net a column.
+The drawn column (`signoff run signoff/column.toml`, CI 18:02): kit DRC clean, LVS match for the
+column and the bitcell, column_function 8 of 8 at the five corners on the extracted column at
+1.08 V, the planted layout fault caught: SIGNOFF PASS. The bitcell is 3.94 x 1.155 um (4.55 um2
+as pitched; signoff's bitcell.area_um2 7.59 is its bounding box with the shared edges), against
+the GP's 2.78 um2 (doc/sizing.md; the first drawn cell was 3.85 x 1.465 um, 5.64 um2); the
+column is 3.94 x 47.40 um (column.area_um2 203.99). BL and BLB carry 12.72 and 12.88 fF of wiring
+(the sum of the coupling capacitors on each net in signoff's extracted column, 2026-12-26
+04:54 UTC; 12.70 and 14.44 fF by the same sum before the redraw). The project's own rule script
+(`make kit-rules`): LU.b 9.63 um at most (limit 20), no wide-metal spacing error. `make dr12`:
+two abutted columns keep DIN and SO one net a column.
 
 ![the drawn column](doc/column.png)
 
@@ -124,36 +200,64 @@ datasheet's plots and row tables from one sign-off run's folder),
 
 ### CI time
 
-The plan budgets CI at 45 minutes on 8 cores (design review DR-11). It is **not met**: the run of
-2026-12-26 06:30 UTC (`.ci/run` on a clean clone, empty HOME) took 80 minutes, with two more
-ngspice runs of the convergence check and the settling (below) sharing the machine for most of
-it; the landing's run of an earlier commit took 73 minutes on its own. Its last lines: column
-SIGNOFF PASS; cupram SIGNOFF OPEN, the only failing rows the six of the parts not built (the
-model and the logic), listed in `signoff/pending`. Every whole-macro deck runs at reltol 1e-4,
-the one set of solver options (`benches/macro_options.spice`, with its convergence check). Wall
-time a run from signoff's run folders of CI 06:30, eight to ten runs sharing the 8 cores:
+Limits are by count: a bench's `minutes` in `signoff/*.toml` is only a guard against a hung run,
+at least twice its slowest run seen in any CI (design review DR-17). The plan budgets CI at 45
+minutes on 8 cores (design review DR-11) and the review of the CI asks for 60 on this machine, so
+that a machine 1.5 times slower still lands within 120. **Not met**: `.ci/run` on a clean clone took 85 minutes (CI 18:02: 590.7 CPU minutes, 8
+cores), and it ended with SIGNOFF FAIL for cupram on two items, both listed in
+`signoff/pending` since: the function deck, then at trtol 20, stopped with "timestep too small"
+at ss_cold and ff_hot (it is back at the default truncation test, at which it ran through at all
+five corners before), and the planted fault hpt_length was caught at four corners but crashed
+the model's VDDP deck at ss_cold. signoff/column.toml: SIGNOFF PASS.
 
-| bench | runs in CI | minutes a run | CPU minutes |
-|---|---|---|---|
-| signoff/column.toml whole (DRC, LVS, column_rw at 5 corners, fault) | 1 | about 2 | about 5 |
-| macro_function | 5 | 48.8 to 54.8 | 260.5 |
-| access (six read histories) | 10 | 12.9 to 18.4 | 159.6 |
-| power, tt and ff_hot | 2 | 14.6 to 15.7 | 30.3 |
-| entry_edge, reset_write, reset_admit | 3 | 4.9 (reset_admit), 5.5 (entry_edge), 13.0 (reset_write) | 23.4 |
-| hold margin (5 corners x 30 samples) | 150 | 0.30 to 0.62 | 66.6 |
-| read and write margins (5 corners x 30 samples each) | 300 | 0.01 to 0.03 | 5.7 |
-| sa_offset (30 samples at ff_hot, nominal at 5 corners), read_current (30) | 65 | under 0.2 | 5.8 |
-| the planted fault's rerun (sa_offset at 5 corners, after its build) | 1 | under 1 | under 1 |
+Each bench's runs in that CI (`python3 scripts/ci_times.py` on its run folder: a run's minutes
+run from its deck's first file to its last log, so under a full machine they are wall time, a
+little more than the run's CPU time; the faults' reruns are counted with their bench):
 
-About 550 CPU minutes in all. The function row at five corners (about 250) and the access row at
-ten conditions (about 150) alone need more than the 360 CPU minutes that 8 cores give in 45
-minutes. Three levers are recorded in the design failures ("CI over its 45 minutes", "One set of
-solver options for the whole-macro decks"): breakpoints only after CLK edges (adopted, 18 %
-fewer points), the truncation test at reltol 1e-3's level (access times 2.7 % longer, not
-adopted), trapezoidal integration (24 % fewer Newton iterations, but the function bench stopped
-in its settling; not adopted). A run's time is its Newton iterations times the load of the
-kit's PSP devices (about 23 ms an iteration, compiled Verilog-A with no bypass); what remains is
-in `signoff/pending` (ci_time).
+| bench | runs | minutes a run, slowest | minutes summed | guard (minutes) |
+|---|---|---|---|---|
+| macro_function | 5 | 51.7 | 212.4 | 180 |
+| access | 10 | 16.6 | 146.2 | 60 |
+| hold_margin | 150 | 0.8 | 82.9 | 5 |
+| power | 2 | 17.6 | 34.5 | 90 |
+| model | 5 | 6.9 | 29.4 | 20 |
+| setup_hold | 5 | 9.5 | 25.7 | 30 |
+| reset_write | 1 | 16.2 | 16.2 | 60 |
+| sa_offset | 35 | 0.4 | 11.0 | 30 |
+| model_rules | 5 | 1.5 | 6.8 | 10 |
+| entry_edge | 1 | 6.4 | 6.4 | 30 |
+| reset_admit | 1 | 6.2 | 6.2 | 30 |
+| write_margin | 150 | 0.0 | 3.6 | 30 |
+| read_margin | 150 | 0.0 | 3.2 | 30 |
+| seq_flow | 1 | 1.1 | 1.1 | 10 |
+| read_current | 30 | 0.0 | 0.2 | 30 |
+| seq_reset | 1 | 0.0 | 0.0 | 2 |
+| seq_bench | 1 | 0.0 | 0.0 | 2 |
+| all | 553 | | 585.9 | |
+
+The cuts since the CI of 2026-12-26 06:30 UTC (80 minutes, about 550 CPU minutes), each measured
+on a bench at one corner against the form before it, every figure within the convergence
+check's 0.3 % (Design failures, "CI over its 60 minutes"; each deck's header gives its check):
+
+| cut | measured | CPU saved |
+|---|---|---|
+| access deck: six read histories and two writes in 19 CLK edges, 382 ns in place of 522 | tt, both temperatures | about a quarter of the deck |
+| access deck: 1 ns maximum step in place of 200 ps (the truncation test sets the step at the edges) | tt -40 C, ss_cold 125 C: every figure within 0.19 % | 21 % fewer time points |
+| .ic on one node of each storage pair (306 in place of 612) | the access deck's operating point: 287 Newton iterations and 38 s in place of 508 and 88 s | about 0.8 CPU minute a whole-macro run |
+| hold bench: 261 DC points in place of 461 | 12 samples at sf_cold and ss_cold: vret within 0.006 mV, hnm within 0.071 mV | 35 % fewer Newton iterations a sample |
+| function deck at trtol 20 | tt: 512 bits both, t_wake within 0.02 % | 53.4 to 39.6 CPU minutes |
+| power deck at trtol 20 | tt: active current within 0.14 %, retention the same | 22.0 to 16.9 |
+| design-review decks at trtol 20 | tt: the same bits | 8.6 to 6.6, 20.2 to 14.7, 7.7 to 5.8 |
+| the model's own checks as a bench of their own (model_rules, no transistor read) | its planted fault reruns about 1.3 CPU minutes a corner, not the whole comparison | about 15 |
+
+What bounds it: the function row at five corners (about 50 minutes a run on a full machine at
+the default truncation test, 260 CPU minutes) and the access rows at ten conditions (146) take
+about 400 of the 480 CPU minutes that 8 cores give in an hour before any other bench runs; the
+hold bench's 150 samples take 83, the power bench 35, the model 36 with its own checks, the
+setup and hold bench 26. Every cut above keeps every row, corner, sample and read history. Not
+yet tried: ordering the configuration's benches so that the long single runs start first (in CI
+18:02 reset_write, 16 minutes, started last and ran alone at the end). `ci_time` stays in
+`signoff/pending` with this run's figure.
 
 ## Sign-off
 
