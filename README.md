@@ -212,7 +212,8 @@ the model's VDDP deck at ss_cold. signoff/column.toml: SIGNOFF PASS.
 
 Each bench's runs in that CI (`python3 scripts/ci_times.py` on its run folder: a run's minutes
 run from its deck's first file to its last log, so under a full machine they are wall time, a
-little more than the run's CPU time; the faults' reruns are counted with their bench):
+little more than the run's CPU time; the planted faults' reruns, under the run's faults/ folder,
+are not in it; macro_function's five runs include the two that stopped early at ss_cold and ff_hot):
 
 | bench | runs | minutes a run, slowest | minutes summed | guard (minutes) |
 |---|---|---|---|---|
@@ -245,7 +246,7 @@ check's 0.3 % (Design failures, "CI over its 60 minutes"; each deck's header giv
 | access deck: 1 ns maximum step in place of 200 ps (the truncation test sets the step at the edges) | tt -40 C, ss_cold 125 C: every figure within 0.19 % | 21 % fewer time points |
 | .ic on one node of each storage pair (306 in place of 612) | the access deck's operating point: 287 Newton iterations and 38 s in place of 508 and 88 s | about 0.8 CPU minute a whole-macro run |
 | hold bench: 261 DC points in place of 461 | 12 samples at sf_cold and ss_cold: vret within 0.006 mV, hnm within 0.071 mV | 35 % fewer Newton iterations a sample |
-| function deck at trtol 20 | tt: 512 bits both, t_wake within 0.02 % | 53.4 to 39.6 CPU minutes |
+| function deck at trtol 20, **taken back** | tt: 512 bits both, t_wake within 0.02 %; in CI 18:02 it stopped at ss_cold and ff_hot | (53.4 to 39.6 CPU minutes at tt) |
 | power deck at trtol 20 | tt: active current within 0.14 %, retention the same | 22.0 to 16.9 |
 | design-review decks at trtol 20 | tt: the same bits | 8.6 to 6.6, 20.2 to 14.7, 7.7 to 5.8 |
 | the model's own checks as a bench of their own (model_rules, no transistor read) | its planted fault reruns about 1.3 CPU minutes a corner, not the whole comparison | about 15 |
