@@ -743,6 +743,14 @@ unless another command is given.
     figure within 0.19 % at tt -40 C and ss_cold 125 C (17:33 UTC, against the CI run of 17:05);
   - the model's own checks as a bench of their own, without the transistor read, so that the
     planted fault on them reruns about 1.3 CPU minutes a corner in place of 5.
+- Then: the CI run of 2026-12-26 18:02 UTC (a clean clone, all of the above and the model, logic,
+  flow and setup/hold benches) took 85 minutes, 590.7 CPU minutes. The function deck at trtol 20
+  stopped there with "timestep too small" at ss_cold (672 ns in, the CEN pin driver's inner node)
+  and at ff_hot; it is back at the default truncation test. The function row at five corners
+  (about 260 CPU minutes at the default) and the access rows at ten conditions (146) take about
+  400 of the 480 CPU minutes that 8 cores give in an hour. Not met; ci_time stays in
+  signoff/pending. Not yet tried: the benches ordered so that the long single runs start first
+  (reset_write, 16 minutes, started last in that run).
 
 ## Hot retention current over its 2000 nA stretch (design review R7)
 - Symptom: the power bench reads 4755.0 nA in retention at ff_hot (1.32 V, 125 C) against the
