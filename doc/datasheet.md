@@ -235,13 +235,20 @@ Margins, mean - 4 sigma over the same 30 samples (the goals of the specification
 | hnm | fs_hot | 298 | 8.532 | 263.8 | 50 |
 <!-- end of the typed-out rows -->
 
+The active current (row active_current) is measured alternating a write of 0xAAAA or 0x5555 (by
+turns) to a word that holds 0 and a read of that word, at 50 MHz with 10 fF on each Q (the power
+bench). Data in which every read returns ones over ones and every write flips its whole word draw
+more than the 120 uA limit: a Q bit that keeps a 1 falls as the output latch opens and then
+recharges its load (section 2, Output).
+
 The rows function, wake_up, retention_vddp and wake_wl read "not measured" above because signoff
 gives a row no figure when any of its runs stopped: in this run the function deck (then at trtol
 20) stopped with "timestep too small" at ss_cold and ff_hot. Its three other runs read 512 of 512
-bits, wake-up 45.35 (tt), 45.45 (sf_cold) and 45.43 ns (fs_hot), VDDP where the retention starts
-265.3, 324.8 and 91.6 mV (the `run.log` and `post.log` of spec/macro_function in the run's folder);
-the deck is back at the default truncation test, at which it ran through at all five corners
-before (design review P-4).
+bits, wake-up 45.35 (tt), 45.45 (sf_cold) and 45.43 ns (fs_hot) for PD falling 5 ns before a
+rising edge of CLK (PD falling just after a rising edge adds up to one CLK period, so start the
+first access on READY), VDDP where the retention starts 265.3, 324.8 and 91.6 mV (the `run.log`
+and `post.log` of spec/macro_function in the run's folder); the deck is back at the default
+truncation test, at which it ran through at all five corners before (design review P-4).
 
 ![the read and hold butterflies at the worst corner](butterfly_worst.png)
 
@@ -276,6 +283,10 @@ floats, onto its own. The bench prints how far each still moves over the last 50
 | ff_hot | not in this run | | | | |
 | sf_cold | 946.2 mV | 0.0002 mV | 324.8 mV | 0.0046 mV | 45.45 ns |
 | fs_hot | 785.4 mV | 0.0000 mV | 91.6 mV | 0.0000 mV | 45.43 ns |
+
+PD falling to READY is for PD falling 5 ns before a rising edge of CLK, as in the function bench.
+The synchroniser samples PD on rising edges, so PD falling just after a rising edge adds up to one
+CLK period: start the first access on READY, not on a fixed time after PD falls.
 
 At ss_cold and ff_hot the function deck of this run (then at trtol 20) stopped with "timestep
 too small" in its first phase (section 7); at the default truncation test, the deck as it stands,
